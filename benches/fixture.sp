@@ -1,0 +1,26 @@
+* nampulse in its transmit bench
+.include circuits/nampulse_top.sp
+
+xdut VDD VTX 0 iref vbias rst clk code0 code1 code2 gate txd nampulse_top
+
+* reference current with a 10 Mohm source resistance
+iref_src 0 iref 20u
+rref_src iref 0 10meg
+
+* bias pin
+vbias_src vbias_drv 0 0.9
+rbias_src vbias_drv vbias 1k
+
+* clock, code and reset through 50 ohm
+rclk clk_drv clk 50
+rcode0 code0_drv code0 50
+rcode1 code1_drv code1 50
+rcode2 code2_drv code2 50
+rrst rst_drv rst 50
+
+* pull-up and Butterworth-Van Dyke element at 15 MHz
+rpull VTX txd 500
+c0_piezo txd 0 10p
+rm_piezo txd piezo_m1 200
+lm_piezo piezo_m1 piezo_m2 8.4u
+cm_piezo piezo_m2 0 13.4p

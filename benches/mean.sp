@@ -1,0 +1,16 @@
+nampulse mean hold: random codes, each followed by its negation
+.include benches/fixture.sp
+.include $ROOT/build/stimulus/mean.sp
+
+vdd VDD 0 {vdd}
+vtx VTX 0 {vtx}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(gate) v(vbias) i(vdd) i(vtx) v(vdd) v(vtx)
+tran 50p 3.005u 0 50p
+wrdata mean.txt v(gate) v(vbias) i(vdd) i(vtx) v(vdd) v(vtx)
+.endc
+.end

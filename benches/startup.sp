@@ -1,0 +1,16 @@
+nampulse start-up: supplies ramped from 0 V with RST high, then idle codes
+.include benches/fixture.sp
+.include $ROOT/build/stimulus/startup.sp
+
+vdd VDD 0 PWL(0 0 100n {vdd})
+vtx VTX 0 PWL(0 0 100n {vtx})
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(gate) v(vbias) i(vdd) i(vtx) v(vdd) v(vtx)
+tran 50p 2.11u 0 50p
+wrdata startup.txt v(gate) v(vbias) i(vdd) i(vtx) v(vdd) v(vtx)
+.endc
+.end

@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and hand calculation only. Each row
+below is a fault that was shown with a concrete case, the fix that went into the plan or the
+circuit, and the test or signoff run that now covers it. Rows R1 to R12 come from the first review
+of the plan and rows S1 to S4 from a second reading of the revised plan. Severity is "serious" when
+a row of the specification would fail, and "minor" when only margin is lost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Power-up with Cz discharged. A sub-microampere OTA tail slews the trim for 3 to 44 us,
+       far beyond the 400-period settle.
+     - serious
+     - RST holds GATE at VBIAS and presets the loop, and every bench starts with RST high.
+     - ``startup`` at every corner, and the settle of every transient bench.
+   * - R2
+     - The greedy encoder on an ideal pump at ss gives a spectral floor of about 21 to 27 dB.
+     - serious
+     - A seeded dither wholly inside 27 to 39 MHz is added to the target, the tone phases are
+       fixed in ``tests/cases/burst.toml``, and the encoder stays greedy.
+     - ``tests/test_encoder.py`` (ideal floor 30.4 dB with dither, 23.3 dB without); the
+       ``spectral_floor`` row once the model exists.
+   * - R3
+     - Independent random codes walk the gate out of 0.6 to 1.2 V in about two periods.
+     - serious
+     - The mean stream follows each random code by its negation, and the measurement refuses a
+       gate outside 0.55 to 1.25 V.
+     - ``mean_hold``; ``test_mean_offset_known_answer_and_range``.
+   * - R4
+     - A differential trim pair has no common mode that serves both 1.62 V at ss and ff.
+     - serious
+     - A single-ended trim driven by VCTL (see S3 for its final form).
+     - ``loop_phase_margin``, ``loop_crossover`` and ``mean_hold`` at every corner.
+   * - R5
+     - A 0.3 pF transmit gate changes by 95 to 180 fF across its threshold, which moves the
+       reversal step by 0.24 to 0.34 unit.
+     - serious
+     - The transmit device is 40 um by 0.5 um. Its gate is 54 to 70 fF and changes by at most
+       17 fF over 0.55 to 1.25 V (``benches/blocks/tx_stage.sp``, schematic, all three corners).
+     - ``edge_fidelity``, ``slope_set``.
+   * - R6
+     - The edge bench spans 14 units, 0.55 to 1.25 V, outside the first headroom budget.
+     - serious
+     - The headroom budget covers 0.55 to 1.25 V at ss and 1.62 V with about 0.12 V of Vdsat per
+       stacked device.
+     - ``edge_fidelity`` at ss; ``benches/blocks/pump_core.sp`` output-current droop over that range.
+   * - R7
+     - CLK-to-switch latency of about 0.85 ns at ss makes steps taken between clock edges wrong
+       by 2.4 units on a reversal.
+     - serious
+     - Sample instants are the switching instants found from each run's gate waveform.
+     - ``test_latency_found_from_the_gate``, ``test_sampling_at_the_clock_edge_would_be_wrong``;
+       every transient bench prints ``latency_ns``.
+   * - R8
+     - A dead or half-gain pump passes the waveform row, because the fitted unit slope shrinks
+       with it.
+     - serious
+     - No figure when the fitted unit step lies outside 50 mV +-25%.
+     - ``test_flat_half_and_double_gain_gates_give_no_figure``,
+       ``test_missing_code_and_half_gain_fail``.
+   * - R9
+     - ff at 85 C with the trim 0.8 unit off centre gives 49 deg.
+     - minor
+     - fz = fc/5, fp = 6 fc, mirror pole at least 12 fc, systematic imbalance within 0.4 unit.
+     - ``loop_phase_margin`` and ``loop_crossover`` at every corner.
+   * - R10
+     - A swapped OTA reads as a large phase margin.
+     - minor
+     - The loop measurement refuses a loop that is not negative at the bottom of its sweep.
+       Every integrator in the real loop has a finite DC gain, so there the loop gain
+       T = -returned/injected is real and positive, and it falls through the -180 deg of the
+       double integrator only above the OTA and gate poles.
+     - ``test_inverted_loop_gives_no_margin``; the planted fault ``loop_polarity``.
+   * - R11
+     - The loop also strips the encoder's low-frequency error, so its share of the waveform error
+       is 6 to 9 mV, not 3 mV.
+     - minor
+     - The waveform budget carries 9 mV for the loop.
+     - ``waveform_typical``.
+   * - R12
+     - About 235 MOSFETs, not 150, so the CPU budget was short.
+     - minor
+     - Benches start from the RST preset and are short. The transient step is capped at 50 ps,
+       which gave the same slope errors as 20 ps to 0.005 unit and a quarter of the CPU time.
+     - The wall time printed by ``.ci/run``.
+   * - S1
+     - A preset of VCTL to VREF leaves up to 0.4 unit of imbalance, so GATE drifts 20 mV a period
+       after release while the loop slews for microseconds.
+     - serious
+     - During RST the idle codes keep running, GATE is held to VBIAS through 15 kohm so the
+       imbalance shows as a voltage, and a boosted reset amplifier drives VCTL to the array's
+       real balance before release.
+     - ``startup``, ``benches/blocks/mean_loop.sp`` with +-0.4 unit of imbalance.
+   * - S2
+     - The loop bench half-opens every switch pair, which loads GATE with about 70 kohm and reads
+       the margin some 45 deg high.
+     - serious
+     - The loop bench steers every pair fully with static code 3, a bench source draws the surplus
+       unit, and the measurement refuses a gate output resistance under 1 Mohm.
+     - ``loop`` bench (prints ``gate_mohm``); ``test_loop_bench_figures_and_refusals``.
+   * - S3
+     - A degenerated trim sink at GATE drops more than 0.55 V at 2 i0, so full trim is lost when
+       GATE is low.
+     - serious
+     - VCTL is converted to current in a separate degenerated branch and mirrored into an
+       undegenerated cascode trim sink.
+     - ``benches/blocks/pump_core.sp`` (trim range and Gt), ``mean_hold``.
+   * - S4
+     - After a 20-period RST, Cz has charged only 12% of the way through Rz, and VCTL falls back
+       on release.
+     - serious
+     - An RST switch bypasses Rz, so the reset amplifier drives Cz itself.
+     - ``startup`` (supplies ramped, every node from 0 V), ``benches/blocks/mean_loop.sp``
+       (rail-recovery pulses).

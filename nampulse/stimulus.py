@@ -1,0 +1,162 @@
+"""Code streams and PWL sources for the transistor benches.
+
+CLK rises at (k + 1/2)*T and the code of period k is launched at k*T, on the falling edge,
+so setup and hold at the latches are both T/2.
+"""
+
+import argparse
+import json
+from dataclasses import dataclass, field, asdict
+from pathlib import Path
+
+import numpy as np
+
+from nampulse.encoder import Burst, code_of
+
+IDLE = (code_of(1), code_of(-1))
+EDGE_TIME = 100e-12
+RESET_PERIODS = 60
+
+
+@dataclass
+class Stimulus:
+    name: str
+    period: float
+    codes: list
+    reset_periods: int
+    window: tuple
+    supply_ramp: float = 0.0
+    notes: dict = field(default_factory=dict)
+
+    def clock_edges(self):
+        """Rising CLK edges, one per period and one after the last."""
+        return (np.arange(len(self.codes) + 1) + 0.5) * self.period + self.supply_ramp
+
+    def stop_time(self):
+        return (len(self.codes) + 1) * self.period
+
+    def to_json(self):
+        data = asdict(self)
+        data["codes"] = [int(c) for c in self.codes]
+        return json.dumps(data, indent=1)
+
+    @classmethod
+    def from_json(cls, text):
+        data = json.loads(text)
+        data["window"] = tuple(data["window"])
+        return cls(**data)
+
+
+def idle(count, first=0):
+    return [IDLE[(first + k) % 2] for k in range(count)]
+
+
+def burst_stimulus(case, periods=700, window=(400, 700)):
+    burst = Burst.load(case)
+    codes = idle(RESET_PERIODS) + list(burst.codes()[:periods - RESET_PERIODS])
+    return Stimulus("burst", 5e-9, codes, RESET_PERIODS, window, notes={"case": str(case)})
+
+
+def slopes_stimulus(name="slopes", period=5e-9, settle=100, repeats=6):
+    codes = idle(settle)
+    for code in range(8):
+        codes += [code, 7 - code] * repeats
+    codes += idle(4)
+    return Stimulus(name, period, codes, RESET_PERIODS, (settle, len(codes) - 4))
+
+
+def edges_stimulus(settle=100, runs=20):
+    plus, minus = code_of(7), code_of(-7)
+    codes = idle(settle) + [minus] + [plus, plus, minus, minus] * runs + idle(4)
+    return Stimulus("edges", 5e-9, codes, RESET_PERIODS, (settle + 1, len(codes) - 4))
+
+
+def mean_stimulus(periods=600, window=(300, 600), seed=11):
+    rng = np.random.default_rng(seed)
+    codes = idle(RESET_PERIODS)
+    while len(codes) < periods:
+        code = int(rng.integers(0, 8))
+        codes += [code, 7 - code]
+    return Stimulus("mean", 5e-9, codes[:periods], RESET_PERIODS, window, notes={"seed": seed})
+
+
+def startup_stimulus(periods=400, ramp=100e-9, release_periods=RESET_PERIODS):
+    ramp_periods = int(round(ramp / 5e-9))
+    return Stimulus("startup", 5e-9, idle(periods), ramp_periods + release_periods, (350, 400),
+                    supply_ramp=ramp)
+
+
+def pwl_lines(name, node, times, levels, edge=EDGE_TIME):
+    """A PWL voltage source, in units of the deck's {vdd}, stepping to levels[i] at times[i]."""
+    points = [(0.0, levels[0])]
+    for time, level in zip(times[1:], levels[1:]):
+        if level == points[-1][1]:
+            continue
+        points.append((time, points[-1][1]))
+        points.append((time + edge, level))
+    lines = [f"{name} {node} 0 PWL("]
+    for time, level in points:
+        value = "{vdd}" if level else "0"
+        lines.append(f"+ {time * 1e9:.4f}n {value}")
+    lines.append("+ )")
+    return lines
+
+
+def source_lines(stimulus):
+    """CLK, CODE[2:0] and RST sources on nodes clk_drv, code0_drv .. code2_drv and rst_drv."""
+    period = stimulus.period
+    count = len(stimulus.codes)
+    codes = np.asarray(stimulus.codes)
+    start = stimulus.supply_ramp
+    clock_times = [0.0]
+    clock_levels = [0]
+    for k in range(count + 1):
+        clock_times += [start + (k + 0.5) * period, start + (k + 1.0) * period]
+        clock_levels += [1, 0]
+    lines = [f"* {stimulus.name}: {count} periods of {period * 1e9:.4g} ns, "
+             f"written by nampulse.stimulus, do not edit"]
+    lines += pwl_lines("vclk", "clk_drv", clock_times, clock_levels)
+    for bit in range(3):
+        first = 0 if start > 0 else (int(codes[0]) >> bit) & 1
+        times = [0.0] + [start + k * period for k in range(count)]
+        levels = [first] + [(int(c) >> bit) & 1 for c in codes]
+        lines += pwl_lines(f"vcode{bit}", f"code{bit}_drv", times, levels)
+    release = start + stimulus.reset_periods * period + 0.25 * period
+    if start > 0:
+        # RST rises with the supply so that no input is driven above an unpowered VDD
+        lines += ["vrst rst_drv 0 PWL(", "+ 0n 0", f"+ {start * 1e9:.4f}n {{vdd}}", f"+ {release * 1e9:.4f}n {{vdd}}",
+                  f"+ {(release + EDGE_TIME) * 1e9:.4f}n 0", "+ )"]
+    else:
+        lines += pwl_lines("vrst", "rst_drv", [0.0, release], [1, 0])
+    return lines
+
+
+STIMULI = {
+    "burst": lambda case: burst_stimulus(case),
+    "slopes": lambda case: slopes_stimulus(),
+    "slopes300": lambda case: slopes_stimulus("slopes300", 5e-9 * 2 / 3),
+    "edges": lambda case: edges_stimulus(),
+    "mean": lambda case: mean_stimulus(),
+    "startup": lambda case: startup_stimulus(),
+}
+
+
+def write_all(folder, case):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, make in STIMULI.items():
+        stimulus = make(case)
+        (folder / f"{name}.sp").write_text("\n".join(source_lines(stimulus)) + "\n")
+        (folder / f"{name}.json").write_text(stimulus.to_json() + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/stimulus")
+    parser.add_argument("--case", default="tests/cases/burst.toml")
+    args = parser.parse_args(argv)
+    write_all(args.out, args.case)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,248 @@
+import numpy as np
+import pytest
+
+from nampulse import measure
+from nampulse.measure import Refused
+from nampulse.stimulus import Stimulus, idle
+from synthetic import gate_waveform, write_table
+
+PERIOD = 5e-9
+
+
+def edges_of(codes):
+    return (np.arange(len(codes) + 1) + 0.5) * PERIOD
+
+
+def random_pairs(count, seed=4):
+    rng = np.random.default_rng(seed)
+    codes = []
+    while len(codes) < count:
+        code = int(rng.integers(0, 8))
+        codes += [code, 7 - code]
+    return np.array(codes[:count])
+
+
+@pytest.mark.parametrize("delay", [0.3e-9, 0.85e-9, 1.6e-9])
+def test_latency_found_from_the_gate(delay):
+    codes = random_pairs(60)
+    time, gate = gate_waveform(codes, delay=delay)
+    found = measure.switching_latency(time, gate, edges_of(codes)[:-1])
+    assert found == pytest.approx(delay, abs=10e-12)
+
+
+def test_waveform_error_known_answer_and_delay():
+    codes = random_pairs(80)
+    bump = np.zeros(codes.size)
+    bump[30] = 0.012
+    bump[31] = -0.012
+    time, gate = gate_waveform(codes, delay=0.85e-9, extra_steps=bump)
+    edges = edges_of(codes)
+    delay = measure.switching_latency(time, gate, edges)
+    samples = measure.sample_gate(time, gate, edges, delay)
+    peak, unit = measure.waveform_error(samples, codes)
+    assert unit == pytest.approx(0.05, rel=0.02)
+    assert peak == pytest.approx(0.012, abs=1.5e-3)
+
+
+def test_sampling_at_the_clock_edge_would_be_wrong():
+    codes = random_pairs(80)
+    time, gate = gate_waveform(codes, delay=0.85e-9)
+    edges = edges_of(codes)
+    samples = measure.sample_gate(time, gate, edges, 0.0)
+    peak, _ = measure.waveform_error(samples, codes)
+    assert peak > 0.05
+
+
+@pytest.mark.parametrize("unit", [0.0, 0.025, 0.1])
+def test_flat_half_and_double_gain_gates_give_no_figure(unit):
+    codes = random_pairs(60)
+    time, gate = gate_waveform(codes, unit=unit)
+    edges = edges_of(codes)
+    samples = measure.sample_gate(time, gate, edges, 0.6e-9)
+    with pytest.raises(Refused):
+        measure.waveform_error(samples, codes)
+
+
+def slope_codes(repeats=4):
+    codes = []
+    for code in range(8):
+        codes += [code, 7 - code] * repeats
+    return np.array(codes)
+
+
+def test_slope_errors_known_answer_with_sign():
+    codes = slope_codes()
+    extra = np.where(codes == 3, 0.1 * 0.05, 0.0) + np.where(codes == 5, -0.05 * 0.05, 0.0)
+    time, gate = gate_waveform(codes, extra_steps=extra)
+    edges = edges_of(codes)
+    samples = measure.sample_gate(time, gate, edges, 0.6e-9)
+    errors, unit = measure.slope_errors(measure.code_steps(samples, codes))
+    assert unit == pytest.approx(0.05)
+    assert errors[3] == pytest.approx(0.1, abs=1e-6)
+    assert errors[5] == pytest.approx(-0.05, abs=1e-6)
+    assert errors[0] == pytest.approx(0.0) and errors[7] == pytest.approx(0.0)
+    assert abs(errors[1]) < 1e-6
+
+
+def test_endpoint_fit_removes_gain_and_offset():
+    codes = slope_codes()
+    extra = np.full(codes.size, 0.002)
+    time, gate = gate_waveform(codes, unit=0.055, extra_steps=extra)
+    samples = measure.sample_gate(time, gate, edges_of(codes), 0.6e-9)
+    errors, unit = measure.slope_errors(measure.code_steps(samples, codes))
+    assert unit == pytest.approx(0.055)
+    assert max(abs(e) for e in errors.values()) < 1e-6
+
+
+def test_missing_code_and_half_gain_fail():
+    codes = np.array([c for c in slope_codes() if c not in (3, 4)])
+    time, gate = gate_waveform(codes)
+    samples = measure.sample_gate(time, gate, edges_of(codes), 0.6e-9)
+    with pytest.raises(Refused):
+        measure.code_steps(samples, codes)
+    full = slope_codes()
+    time, gate = gate_waveform(full, unit=0.025)
+    samples = measure.sample_gate(time, gate, edges_of(full), 0.6e-9)
+    with pytest.raises(Refused):
+        measure.slope_errors(measure.code_steps(samples, full))
+
+
+@pytest.mark.parametrize("first,second", [(0.2, -0.1), (-0.1, 0.2)])
+def test_reversal_errors_in_both_orders(first, second):
+    codes = np.array([7] + [0, 0, 7, 7] * 6)
+    extra = np.zeros(codes.size)
+    for k in range(1, codes.size):
+        if codes[k] == 7 and codes[k - 1] == 0:
+            extra[k] = first * 0.05
+        if codes[k] == 0 and codes[k - 1] == 7:
+            extra[k] = second * 0.05
+    time, gate = gate_waveform(codes, start=1.25, extra_steps=extra)
+    samples = measure.sample_gate(time, gate, edges_of(codes), 0.6e-9)
+    errors, unit = measure.reversal_errors(samples, codes)
+    assert unit == pytest.approx(0.05)
+    assert errors["minus_after_plus"] == pytest.approx(first, abs=1e-6)
+    assert errors["plus_after_minus"] == pytest.approx(second, abs=1e-6)
+
+
+def test_reversal_needs_both_signs():
+    codes = np.array([0, 0, 0, 3, 4])
+    time, gate = gate_waveform(codes)
+    samples = measure.sample_gate(time, gate, edges_of(codes), 0.6e-9)
+    with pytest.raises(Refused):
+        measure.reversal_errors(samples, codes)
+
+
+def test_mean_offset_known_answer_and_range():
+    time = np.linspace(0, 1e-6, 5001)
+    gate = 0.912 + 0.05 * np.sin(2 * np.pi * 10e6 * time)
+    bias = np.full_like(time, 0.9)
+    assert measure.mean_offset(time, gate, bias, 0, 1e-6) == pytest.approx(0.012, abs=1e-5)
+    assert measure.mean_offset(time, 1.8 - gate, bias, 0, 1e-6) == pytest.approx(-0.012, abs=1e-5)
+    with pytest.raises(Refused):
+        measure.mean_offset(time, gate + 0.4, bias, 0, 1e-6)
+    with pytest.raises(Refused):
+        measure.mean_offset(time, gate, bias, 0, 2e-6)
+
+
+def analytic_loop(frequency, sign=1.0):
+    """T(s) of the mean loop, with the OTA and gate output resistances that bound its DC gain."""
+    s = 2j * np.pi * frequency
+    gm, gt, rz, cz, cg, wp = 3.16e-6, 50e-6, 79.6e3, 10e-12, 2e-12, 2 * np.pi * 6e6
+    r_ota, r_gate = 1e9, 10e6
+    return sign * gm * gt * r_ota * r_gate * (1 + s * rz * cz) / (
+        (1 + s * r_ota * cz) * (1 + s * r_gate * cg) * (1 + s / wp))
+
+
+def test_loop_margin_matches_the_analytic_loop():
+    frequency = np.logspace(-1, 8, 181)
+    margin, crossover = measure.loop_margin(frequency, analytic_loop(frequency))
+    expected = 180 + np.degrees(np.angle(analytic_loop(np.array([crossover]))[0]))
+    assert abs(analytic_loop(np.array([crossover]))[0]) == pytest.approx(1.0, rel=0.02)
+    assert crossover == pytest.approx(1.04e6, rel=0.05)
+    assert margin == pytest.approx(expected, abs=0.5)
+    assert 60 < margin < 80
+
+
+def test_inverted_loop_gives_no_margin():
+    frequency = np.logspace(-1, 8, 181)
+    with pytest.raises(Refused):
+        measure.loop_margin(frequency, analytic_loop(frequency, sign=-1.0))
+
+
+def test_loop_without_crossover_or_gain_gives_no_margin():
+    frequency = np.logspace(-1, 8, 181)
+    with pytest.raises(Refused):
+        measure.loop_margin(frequency, 1e6 * analytic_loop(frequency) / analytic_loop(frequency))
+    with pytest.raises(Refused):
+        measure.loop_margin(frequency, 1e-9 * analytic_loop(frequency))
+
+
+def test_average_power_sign_and_value():
+    time = np.linspace(0, 1e-6, 101)
+    assert measure.average_power(time, np.full(101, -1e-3), np.full(101, 1.8), 0, 1e-6) == pytest.approx(1.8e-3)
+
+
+def test_read_table_fails_on_missing_and_garbled(tmp_path):
+    with pytest.raises(Refused):
+        measure.read_table(tmp_path / "none.txt", ["time"])
+    bad = tmp_path / "bad.txt"
+    bad.write_text("time v(gate)\n0 1\n1e-9 oops\n2e-9 1\n")
+    with pytest.raises(Refused):
+        measure.read_table(bad, ["time", "v(gate)"])
+    short = tmp_path / "short.txt"
+    short.write_text("time v(gate)\n0 1\n1e-9\n2e-9 1\n")
+    with pytest.raises(Refused):
+        measure.read_table(short, ["time", "v(gate)"])
+    good = tmp_path / "good.txt"
+    good.write_text("time v(gate)\n0 1\n1e-9 1\n2e-9 1\n")
+    with pytest.raises(Refused):
+        measure.read_table(good, ["time", "i(vdd)"])
+
+
+def bench_folder(tmp_path, name, codes, window, **wave):
+    stimulus = Stimulus(name, PERIOD, [int(c) for c in codes], 20, window)
+    (tmp_path / f"{name}.json").write_text(stimulus.to_json())
+    time, gate = gate_waveform(codes, **wave)
+    ones = np.ones_like(time)
+    write_table(tmp_path / f"{name}.txt", {"time": time, "v(gate)": gate, "v(vbias)": 0.9 * ones,
+                                            "i(vdd)": -5e-4 * ones, "i(vtx)": -1e-3 * ones,
+                                            "v(vdd)": 1.8 * ones, "v(vtx)": 5.0 * ones})
+    return tmp_path
+
+
+def test_command_line_prints_figures(tmp_path, capsys):
+    codes = np.array(idle(20) + list(random_pairs(80)))
+    folder = bench_folder(tmp_path, "burst", codes, (20, 100), delay=0.7e-9)
+    assert measure.main(["burst", "--folder", str(folder), "--stimulus", str(folder)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["wave_error_mv"]) < 0.5
+    assert float(printed["unit_mv"]) == pytest.approx(50, rel=1e-3)
+    assert float(printed["pump_mw"]) == pytest.approx(0.9, rel=1e-3)
+    assert float(printed["tx_mw"]) == pytest.approx(5.0, rel=1e-3)
+    assert float(printed["latency_ns"]) == pytest.approx(0.7, abs=0.01)
+
+
+def test_command_line_fails_without_data(tmp_path, capsys):
+    codes = np.array(idle(40))
+    folder = bench_folder(tmp_path, "mean", codes, (20, 40))
+    (folder / "mean.txt").write_text("time v(gate)\n")
+    assert measure.main(["mean", "--folder", str(folder), "--stimulus", str(folder)]) == 1
+    assert capsys.readouterr().out == ""
+    assert measure.main(["nonsense", "--folder", str(folder), "--stimulus", str(folder)]) == 1
+
+
+def loop_folder(tmp_path, gate_mohm, sign=1.0):
+    frequency = np.logspace(-1, 8, 181)
+    loop = analytic_loop(frequency, sign)
+    write_table(tmp_path / "loop.txt", {"frequency": frequency, "loop_re": loop.real, "loop_im": loop.imag})
+    write_table(tmp_path / "gate.txt", {"frequency": np.array([1e4, 1e4]), "gate_mohm": np.array([gate_mohm] * 2)})
+    return tmp_path
+
+
+def test_loop_bench_figures_and_refusals(tmp_path, capsys):
+    folder = loop_folder(tmp_path, 5.0)
+    assert measure.main(["loop", "--folder", str(folder)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["crossover_mhz"]) == pytest.approx(1.04, rel=0.05)
+    assert measure.main(["loop", "--folder", str(loop_folder(tmp_path, 0.07))]) == 1
+    assert measure.main(["loop", "--folder", str(loop_folder(tmp_path, 5.0, sign=-1.0))]) == 1
