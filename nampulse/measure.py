@@ -115,13 +115,14 @@ def waveform_error(samples, codes, nominal=UNIT_STEP):
 
 
 def code_steps(samples, codes):
-    """Mean step of each code in volts."""
+    """Mean step in volts of each code, taken only where the period before held its negation."""
     steps = np.diff(samples)
     if steps.size != codes.size:
         raise Refused("one more sample than codes is needed")
+    after_negation = np.concatenate(([False], codes[1:] == 7 - codes[:-1]))
     means = {}
     for code in range(8):
-        chosen = steps[codes == code]
+        chosen = steps[(codes == code) & after_negation]
         if chosen.size == 0:
             raise Refused(f"code {code} never ran")
         means[code] = float(chosen.mean())
@@ -247,7 +248,7 @@ def run_bench(name, folder, stimulus_folder):
             errors, unit = slope_errors(code_steps(samples, codes), nominal)
             figures.append(("unit_mv", unit * 1e3))
             figures += [("slope_error_unit", errors[code]) for code in range(8)]
-    elif name in ("mean", "startup"):
+    elif name in ("mean", "startup", "recovery"):
         offset = mean_offset(time, gate, table["v(vbias)"], edges[first], edges[last])
         figures.append(("offset_mv", offset * 1e3))
     else:

@@ -26,6 +26,7 @@ class Stimulus:
     reset_periods: int
     window: tuple
     supply_ramp: float = 0.0
+    reset_start: int = 0
     notes: dict = field(default_factory=dict)
 
     def clock_edges(self):
@@ -57,10 +58,13 @@ def burst_stimulus(case, periods=700, window=(400, 700)):
     return Stimulus("burst", 5e-9, codes, RESET_PERIODS, window, notes={"case": str(case)})
 
 
-def slopes_stimulus(name="slopes", period=5e-9, settle=100, repeats=6):
+def slopes_stimulus(name="slopes", period=5e-9, settle=100, rounds=4):
+    """Each code between its negations, every code in every round, so a slow drift of the trim
+    spreads over all codes instead of bending the slope set."""
     codes = idle(settle)
-    for code in range(8):
-        codes += [code, 7 - code] * repeats
+    for _ in range(rounds):
+        for code in range(8):
+            codes += [code, 7 - code] * 2
     codes += idle(4)
     return Stimulus(name, period, codes, RESET_PERIODS, (settle, len(codes) - 4))
 
@@ -71,11 +75,23 @@ def edges_stimulus(settle=100, runs=20):
     return Stimulus("edges", 5e-9, codes, RESET_PERIODS, (settle + 1, len(codes) - 4))
 
 
-def mean_stimulus(periods=600, window=(300, 600), seed=11):
+def mean_stimulus(periods=600, window=(300, 600), seed=11, largest=5):
+    """Random codes up to +-largest units, each followed by its negation.
+
+    A +-7 pair alone spans the whole 0.55 to 1.25 V range, so the stream stops at +-5. The
+    order of each pair is chosen to pull the running sum of first steps back to zero, which
+    keeps the base of the pairs on VBIAS.
+    """
     rng = np.random.default_rng(seed)
     codes = idle(RESET_PERIODS)
+    allowed = [code_of(s) for s in range(-largest, largest + 1, 2)]
+    drift = 0
     while len(codes) < periods:
-        code = int(rng.integers(0, 8))
+        code = int(rng.choice(allowed))
+        slope = 7 - 2 * code
+        if (drift > 0 and slope > 0) or (drift < 0 and slope < 0):
+            code, slope = 7 - code, -slope
+        drift += slope
         codes += [code, 7 - code]
     return Stimulus("mean", 5e-9, codes[:periods], RESET_PERIODS, window, notes={"seed": seed})
 
@@ -84,6 +100,13 @@ def startup_stimulus(periods=400, ramp=100e-9, release_periods=RESET_PERIODS):
     ramp_periods = int(round(ramp / 5e-9))
     return Stimulus("startup", 5e-9, idle(periods), ramp_periods + release_periods, (350, 400),
                     supply_ramp=ramp)
+
+
+def recovery_stimulus(periods=400, rail_periods=20):
+    """RST pulsed after the loop has railed VCTL with RST low and a static +1 code."""
+    codes = [IDLE[0]] * rail_periods + idle(periods - rail_periods)
+    return Stimulus("recovery", 5e-9, codes, rail_periods + RESET_PERIODS, (350, 400),
+                    reset_start=rail_periods)
 
 
 def pwl_lines(name, node, times, levels, edge=EDGE_TIME):
@@ -126,6 +149,8 @@ def source_lines(stimulus):
         # RST rises with the supply so that no input is driven above an unpowered VDD
         lines += ["vrst rst_drv 0 PWL(", "+ 0n 0", f"+ {start * 1e9:.4f}n {{vdd}}", f"+ {release * 1e9:.4f}n {{vdd}}",
                   f"+ {(release + EDGE_TIME) * 1e9:.4f}n 0", "+ )"]
+    elif stimulus.reset_start:
+        lines += pwl_lines("vrst", "rst_drv", [0.0, stimulus.reset_start * period, release], [0, 1, 0])
     else:
         lines += pwl_lines("vrst", "rst_drv", [0.0, release], [1, 0])
     return lines
@@ -138,6 +163,7 @@ STIMULI = {
     "edges": lambda case: edges_stimulus(),
     "mean": lambda case: mean_stimulus(),
     "startup": lambda case: startup_stimulus(),
+    "recovery": lambda case: recovery_stimulus(),
 }
 
 

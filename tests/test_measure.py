@@ -63,10 +63,11 @@ def test_flat_half_and_double_gain_gates_give_no_figure(unit):
         measure.waveform_error(samples, codes)
 
 
-def slope_codes(repeats=4):
+def slope_codes(rounds=4):
     codes = []
-    for code in range(8):
-        codes += [code, 7 - code] * repeats
+    for _ in range(rounds):
+        for code in range(8):
+            codes += [code, 7 - code] * 2
     return np.array(codes)
 
 
@@ -82,6 +83,18 @@ def test_slope_errors_known_answer_with_sign():
     assert errors[5] == pytest.approx(-0.05, abs=1e-6)
     assert errors[0] == pytest.approx(0.0) and errors[7] == pytest.approx(0.0)
     assert abs(errors[1]) < 1e-6
+
+
+def test_steps_after_other_codes_are_left_out():
+    codes = slope_codes()
+    extra = np.zeros(codes.size)
+    for k in range(1, codes.size):
+        if codes[k] != 7 - codes[k - 1]:
+            extra[k] = 0.02
+    time, gate = gate_waveform(codes, extra_steps=extra)
+    samples = measure.sample_gate(time, gate, edges_of(codes), 0.6e-9)
+    errors, _ = measure.slope_errors(measure.code_steps(samples, codes))
+    assert max(abs(e) for e in errors.values()) < 1e-6
 
 
 def test_endpoint_fit_removes_gain_and_offset():

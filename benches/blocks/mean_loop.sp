@@ -1,5 +1,5 @@
 mean_loop start-up and reset recovery
-.param nrel=40
+.param nrel=60
 .param tramp=100n
 .param trel={tramp+nrel*5n}
 .param imb=0
@@ -33,6 +33,7 @@ cg GATE 0 2p
 bidle 0 GATE I=20u*v(PH)*min(v(VDD)/{vdd},1)
 bsrc 0 GATE I=(20u+{imb})*min(v(VDD)/{vdd},1)
 btrim GATE 0 I=min(max(20u+50u*(v(VCTL)-v(VREF)),0),40u)*min(v(VDD)/{vdd},1)
+ctrim VCTL 0 85f
 
 * output compliance of the pump
 dhi GATE VDD dclamp
@@ -41,7 +42,7 @@ dlo 0 GATE dclamp
 
 .control
 set num_threads=1
-set nrel = 40
+set nrel = 60
 alterparam nrel=$nrel
 save v(GATE) v(VCTL)
 let worst_off = 0

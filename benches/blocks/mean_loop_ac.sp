@@ -1,4 +1,6 @@
 mean_loop loop gain, broken at VCTL
+.param gt=55u
+.param rpump=1meg
 xdut GATE VBIAS VCTL VREF RST ITAIL VDD 0 mean_loop
 
 vdd VDD 0 {vdd}
@@ -16,12 +18,18 @@ vinj VINJ 0 dc 0 ac 1
 
 * pump stand-in, linearised
 cg GATE 0 2p
-rout GATE VMID 1meg
+rout GATE VMID {rpump}
 vmid VMID 0 0.9
-gtrim GATE 0 VTRIM VREF 50u
+gtrim GATE 0 VTRIM VREF {gt}
+* The trim gate stays on VCTL, as in the closed loop, and not on the injected side.
+ctrim VCTL 0 85f
+cw_vctl VCTL 0 10f   $ wire estimate
 
 .control
 set num_threads=1
+foreach rp 1e6 3e6
+alter rout $rp
+echo "pump resistance $rp"
 save v(GATE) v(VCTL) v(VTRIM) v(VBIAS) v(xdut.filt) v(xdut.zn)
 op
 let vctl_op = v(VCTL)
@@ -50,6 +58,7 @@ let zph = 180/pi*cph(v(VCTL)/(v(VCTL)-v(xdut.zn)))
 meas ac fz WHEN zph=-45 RISE=1
 let fzk = fz/1e3
 echo "zero_khz = $&fzk"
+end
 
 * The 1 Mohm pump resistance puts a pole near 80 kHz, so the polarity is read
 * with an integrating pump at 10 kHz, where a correct loop shows -180 deg.

@@ -1,0 +1,16 @@
+nampulse reset recovery: RST pulsed while VCTL sits at its rail
+.include benches/fixture.sp
+.include $ROOT/build/stimulus/recovery.sp
+
+vdd VDD 0 {vdd}
+vtx VTX 0 {vtx}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(gate) v(vbias) i(vdd) i(vtx) v(vdd) v(vtx)
+tran 50p 2.01u 0 50p
+wrdata recovery.txt v(gate) v(vbias) i(vdd) i(vtx) v(vdd) v(vtx)
+.endc
+.end
