@@ -4,7 +4,8 @@
 xdut VDD VTX 0 iref vbias rst clk code0 code1 code2 gate txd nampulse_top
 
 * reference current with a 10 Mohm source resistance
-iref_src 0 iref 20u
+* It runs from VDD and loses its 20 uA over the last 0.1 V of compliance, so a dead bias cannot drive IREF past the supply.
+bref_src 0 iref I = 20e-6 * min(1, max(0, (v(vdd) - v(iref)) / 0.1))
 rref_src iref 0 10meg
 
 * bias pin

@@ -27,7 +27,7 @@ lbreak vctl_loop vctl_pump 1e12
 cinj vctl_pump inj 1
 vinj inj 0 dc 0 ac 1
 
-iref_src 0 iref 20u
+bref_src 0 iref I = 20e-6 * min(1, max(0, (v(vdd) - v(iref)) / 0.1))
 rref_src iref 0 10meg
 vbias vbias 0 0.9
 vtx VTX 0 {vtx}

@@ -3,7 +3,7 @@ xbias iref vbp vbpc vbn vbnc vref itail VDD 0 bias_mirror
 xpump gate vctl 0 VDD 0 VDD 0 VDD vbp vbpc vbn vbnc VDD 0 pump_core
 
 vdd VDD 0 {vdd}
-iref_src 0 iref 20u
+bref_src 0 iref I = 20e-6 * min(1, max(0, (v(vdd) - v(iref)) / 0.1))
 rref_src iref 0 10meg
 vitail itail 0 0.9
 vgate gate 0 0.9

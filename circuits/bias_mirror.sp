@@ -15,8 +15,14 @@ xnd VBNC VBNC nr VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=
 xrn nr VSS VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ 0.23 V across the unit sink at ff, clear of its Vdsat when hot
 
 * start-up
-* Injects current into VBNC only while it is far below its level, because the bias loop also has a zero-current state.
-xst VBNC VBNC VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, off once VBNC is up
+* While the loop is dead, IREF and so VBN float high and VBP sits near VDD, so the bias is sensed on VBP.
+xdetect_up detect VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ i0/5 once the master conducts
+xdetect_down detect VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ i0/80, loses to the pull-up
+xdetect_cap detect VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ holds detect low while VDD ramps
+xkick_up kick detect VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inverter, off with detect at VDD
+xkick_down kick detect VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inverter, holds kick at VSS in operation
+xinject VDD kick VBNC VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower, lifts VBNC no higher than VDD less a threshold
+xpull VBPC kick VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls the PMOS cascode gates down
 
 * pmos master
 xn1 nx1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as the unit sink
@@ -46,4 +52,6 @@ cwvbnc VBNC VSS 20f $ wire estimate
 cwvbp VBP VSS 20f $ wire estimate
 cwvbpc VBPC VSS 20f $ wire estimate
 cwvref VREF VSS 20f $ wire estimate
+cwdetect detect VSS 5f $ wire estimate
+cwkick kick VSS 5f $ wire estimate
 .ends

@@ -17,16 +17,18 @@ xmtail TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.145 as=0.145 pd
 ctail TAIL VSS 2f   $ wire estimate
 
 * main OTA, GATE side on the mirror diode so that a high GATE raises VCTL
-xm1 MIR FILT TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ matched pair, weak inversion, gm 1.6 uS at 0.05 uA
-xm2 VCTL VBIAS TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matched pair, weak inversion, gm 1.6 uS at 0.05 uA
-xm3 MIR MIR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ mirror, long for a low gm and offset, pole still above 12 MHz
-xm4 VCTL MIR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ mirror, long for a low gm and offset, pole still above 12 MHz
+* The pair is lvt because the filtered gate swings down to about 0.5 V during a burst. A standard
+* pair starves its tail there at ss and cold, the OTA stops driving VCTL, and the loop locks low.
+xm1 MIR FILT TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ matched pair, weak inversion, gm 1.6 uS at 0.05 uA
+xm2 VCTL VBIAS TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matched pair, weak inversion, gm 1.6 uS at 0.05 uA
+xm3 MIR MIR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ mirror, long for a low gm and offset, pole near 4.5 MHz
+xm4 VCTL MIR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ mirror, long for a low gm and offset, pole near 4.5 MHz
 cmir MIR VSS 2f     $ wire estimate
 cvctl VCTL VSS 5f   $ wire estimate
 
 * zero
 xrz VCTL ZN VSS sky130_fd_pr__res_high_po w=0.35 l=127      $ 128 kohm, crossover near 1 MHz
-xcz ZN VSS sky130_fd_pr__cap_mim_m3_1 w=66 l=66              $ 8.7 pF, zero near fc/7
+xcz ZN VSS sky130_fd_pr__cap_mim_m3_1 w=56 l=56              $ 6.3 pF, zero near fc/5 so the tail settles within the burst settle
 czn ZN VSS 5f       $ wire estimate
 
 * reset: hold GATE at VBIAS through a resistor

@@ -2,10 +2,10 @@
 .subckt nampulse_top VDD VTX VSS IREF VBIAS RST CLK CODE0 CODE1 CODE2 GATE TXD
 
 * clock and retiming
-xclock CLK clk clkb VDD VSS clock_buffer
-xlatch0 CODE0 clk clkb q0 qb0 VDD VSS retime_latch
-xlatch1 CODE1 clk clkb q1 qb1 VDD VSS retime_latch
-xlatch2 CODE2 clk clkb q2 qb2 VDD VSS retime_latch
+xclock CLK clk_buf clkb_buf VDD VSS clock_buffer
+xlatch0 CODE0 clk_buf clkb_buf q0 qb0 VDD VSS retime_latch
+xlatch1 CODE1 clk_buf clkb_buf q1 qb1 VDD VSS retime_latch
+xlatch2 CODE2 clk_buf clkb_buf q2 qb2 VDD VSS retime_latch
 
 * switch drivers, scaled to their pairs
 xdriver0 q0 qb0 sw0 swb0 VDD VSS switch_driver scale=1
@@ -23,8 +23,8 @@ xtx GATE TXD VDD VSS tx_stage
 * wire estimates
 cw_gate GATE VSS 30f
 cw_vctl vctl VSS 10f
-cw_clk clk VSS 15f
-cw_clkb clkb VSS 15f
+cw_clk clk_buf VSS 15f
+cw_clkb clkb_buf VSS 15f
 cw_sw0 sw0 VSS 5f
 cw_swb0 swb0 VSS 5f
 cw_sw1 sw1 VSS 5f
