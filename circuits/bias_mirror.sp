@@ -2,7 +2,7 @@
 .subckt bias_mirror IREF VBP VBPC VBN VBNC VREF ITAIL VDD VSS
 
 * nmos master
-xnc0 IREF VBNC nx0 VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as the unit cascode
+xnc0 IREF VBNC nx0 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as the unit cascode
 xn0 nx0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as the unit sink
 
 * The master's gate net leaves as VBN through a short poly strap. It carries gate current only.
@@ -11,7 +11,7 @@ xrv IREF VBN VSS sky130_fd_pr__res_high_po w=1.41 l=1.41
 * nmos cascode bias, i0/2
 xp3 px3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ half unit source
 xpc3 VBNC VBPC px3 VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xnd VBNC VBNC nr VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit cascode density at i0/2
+xnd VBNC VBNC nr VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit cascode density at i0/2
 xrn nr VSS VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ 0.23 V across the unit sink at ff, clear of its Vdsat when hot
 
 * start-up
@@ -26,13 +26,13 @@ xpull VBPC kick VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 
 * pmos master
 xn1 nx1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as the unit sink
-xnc1 VBP VBNC nx1 VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnc1 VBP VBNC nx1 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpc1 VBP VBPC px1 VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ as the unit cascode
 xp1 px1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as the unit source
 
 * pmos cascode bias, i0/2
 xn2 nx2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half unit sink
-xnc2 VBPC VBNC nx2 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnc2 VBPC VBNC nx2 VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpd VBPC VBPC pr VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit cascode density at i0/2
 xrp VDD pr VSS sky130_fd_pr__res_high_po w=0.69 l=34 $ 0.19 V across the unit source
 

@@ -27,7 +27,7 @@ cmir MIR VSS 2f     $ wire estimate
 cvctl VCTL VSS 5f   $ wire estimate
 
 * zero
-xrz VCTL ZN VSS sky130_fd_pr__res_high_po w=0.35 l=127      $ 128 kohm, crossover near 1 MHz
+xrz VCTL ZN VSS sky130_fd_pr__res_high_po w=0.35 l=127      $ 128 kohm, crossover near 1.1 MHz
 xcz ZN VSS sky130_fd_pr__cap_mim_m3_1 w=56 l=56              $ 6.3 pF, zero near fc/5 so the tail settles within the burst settle
 czn ZN VSS 5f       $ wire estimate
 

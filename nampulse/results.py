@@ -1,0 +1,56 @@
+"""Results table for the README, from the table that signoff leaves after a run."""
+
+import argparse
+import re
+from datetime import date
+from pathlib import Path
+
+BEGIN = "<!-- results: written by python3 -m nampulse.results, do not edit -->"
+END = "<!-- end of results -->"
+
+
+def read_table(path):
+    """Rows of signoff's spec/table.md as dictionaries keyed by its header."""
+    lines = [line for line in Path(path).read_text().splitlines() if line.startswith("|")]
+    if len(lines) < 3:
+        raise ValueError(f"{path} holds no table")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    rows = []
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(header):
+            raise ValueError(f"{path}: a row does not match the header: {line}")
+        rows.append(dict(zip(header, cells)))
+    return rows
+
+
+def markdown(rows, run):
+    out = [f"Figures from `{run}`. \"Where\" is the corner (or mismatch sample) of the worst value.",
+           "",
+           "| Row | Limit | Worst | Unit | Where | Status |",
+           "|---|---|---|---|---|---|"]
+    for row in rows:
+        out.append(f"| {row['Row']} | {row['Limit']} | {row['Worst'] or '-'} | {row['Unit']} | "
+                   f"{row['Where'] or '-'} | {row['Status']} |")
+    return "\n".join(out)
+
+
+def update(readme, table_text):
+    text = Path(readme).read_text()
+    pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
+    if not pattern.search(text):
+        raise ValueError(f"{readme} has no results markers")
+    Path(readme).write_text(pattern.sub(lambda _: f"{BEGIN}\n{table_text}\n{END}", text))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--table", default="build/signoff/nampulse/spec/table.md")
+    parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--run", default=f"signoff run signoff/nampulse.toml, {date.today().isoformat()}")
+    args = parser.parse_args(argv)
+    update(args.readme, markdown(read_table(args.table), args.run))
+
+
+if __name__ == "__main__":
+    main()

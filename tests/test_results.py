@@ -1,0 +1,34 @@
+import pytest
+
+from nampulse import results
+
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| gate error, peak | at most 30 | 18.449 | mV | tt | 18.449 | 18.449 | met on the schematic |
+| loop margin | at least 55 |  | deg |  |  |  | not measured |
+"""
+
+
+def test_table_goes_between_the_markers(tmp_path):
+    table = tmp_path / "table.md"
+    table.write_text(TABLE)
+    readme = tmp_path / "README.md"
+    readme.write_text(f"# x\n\n{results.BEGIN}\nold\n{results.END}\n\nafter\n")
+    results.main(["--table", str(table), "--readme", str(readme), "--run", "a run"])
+    text = readme.read_text()
+    assert "old" not in text and text.endswith("after\n")
+    assert "| gate error, peak | at most 30 | 18.449 | mV | tt | met on the schematic |" in text
+    assert "| loop margin | at least 55 | - | deg | - | not measured |" in text
+
+
+def test_missing_markers_or_garbled_table_fail(tmp_path):
+    table = tmp_path / "table.md"
+    table.write_text(TABLE)
+    readme = tmp_path / "README.md"
+    readme.write_text("# x\n")
+    with pytest.raises(ValueError):
+        results.main(["--table", str(table), "--readme", str(readme)])
+    table.write_text(TABLE.replace("| 18.449 | mV |", "| 18.449 |"))
+    readme.write_text(f"{results.BEGIN}\n{results.END}\n")
+    with pytest.raises(ValueError):
+        results.main(["--table", str(table), "--readme", str(readme)])

@@ -27,7 +27,8 @@ VBIAS -----------------------------^
 
 ## Results
 
-RESULTS_TABLE
+<!-- results: written by python3 -m nampulse.results, do not edit -->
+<!-- end of results -->
 
 ## Use
 
