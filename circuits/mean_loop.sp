@@ -26,6 +26,35 @@ xm4 VCTL MIR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=
 cmir MIR VSS 2f     $ wire estimate
 cvctl VCTL VSS 5f   $ wire estimate
 
+* slew assist: a degenerated pair whose branch currents pass only their excess over
+* 1.15 uA, so it is silent within 80 to 100 mV of balance and adds about 0.4 uA at 0.3 V.
+* Its mirrors are standard Vt: lvt ones leak tens of nA at 85 C from the parked diodes.
+* It sees the gate through its own slower low-pass, so burst peaks stay inside its dead band.
+xrla GATE FILTA VSS sky130_fd_pr__res_high_po w=0.35 l=220   $ 220 kohm, pole near 4 MHz
+xcla FILTA VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9            $ about 0.17 pF
+cfilta FILTA VSS 2f   $ wire estimate
+xmta SA ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ half the diode, 1 uA
+xmtb SB ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ half the diode, 1 uA
+xma1 DA FILTA SA VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ lvt for the same input range as the main pair
+xma2 DB VBIAS SB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ lvt for the same input range as the main pair
+xrs SA SB VSS sky130_fd_pr__res_high_po w=0.35 l=300      $ about 0.3 Mohm, near 2.5 uS beyond the dead band
+csa SA VSS 2f       $ wire estimate
+csb SB VSS 2f       $ wire estimate
+xmpr PREF ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ 1 uA for the threshold sources
+xmpd PREF PREF VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ threshold reference diode
+xmsa DA PREF VDD VDD sky130_fd_pr__pfet_01v8 w=18.4 l=1 ad=5.34 as=5.34 pd=37.38 ps=37.38   $ 1.15 uA threshold, 0.15 uA above the branch at balance
+xmsb DB PREF VDD VDD sky130_fd_pr__pfet_01v8 w=18.4 l=1 ad=5.34 as=5.34 pd=37.38 ps=37.38   $ 1.15 uA threshold, 0.15 uA above the branch at balance
+xmda DA DA VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ takes the excess of branch A
+xmdb DB DB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ takes the excess of branch B
+xmoa VCTL DA VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ raises VCTL on a high gate
+xmob NB DB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ copies the excess of branch B
+xmnb NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ pull-side mirror diode
+xmno VCTL NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ lowers VCTL on a low gate
+cpref PREF VSS 2f   $ wire estimate
+cda DA VSS 2f       $ wire estimate
+cdb DB VSS 2f       $ wire estimate
+cnb NB VSS 2f       $ wire estimate
+
 * zero
 xrz VCTL ZN VSS sky130_fd_pr__res_high_po w=0.35 l=127      $ 128 kohm, crossover near 1.1 MHz
 xcz ZN VSS sky130_fd_pr__cap_mim_m3_1 w=56 l=56              $ 6.3 pF, zero near fc/5 so the tail settles within the burst settle
@@ -33,18 +62,23 @@ czn ZN VSS 5f       $ wire estimate
 
 * reset: hold GATE at VBIAS through a resistor
 * Rh and Cg set the reset loop's second pole, about 10 MHz with 7.4 kohm in all.
+* Standard-Vt switches at mid-rail reach 30 to 40 kohm at ss and cold through the body
+* effect, which moves that pole below the reset loop's crossover and makes it ring.
 xrh GATE HOLD VSS sky130_fd_pr__res_high_po w=0.35 l=7        $ 6.6 kohm
-xshn HOLD RST VBIAS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ under 1 kohm with xshp at mid-rail, tt
-xshp HOLD RSTB VBIAS VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ under 1 kohm with xshn at mid-rail, tt
+xshn HOLD RST VBIAS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ lvt, about 10 kohm at ss and cold
+xshp HOLD RSTB VBIAS VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ lvt, about 1.3 kohm at ss and cold
 chold HOLD VSS 2f   $ wire estimate
 
 * reset: bypass Rz so that Cz follows VCTL
-xszn VCTL RST ZN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ a few kohm, pole with VCTL far above the reset loop
-xszp VCTL RSTB ZN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ a few kohm, pole with VCTL far above the reset loop
+* Standard-Vt switches here add about 0.1 Mohm at ss and cold and limit the current that the
+* reset amplifier can put into Cz.
+xszn VCTL RST ZN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ lvt, standard Vt reaches 0.1 Mohm at ss and cold
+xszp VCTL RSTB ZN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ lvt, about 5 kohm at ss and cold
 
 * reset amplifier on Cz, tail boosted while RST is high
 * The output reaches Cz through its own switch, which opens before the tail switch on a
-* falling RST, so the tail's collapse draws no charge from Cz.
+* falling RST, so the tail's collapse draws no charge from Cz. After reset ROUT is parked on
+* VBIAS, so the lvt output switch sees a negative gate drive from both sides and leaks nothing.
 xmrt RTAILM ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58   $ about 35x the diode
 xmrs RTAIL RST RTAILM VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58    $ tail switch
 xm5 RMIR GATE RTAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58       $ matched pair, gm near 0.5 mS sets the reset loop's unity gain
@@ -52,8 +86,9 @@ xm6 ROUT VBIAS RTAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58
 xm7 RMIR RMIR VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58    $ standard Vt, an lvt output leaks tens of nA at 85 C
 xm8 ROUT RMIR VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58    $ standard Vt, an lvt output leaks tens of nA at 85 C
 xmoff RMIR RST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ holds xm8 off after reset
-xson ROUT RST ZN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ output switch, small so that its charge on Cz is negligible
-xsop ROUT RSTB ZN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ output switch, small so that its charge on Cz is negligible
+xson ROUT RST ZN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ output switch, small so that its charge on Cz is negligible
+xsop ROUT RSTB ZN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ output switch, lvt, about 5 kohm at ss and cold
+xspk ROUT RSTB VBIAS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ parks ROUT after reset
 crmir RMIR VSS 2f   $ wire estimate
 crout ROUT VSS 2f   $ wire estimate
 

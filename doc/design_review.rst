@@ -20,7 +20,9 @@ a row of the specification would fail, and "minor" when only margin is lost.
      - Power-up with Cz discharged. A sub-microampere OTA tail slews the trim for 3 to 44 us,
        far beyond the 400-period settle.
      - serious
-     - RST holds GATE at VBIAS and presets the loop, and every bench starts with RST high.
+     - RST holds GATE at VBIAS and a boosted reset amplifier sets the loop (see S1), and every
+       bench starts with RST high. RST must stay high for at least 60 periods after the supplies
+       settle, not the 20 first planned (see the design notes).
      - ``startup`` at every corner, and the settle of every transient bench.
    * - R2
      - The greedy encoder on an ideal pump at ss gives a spectral floor of about 21 to 27 dB.
@@ -78,7 +80,9 @@ a row of the specification would fail, and "minor" when only margin is lost.
      - The loop measurement refuses a loop that is not negative at the bottom of its sweep.
        Every integrator in the real loop has a finite DC gain, so there the loop gain
        T = -returned/injected is real and positive, and it falls through the -180 deg of the
-       double integrator only above the OTA and gate poles.
+       double integrator only above the OTA and gate poles. Note that with the slew assist of S1
+       the planted swap is held by the assist at a large error and reads 47 to 51 deg, below the
+       55 deg row, rather than being refused.
      - ``test_inverted_loop_gives_no_margin``; the planted fault ``loop_polarity``.
    * - R11
      - The loop also strips the encoder's low-frequency error, so its share of the waveform error
@@ -90,16 +94,20 @@ a row of the specification would fail, and "minor" when only margin is lost.
      - About 235 MOSFETs, not 150, so the CPU budget was short.
      - minor
      - Benches start from the RST preset and are short. The transient step is capped at 50 ps,
-       which gave the same slope errors as 20 ps to 0.005 unit and a quarter of the CPU time.
+       which gave the same slope errors as 20 ps to 0.005 unit and a quarter of the CPU time
+       (the burst takes about 4 CPU minutes at tt).
      - The wall time printed by ``.ci/run``.
    * - S1
      - A preset of VCTL to VREF leaves up to 0.4 unit of imbalance, so GATE drifts 20 mV a period
        after release while the loop slews for microseconds.
      - serious
-     - During RST the idle codes keep running, GATE is held to VBIAS through 15 kohm so the
-       imbalance shows as a voltage, and a boosted reset amplifier drives VCTL to the array's
-       real balance before release.
-     - ``startup``, ``benches/blocks/mean_loop.sp`` with +-0.4 unit of imbalance.
+     - During RST the idle codes keep running, GATE is held to VBIAS through about 7 kohm of
+       resistor and lvt switches so the imbalance shows as a voltage, and a boosted reset
+       amplifier drives the Cz node to the array's real balance before release. After release a
+       degenerated slew-assist pair, silent within about 100 mV of balance, moves VCTL by up to
+       0.5 uA so that a residual imbalance cannot walk the gate out of range.
+     - ``startup`` and ``reset_recovery`` at every corner, ``benches/blocks/mean_loop.sp`` with
+       +-0.4 unit of imbalance.
    * - S2
      - The loop bench half-opens every switch pair, which loads GATE with about 70 kohm and reads
        the margin some 45 deg high.
@@ -113,11 +121,13 @@ a row of the specification would fail, and "minor" when only margin is lost.
      - serious
      - VCTL is converted to current in a separate degenerated branch and mirrored into an
        undegenerated cascode trim sink.
-     - ``benches/blocks/pump_core.sp`` (trim range and Gt), ``mean_hold``.
+     - The project's own rows ``trim_reaches_zero`` and ``trim_reaches_two`` (``benches/trim.sp``,
+       gate at 0.55 and 1.25 V, VCTL at 0.35 V and VDD - 0.35 V), and ``mean_hold``.
    * - S4
      - After a 20-period RST, Cz has charged only 12% of the way through Rz, and VCTL falls back
        on release.
      - serious
      - An RST switch bypasses Rz, so the reset amplifier drives Cz itself.
-     - ``startup`` (supplies ramped, every node from 0 V), ``benches/blocks/mean_loop.sp``
-       (rail-recovery pulses).
+     - ``startup`` (supplies ramped, every node from 0 V, RST released 60 periods after the ramp)
+       and the project's own row ``reset_recovery`` (a 60-period RST pulse while the loop sits at
+       its rail).

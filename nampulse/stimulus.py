@@ -69,7 +69,7 @@ def slopes_stimulus(name="slopes", period=5e-9, settle=100, rounds=4):
     return Stimulus(name, period, codes, RESET_PERIODS, (settle, len(codes) - 4))
 
 
-def edges_stimulus(settle=100, runs=20):
+def edges_stimulus(settle=200, runs=20):
     plus, minus = code_of(7), code_of(-7)
     codes = idle(settle) + [minus] + [plus, plus, minus, minus] * runs + idle(4)
     return Stimulus("edges", 5e-9, codes, RESET_PERIODS, (settle + 1, len(codes) - 4))
