@@ -30,6 +30,13 @@ VBIAS -----------------------------^
 <!-- results: written by python3 -m nampulse.results, do not edit -->
 <!-- end of results -->
 
+The figures in the table are from the schematic. No layout is drawn yet, and the behavioural
+model, the sequencer and its flow are not built yet; those rows are on the open list. The plot
+below is the typical burst (gate against the encoder's reconstruction), written by
+`python3 -m nampulse.plot` from the `burst` bench at tt on the schematic.
+
+![Typical burst, schematic](doc/burst_tt.png)
+
 ## Use
 
 Two commands do all of the set-up. The first runs the typical burst on the schematic, prints its
@@ -59,4 +66,10 @@ the parts that are not built yet.
 | nampulse/ | encoder, stimulus writer, measurements and plots (Python, numpy and scipy) |
 | tests/ | product tests; tests/cases/ holds the burst case, tests/faults/ the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review, design notes |
+| doc/ | datasheet, design review, design notes, plots |
+
+`signoff/nampulse.limits.toml` is a copy of the locked limits and is never edited here. The
+results table above is written by `python3 -m nampulse.results` from the table that
+`signoff run` leaves in `build/signoff/nampulse/spec/table.md`, and `doc/burst_tt.png` by
+`python3 -m nampulse.plot`. The stimulus under `build/stimulus` is written by
+`python3 -m nampulse.stimulus` from `tests/cases/burst.toml` before any bench runs.
