@@ -12,16 +12,23 @@ vctl vctl 0 0
 .control
 set num_threads=1
 * every sink steered to VDD, so the gate current is the source less the trim
+* results go through variables because every op starts a new plot
+op
+let top = v(vdd) - 0.35
+set top = "$&top"
 foreach level 0.55 1.25
   alter vgate dc = $level
-  dc vctl 0 1.98 0.005
-  let top = v(vdd)[0] - 0.35
-  meas dc off find i(vgate) at=0
-  meas dc low find i(vgate) at=0.35
-  meas dc high find i(vgate) at=$&top
-  let trim_low_unit = (off - low) / 20e-6
-  let trim_high_unit = (off - high) / 20e-6
+  alter vctl dc = 0
+  op
+  let off = i(vgate)
+  set off = "$&off"
+  alter vctl dc = 0.35
+  op
+  let trim_low_unit = ($off - i(vgate)) / 20e-6
   echo "trim_low_unit = $&trim_low_unit"
+  alter vctl dc = $top
+  op
+  let trim_high_unit = ($off - i(vgate)) / 20e-6
   echo "trim_high_unit = $&trim_high_unit"
 end
 .endc

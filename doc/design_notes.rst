@@ -87,6 +87,14 @@ D-node charge in the waveform
    18.1 mV, 10/0.5 in two fingers 20.9 mV and 10/1 in two fingers 21.1 mV. The last keeps L = 1 um
    for output resistance and is the one used.
 
+Edge fidelity at ss (open)
+   The step after a -7 to +7 reversal at ss is 0.38 unit larger than the held +7 step (whole
+   chain, ``edges`` at ss), against 0.3. Attempts so far: the first cut gave -0.40 and +0.40;
+   switches below the cascodes gave -1.1 and +0.8 (block bench); a shared GATE-side cascode gave
+   -0.75 and +0.23 (block bench); 20/1 cascodes gave -0.07 and +0.28, which met the row but cost
+   the typical burst 11 mV; and a lower driver crossing (lvt upper stack devices) moved it by
+   less than 0.01. The row stays open.
+
 Gate node above 2 pF
    The longer source cascodes added about 0.12 pF of drain on GATE, and the fitted unit step fell
    to 45.9 mV at tt. The MIM was trimmed from 29.2 to 28.2 um square, which brings it back to 49 mV.
