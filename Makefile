@@ -3,7 +3,7 @@ CONFIG := signoff/nampulse.toml
 CORNER ?= tt
 RUN = build/signoff/nampulse.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: deps stimulus burst test unit signoff block crossings clean
+.PHONY: deps stimulus burst test unit signoff block blockbench clean
 
 deps:
 	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
@@ -28,6 +28,10 @@ signoff:
 # one bench at one corner while designing, for example make block BENCH=slopes CORNER=ss
 block: stimulus
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# one block bench at one corner, for example make blockbench BENCH=timing_block CORNER=ss
+blockbench:
+	signoff sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER)
 
 clean:
 	rm -rf build

@@ -139,3 +139,55 @@ benches, all on the schematic, are below. They are from ``signoff sim`` runs of 
      - 0.01 unit
      - 0.15 unit
      - benches/trim.sp
+
+Benches
+-------
+
+Every bench is a plain ngspice deck under ``benches/`` that includes ``benches/fixture.sp`` (the
+top level with its bench sources and loads) or, for the loop and trim benches, the blocks
+themselves. The CPU times below are about what single ``signoff sim`` runs took at tt on one
+thread while the design was brought up (the edges bench at ss, its only corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Periods
+     - What it prints
+     - CPU
+   * - burst
+     - 700
+     - wave_error_mv, unit_mv, latency_ns, pump_mw, tx_mw
+     - 3.5 min
+   * - slopes
+     - 232
+     - slope_error_unit for each code
+     - 1.5 min
+   * - slopes300
+     - 232 at 3.33 ns
+     - slope_error_unit for each code
+     - 1 min
+   * - edges
+     - 285
+     - reversal_error_unit for both reversals
+     - 1.5 min
+   * - mean
+     - 600
+     - offset_mv
+     - 3.7 min
+   * - startup
+     - 400 after a 100 ns ramp
+     - offset_mv
+     - 2.8 min
+   * - recovery
+     - 400
+     - offset_mv
+     - 2.5 min
+   * - loop
+     - AC
+     - phase_margin_deg, crossover_mhz (and the gate resistance in its run folder)
+     - 6 s
+   * - trim
+     - DC
+     - trim_low_unit, trim_high_unit
+     - 3 s

@@ -85,7 +85,8 @@ D-node charge in the waveform
    sigma), they accumulate on the gate faster than the loop removes them, and the typical burst
    error rose from 18.4 to 32.1 mV. Three cascodes were compared in the typical burst: 5/0.5 gave
    18.1 mV, 10/0.5 in two fingers 20.9 mV and 10/1 in two fingers 21.1 mV. The last keeps L = 1 um
-   for output resistance and is the one used.
+   for output resistance and is the one used. The slew assist of the mean loop added about 3 mV
+   (24.3 mV), and the sign-off run reads 24.5 mV.
 
 Edge fidelity at ss (open)
    The step after a -7 to +7 reversal at ss is 0.38 unit larger than the held +7 step (whole

@@ -25,7 +25,7 @@ def read_table(path):
 
 
 def markdown(rows, run):
-    out = [f"Figures from `{run}`. \"Where\" is the corner (or mismatch sample) of the worst value.",
+    out = [f"Figures from {run}. \"Where\" is the corner (or mismatch sample) of the worst value.",
            "",
            "| Row | Limit | Worst | Unit | Where | Status |",
            "|---|---|---|---|---|---|"]
@@ -47,7 +47,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--table", default="build/signoff/nampulse/spec/table.md")
     parser.add_argument("--readme", default="README.md")
-    parser.add_argument("--run", default=f"signoff run signoff/nampulse.toml, {date.today().isoformat()}")
+    parser.add_argument("--run", default=f"`signoff run signoff/nampulse.toml`, {date.today().isoformat()}")
     args = parser.parse_args(argv)
     update(args.readme, markdown(read_table(args.table), args.run))
 

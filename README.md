@@ -28,6 +28,33 @@ VBIAS -----------------------------^
 ## Results
 
 <!-- results: written by python3 -m nampulse.results, do not edit -->
+Figures from `signoff run signoff/nampulse.toml` in `.ci/run` on a clean clone (2026-12-20); every figure is from the schematic. "Where" is the corner (or mismatch sample) of the worst value.
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| gate voltage at sample instants against the reconstruction, peak | at most 30 | 24.534 | mV | tt | met on the schematic |
+| gate voltage at sample instants against the reconstruction, peak, every corner | at most 60 | 45.806 | mV | ff | met on the schematic |
+| each of the 8 slopes against ideal after an endpoint fit | at least -0.15, at most 0.15 | -0.050195 | unit | ff | met on the schematic |
+| slope set in the fixed-seed mismatch run | at least -0.15, at most 0.15 | -0.083025 | unit | tt sample 16 | met on the schematic |
+| step after a +7/-7 reversal against the held step | at least -0.3, at most 0.3 | 0.37611 | unit | ss | missed on the schematic |
+| mean gate voltage against the bias pin, zero-mean code stream | at least -20, at most 20 | -8.6852 | mV | ff | met on the schematic |
+| mean hold in the fixed-seed mismatch run | at least -20, at most 20 | 8.4478 | mV | tt sample 6 | met on the schematic |
+| mean regulation loop phase margin | at least 55 | 64.841 | deg | ff | met on the schematic |
+| mean regulation loop crossover frequency | at least 0.5, at most 1.5 | 1.1133 | MHz | ff | met on the schematic |
+| mean gate voltage against the bias pin after a 400-period settle from power-up | at least -20, at most 20 | 7.6952 | mV | ss | met on the schematic |
+| pump supply power at 200 MS/s during the burst | at most 3 | 0.85634 | mW | tt | met on the schematic |
+| transmit rail power during the burst, reported | no limit | 0.77679 | mW | tt | measured on the schematic (stretch) |
+| RMS difference of the model from the transistor waveform over the burst | at most 10 | - | mV | - | not measured |
+| highest in-band non-carrier bin below each carrier, on the model | at least 26 | - | dB | - | not measured |
+| spectral floor on the model, stretch | at least 32 | - | dB | - | not measured (stretch) |
+| slope set at 300 MS/s, stretch | at least -0.15, at most 0.15 | 0.03716 | unit | ss | met on the schematic (stretch) |
+| self-checking logic bench around the model, failures | at most 0 | - |  | - | not measured |
+| unknown outputs after reset in Icarus | at most 0 | - |  | - | not measured |
+| worst setup and hold slack at the slow and fast corners with a 5% derate | at least 0 | - | ns | - | not measured |
+| routing and DRC violations after the stock flow | at most 0 | - |  | - | not measured |
+| trim current with VCTL at 0.35 V, gate at 0.55 V and at 1.25 V | at most 0.1 | 0.15408 | unit | ff | missed on the schematic |
+| trim current with VCTL at VDD - 0.35 V, gate at 0.55 V and at 1.25 V | at least 1.9 | 1.9675 | unit | ss | met on the schematic |
+| mean gate against the bias pin after a 60-period RST pulse given while the loop sits at its rail | at least -20, at most 20 | 12.141 | mV | ss | met on the schematic |
 <!-- end of results -->
 
 The figures in the table are from the schematic. No layout is drawn yet, and the behavioural
