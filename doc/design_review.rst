@@ -29,8 +29,8 @@ a row of the specification would fail, and "minor" when only margin is lost.
      - serious
      - A seeded dither wholly inside 27 to 39 MHz is added to the target, the tone phases are
        fixed in ``tests/cases/burst.toml``, and the encoder stays greedy.
-     - ``tests/test_encoder.py`` (ideal floor 30.4 dB with dither, 23.3 dB without); the
-       ``spectral_floor`` row once the model exists.
+     - ``tests/test_encoder.py`` (the Python encoder on ideal slopes: 30.4 dB with the dither,
+       23.3 dB without); the ``spectral_floor`` row once the model exists.
    * - R3
      - Independent random codes walk the gate out of 0.6 to 1.2 V in about two periods.
      - serious
@@ -47,7 +47,8 @@ a row of the specification would fail, and "minor" when only margin is lost.
        reversal step by 0.24 to 0.34 unit.
      - serious
      - The transmit device is 40 um by 0.5 um. Its gate is 54 to 70 fF and changes by at most
-       17 fF over 0.55 to 1.25 V (``benches/blocks/tx_stage.sp``, schematic, all three corners).
+       17 fF over 0.55 to 1.25 V (``benches/blocks/tx_stage.sp`` on the schematic at tt, ss and
+       ff).
      - ``edge_fidelity``, ``slope_set``.
    * - R6
      - The edge bench spans 14 units, 0.55 to 1.25 V, outside the first headroom budget.
@@ -94,8 +95,9 @@ a row of the specification would fail, and "minor" when only margin is lost.
      - About 235 MOSFETs, not 150, so the CPU budget was short.
      - minor
      - Benches start from the RST preset and are short. The transient step is capped at 50 ps,
-       which gave the same slope errors as 20 ps to 0.005 unit and a quarter of the CPU time
-       (the burst takes about 4 CPU minutes at tt).
+       which gave the same slope errors as 20 ps to within 0.005 unit and a quarter of the CPU
+       time (slopes bench at tt on the first-cut schematic). The burst takes about 3.5 CPU
+       minutes at tt, and the whole sign-off run about 26 minutes on 8 cores.
      - The wall time printed by ``.ci/run``.
    * - S1
      - A preset of VCTL to VREF leaves up to 0.4 unit of imbalance, so GATE drifts 20 mV a period
