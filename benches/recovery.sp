@@ -1,4 +1,4 @@
-nampulse reset recovery: RST pulsed while VCTL sits at its rail
+nampulse reset recovery: RST pulsed from the point a static +1 code leaves with RST low
 .include benches/fixture.sp
 .include $ROOT/build/stimulus/recovery.sp
 

@@ -69,10 +69,10 @@ xtn2 tx2 tm VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=4
 xtnc2 GATE VBNC tx2 VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ trim cascode, Vdsat near 0.12 V at 2 i0
 
 * cascode bias decoupling
-* The D nodes swing by a few hundred mV on the cascode overlap capacitance. A code that moves
-* them all one way would kick VBNC by about 30 mV, which the bias mirror restores only over
-* several periods and which shifts every cell's charge in the next step. About 3 pF here holds
-* the kick near 8 mV.
+* The D nodes swing by a few hundred mV onto VBNC through the cascode overlap capacitance. With
+* 20/1 cascodes a code that moved them all one way kicked VBNC by about 30 mV, which the bias
+* mirror restores only over several periods and which shifts every cell's charge in the next
+* step. About 3 pF here held that kick near 8 mV.
 xdc0 VSS VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=9 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ MOS capacitor, channel inverted at the VBNC level
 xdc1 VSS VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=9 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xdc0
 

@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a failure met while the first-cut circuits were brought up, with its cause and the
-fix that went in. Figures are from the schematic, in the bench named.
+fix that went in. Figures are from the schematic, in the bench named, or else in the block bench
+of the block concerned (``benches/blocks/``) at tt.
 
 Mean loop
 ---------
@@ -122,6 +123,13 @@ Reset loop ringing
    it rang for hundreds of nanoseconds. Wider hold switches and a 6.6 kohm resistor bring the pole
    near 10 MHz and the unity gain near 4 MHz. The reset amplifier now drives the Cz node through a
    switch of its own that opens before its tail, so the release draws no charge from Cz.
+
+Loop budget lines still missed
+   In the block AC bench (``benches/blocks/mean_loop_ac.sp``, 10 fixed-seed samples at tt) the
+   OTA's offset reads 11.2 mV at 3 sigma against the 10 mV budget line, and its DC gain 39.3 dB
+   against 40 dB. Its mirror pole sits near 4.5 MHz, not at the 12 fc of the budget, because the
+   mirror is long for a low offset. The rows these lines serve are met in the sign-off run
+   (mean_hold_mismatch 8.4 mV worst, phase margin 64.8 deg worst), so they stay as they are.
 
 Loop retuning
    With the real pump the first loop crossed at 1.35 MHz with 56 deg. Rz was lowered to 128 kohm,

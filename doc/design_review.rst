@@ -131,5 +131,6 @@ a row of the specification would fail, and "minor" when only margin is lost.
      - serious
      - An RST switch bypasses Rz, so the reset amplifier drives Cz itself.
      - ``startup`` (supplies ramped, every node from 0 V, RST released 60 periods after the ramp)
-       and the project's own row ``reset_recovery`` (a 60-period RST pulse while the loop sits at
-       its rail).
+       and the project's own row ``reset_recovery`` (a 60-period RST pulse from the operating point
+       that a static +1 code leaves with RST low). That point has VCTL at 0 V at tt and at VDD at
+       ss, but at ff the loop balances there, so no railed start is shown at ff yet.

@@ -103,7 +103,10 @@ def startup_stimulus(periods=400, ramp=100e-9, release_periods=RESET_PERIODS):
 
 
 def recovery_stimulus(periods=400, rail_periods=20):
-    """RST pulsed after the loop has railed VCTL with RST low and a static +1 code."""
+    """RST pulsed from the operating point that a static +1 code leaves with RST low.
+
+    That point has VCTL at 0 V at tt and at VDD at ss, but at ff the loop balances there.
+    """
     codes = [IDLE[0]] * rail_periods + idle(periods - rail_periods)
     return Stimulus("recovery", 5e-9, codes, rail_periods + RESET_PERIODS, (350, 400),
                     reset_start=rail_periods)

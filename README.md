@@ -57,7 +57,9 @@ Figures from `signoff run signoff/nampulse.toml` in `.ci/run` on a clean clone (
 | mean gate against the bias pin after a 60-period RST pulse given while the loop sits at its rail | at least -20, at most 20 | 12.141 | mV | ss | met on the schematic |
 <!-- end of results -->
 
-The figures in the table are from the schematic. No layout is drawn yet, and the behavioural
+The reset_recovery row starts from the operating point that a static +1 code leaves with RST low.
+VCTL sits at 0 V there at tt and at VDD at ss, but at ff the loop balances, so the row shows no
+railed start at ff. The figures in the table are from the schematic. No layout is drawn yet, and the behavioural
 model, the sequencer and its flow are not built yet; those rows are on the open list. The plot
 below is the typical burst (gate against the encoder's reconstruction), written by
 `python3 -m nampulse.plot` from the `burst` bench at tt on the schematic.
