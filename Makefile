@@ -1,18 +1,21 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 CONFIG := signoff/nampulse.toml
 CORNER ?= tt
 RUN = build/signoff/nampulse.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: deps stimulus burst test unit signoff block blockbench clean
+.PHONY: deps stimulus burst test unit signoff block blockbench layout layout-plot crossings clean
 
 deps:
 	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
 
 stimulus:
 	$(PYTHON) -m nampulse.stimulus --out build/stimulus --case tests/cases/burst.toml
+	$(PYTHON) -m nampulse.levels --write build/stimulus
 
 # typical burst on the schematic, its figures and a PNG of gate against reconstruction
-burst: deps stimulus
+burst: deps stimulus layout
 	signoff sim $(CONFIG) burst --corner $(CORNER)
 	$(PYTHON) -m nampulse.plot $(call RUN,burst) --out build/burst_$(CORNER).png --label "schematic, $(CORNER)"
 
@@ -22,16 +25,40 @@ test: deps unit stimulus signoff
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff:
-	signoff run $(CONFIG)
+# the drawn core alone, then the whole IP with the core extracted; both run even if one fails
+CONFIGS := signoff/pump_core.toml $(CONFIG)
+
+signoff: layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # one bench at one corner while designing, for example make block BENCH=slopes CORNER=ss
-block: stimulus
+block: stimulus layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # one block bench at one corner, for example make blockbench BENCH=timing_block CORNER=ss
-blockbench:
+blockbench: stimulus layout
 	signoff sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER)
+
+# pump_core drawn in Magic from the kit's generators, and its picture for the docs
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pump_core.tcl
+
+layout-plot:
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/pump_core.gds doc/pump_core_layout.png
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI;
+# every log is kept in build/crossings/ and a failed run fails the target after the others ran
+CROSSINGS := slow_cold fast_hot_low slow_rc_low fast_rc_high
+CROSSING_BENCHES := trim loop slopes edges startup timing_block tx_block
+JOBS ?= 4
+
+crossings: stimulus layout
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
+	xargs -P $(JOBS) -n 2 sh -c 'signoff sim crossings/crossings.toml $$0 --corner $$1 --out build/crossings/$$0.$$1 \
+		> build/crossings/$$0.$$1.log 2>&1 || echo "$$0 at $$1 failed"' | tee build/crossings/failed.txt
+	grep -h -v '^Not a sign-off' build/crossings/*.log
+	test ! -s build/crossings/failed.txt
 
 clean:
 	rm -rf build

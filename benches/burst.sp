@@ -5,6 +5,8 @@ nampulse burst: three tones, 400 periods of settle and 300 measured
 vdd VDD 0 {vdd}
 vtx VTX 0 {vtx}
 
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

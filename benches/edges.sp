@@ -5,6 +5,8 @@ nampulse edge fidelity: runs of two +7 and two -7 periods
 vdd VDD 0 {vdd}
 vtx VTX 0 {vtx}
 
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

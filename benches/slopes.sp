@@ -5,12 +5,14 @@ nampulse slope set: each code between its negations
 vdd VDD 0 {vdd}
 vtx VTX 0 {vtx}
 
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(gate) v(vbias) i(vdd) i(vtx) v(vdd) v(vtx)
-tran 50p 1.17u 0 50p
+tran 50p 1.065u 0 50p
 wrdata slopes.txt v(gate) v(vbias) i(vdd) i(vtx) v(vdd) v(vtx)
 .endc
 .end

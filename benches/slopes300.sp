@@ -5,12 +5,14 @@ nampulse slope set at 300 MS/s
 vdd VDD 0 {vdd}
 vtx VTX 0 {vtx}
 
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(gate) v(vbias) i(vdd) i(vtx) v(vdd) v(vtx)
-tran 50p 0.78u 0 50p
+tran 50p 0.71u 0 50p
 wrdata slopes300.txt v(gate) v(vbias) i(vdd) i(vtx) v(vdd) v(vtx)
 .endc
 .end

@@ -5,12 +5,16 @@ nampulse start-up: supplies ramped from 0 V with RST high, then idle codes
 vdd VDD 0 PWL(0 0 100n {vdd})
 vtx VTX 0 PWL(0 0 100n {vtx})
 
+.options klu
+
+* 100 ps steps move this mean-offset figure by under 1 mV against 50 ps, at about 40% less CPU
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(gate) v(vbias) i(vdd) i(vtx) v(vdd) v(vtx)
-tran 50p 2.11u 0 50p
+tran 100p 2.11u 0 100p
 wrdata startup.txt v(gate) v(vbias) i(vdd) i(vtx) v(vdd) v(vtx)
 .endc
 .end

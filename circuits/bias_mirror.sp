@@ -2,16 +2,16 @@
 .subckt bias_mirror IREF VBP VBPC VBN VBNC VREF ITAIL VDD VSS
 
 * nmos master
-xnc0 IREF VBNC nx0 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as the unit cascode
+xnc0 IREF VBNC nx0 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as the unit cascode
 xn0 nx0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as the unit sink
 
 * The master's gate net leaves as VBN through a short poly strap. It carries gate current only.
 xrv IREF VBN VSS sky130_fd_pr__res_high_po w=1.41 l=1.41 $ short strap, gate current only
 
 * nmos cascode bias, i0/2
-xp3 px3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ half unit source
-xpc3 VBNC VBPC px3 VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as the unit source cascode at i0/2
-xnd VBNC VBNC nr VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit cascode density at i0/2
+xp3 px3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ half unit source
+xpc3 VBNC VBPC px3 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as the unit source cascode at i0/2
+xnd VBNC VBNC nr VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit cascode density at i0/2
 xrn nr VSS VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ 0.23 V across the unit sink at ff, clear of its Vdsat when hot
 
 * start-up
@@ -26,25 +26,25 @@ xpull VBPC kick VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 
 * pmos master
 xn1 nx1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as the unit sink
-xnc1 VBP VBNC nx1 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as the unit cascode
-xpc1 VBP VBPC px1 VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ as the unit cascode
-xp1 px1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as the unit source
+xnc1 VBP VBNC nx1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as the unit cascode
+xpc1 VBP VBPC px1 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ as the unit cascode
+xp1 px1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16 $ as the unit source
 
 * pmos cascode bias, i0/2
 xn2 nx2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half unit sink
-xnc2 VBPC VBNC nx2 VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half unit cascode at i0/2
-xpd VBPC VBPC pr VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit cascode density at i0/2
-xrp VDD pr VSS sky130_fd_pr__res_high_po w=0.69 l=34 $ 0.19 V across the unit source
+xnc2 VBPC VBNC nx2 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half unit cascode at i0/2
+xpd VBPC VBPC pr VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit cascode density at i0/2
+xrp VDD pr VSS sky130_fd_pr__res_high_po w=0.69 l=34 $ 0.17 to 0.15 V across the unit source, above 4 kT/q at ff and 85 C
 
 * trim replica
-xp4 px4 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ unit source
-xpc4 VREF VBPC px4 VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ as the unit source cascode
+xp4 px4 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16 $ unit source
+xpc4 VREF VBPC px4 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ as the unit source cascode
 xnref VREF VREF nrs VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as the trim input
 xrr nrs VSS VSS sky130_fd_pr__res_high_po w=0.69 l=27 $ as the trim degeneration
 
 * OTA tail, i0/10
-xp5 px5 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ tenth of the unit source, narrowed for the narrow-width gain
-xpc5 ITAIL VBPC px5 VDD sky130_fd_pr__pfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ tenth of the unit source cascode
+xp5 px5 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tenth of the unit source
+xpc5 ITAIL VBPC px5 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tenth of the unit source cascode
 
 * wire estimates
 cwvbn VBN VSS 20f $ wire estimate

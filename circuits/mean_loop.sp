@@ -7,8 +7,10 @@ xrstp RSTB RST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 crstb RSTB VSS 2f   $ wire estimate
 
 * low-pass from GATE
-xrlp GATE FILT VSS sky130_fd_pr__res_high_po w=0.35 l=110   $ 110 kohm, pole near 11 MHz with clp and the pair
-xclp FILT VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7            $ about 110 fF, the input pair adds the rest
+* Above its pole the low-pass loads GATE with its resistor alone, to a node that holds the mean,
+* so its current follows the gate level and bends the slopes. The resistor is large for that
+* reason, and its own end capacitance with the pair sets the pole.
+xrlp GATE FILT VSS sky130_fd_pr__res_high_po w=0.35 l=550   $ 550 kohm, pole near 5 MHz, 0.6 uA at 0.3 V off the mean
 cfilt FILT VSS 3f   $ wire estimate
 
 * tail bias
@@ -30,8 +32,7 @@ cvctl VCTL VSS 5f   $ wire estimate
 * 1.15 uA, so it is silent within 80 to 100 mV of balance and adds about 0.4 uA at 0.3 V.
 * Its mirrors are standard Vt: lvt ones leak tens of nA at 85 C from the parked diodes.
 * It sees the gate through its own slower low-pass, so burst peaks stay inside its dead band.
-xrla GATE FILTA VSS sky130_fd_pr__res_high_po w=0.35 l=220   $ 220 kohm, pole near 4 MHz
-xcla FILTA VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9            $ about 0.17 pF
+xrla GATE FILTA VSS sky130_fd_pr__res_high_po w=0.35 l=1100   $ 1.1 Mohm, pole near 1.5 MHz with its end capacitance and the pair
 cfilta FILTA VSS 2f   $ wire estimate
 xmta SA ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ half the diode, 1 uA
 xmtb SB ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ half the diode, 1 uA
@@ -56,8 +57,8 @@ cdb DB VSS 2f       $ wire estimate
 cnb NB VSS 2f       $ wire estimate
 
 * zero
-xrz VCTL ZN VSS sky130_fd_pr__res_high_po w=0.35 l=127      $ 128 kohm, crossover near 1.1 MHz
-xcz ZN VSS sky130_fd_pr__cap_mim_m3_1 w=56 l=56              $ 6.3 pF, zero near fc/5 so the tail settles within the burst settle
+xrz VCTL ZN VSS sky130_fd_pr__res_high_po w=0.35 l=95      $ 96 kohm, crossover near 1.1 MHz with the 1.2 gain trim
+xcz ZN VSS sky130_fd_pr__cap_mim_m3_1 w=62 l=62              $ 7.7 pF, zero near fc/5 so the tail settles within the burst settle
 czn ZN VSS 5f       $ wire estimate
 
 * reset: hold GATE at VBIAS through a resistor
@@ -81,7 +82,7 @@ xszp VCTL RSTB ZN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=
 * VBIAS, so the lvt output switch sees a negative gate drive from both sides and leaks nothing.
 xmrt RTAILM ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58   $ about 35x the diode
 xmrs RTAIL RST RTAILM VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58    $ tail switch
-xm5 RMIR GATE RTAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58       $ matched pair, gm near 0.5 mS sets the reset loop's unity gain
+xm5 RMIR RIN RTAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58       $ matched pair, gm near 0.5 mS sets the reset loop's unity gain
 xm6 ROUT VBIAS RTAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58      $ matched pair, gm near 0.5 mS sets the reset loop's unity gain
 xm7 RMIR RMIR VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58    $ standard Vt, an lvt output leaks tens of nA at 85 C
 xm8 ROUT RMIR VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58    $ standard Vt, an lvt output leaks tens of nA at 85 C
@@ -90,6 +91,14 @@ xson ROUT RST ZN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xsop ROUT RSTB ZN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ output switch, lvt, about 5 kohm at ss and cold
 xspk ROUT RSTB VBIAS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ parks ROUT after reset
 crmir RMIR VSS 2f   $ wire estimate
+
+* reset amplifier input, connected to GATE only while RST is high
+* Wired straight to GATE, xm5 followed the gate as a source follower into its floating tail
+* (RTAIL moved 280 mV) and loaded GATE with a capacitance that changed with the level.
+xrinn RIN RST GATE VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ lvt, a few kohm against the pair's 0.1 pF
+xrinp RIN RSTB GATE VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ lvt, passes the upper gate range at ss
+xrinpk RIN RSTB VBIAS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ parks the input on VBIAS after reset
+crin RIN VSS 2f     $ wire estimate
 crout ROUT VSS 2f   $ wire estimate
 
 .ends

@@ -55,8 +55,17 @@ Cascoded diode in the trim mirror
    It made Newton fail at every DC point, so the NMOS trim mirror uses a plain diode.
 
 ITAIL too high
-   The narrow copy device gave 2.46 uA through the narrow-width effect. It was narrowed to
-   3.2 um and now gives 2.04 to 2.13 uA over the three corners.
+   The narrow copy device gave 2.46 uA through the narrow-width effect, and was narrowed to
+   3.2 um. Since the unit source became 80/0.5 the copy is 8/0.5 and gives 2.18 to 2.19 uA at
+   tt, ss and ff (operating point of the loop bench), which the loop figures include.
+
+Trim left on at ff
+   At VCTL = 0.35 V the trim still passed 0.154 unit at ff (``trim`` bench), because the lvt
+   input device's threshold is about 0.2 V lower there than at ss, while at ss the top end had
+   only 0.07 unit over the 1.9 units it must reach. The PMOS mirror now has a gain of 1.2 and a
+   0.2 i0 sink takes an offset off its output, so one unit still flows at VREF. The trim reads
+   0.008 unit at the bottom at ff and 2.18 units at the top at ss. The loop gain rose by the
+   same 1.2, which Rz took back (see "Loop retuning").
 
 Output resistance at GATE
    The first cut gave 0.46 Mohm at tt and 0.22 Mohm at ff over GATE 0.55 to 1.25 V
@@ -67,12 +76,13 @@ Output resistance at GATE
    bench now reads 1.6 Mohm or more at every corner.
 
 Reversal charge and the D nodes
-   The first cut lost about 0.4 unit on the step after a -7 to +7 reversal (about 39 fC). The D
-   node of each switch pair sits near VDD - Vth while the bit is off and follows GATE while it is
-   on, so every turn-on dumps C_D (V_off - V_gate) onto GATE. Moving the switch pair below the
-   cascodes made it worse (-1.1 unit), because the GATE-side cascode then turns fully off and its
-   channel charge is rebuilt at every turn-on. The order was kept, and the edge row at ss met after
-   the bias fix above (-0.07 and +0.28 unit, whole chain).
+   The first cut lost about 0.4 unit on the step after a -7 to +7 reversal, and this note first
+   put it down to D-node charge dumped at each turn-on. That was wrong. Probing the edges bench
+   at ss showed the two switching directions crossing 1 ps apart and the D nodes moving only 50 to
+   100 mV at a reversal, and the first and held steps lying on one slope-against-level curve. The
+   measured causes are in "Slopes that follow the gate level" below. Moving the switch pair below
+   the cascodes made it worse (-1.1 unit), because the GATE-side cascode then turns fully off and
+   its channel charge is rebuilt at every turn-on, so the order was kept.
 
 VBNC kicks
    The D nodes couple into VBNC through the cascode overlap capacitance. When every bit switches
@@ -89,13 +99,58 @@ D-node charge in the waveform
    for output resistance and is the one used. The slew assist of the mean loop added about 3 mV
    (24.3 mV), and the sign-off run reads 24.5 mV.
 
-Edge fidelity at ss (open)
-   The step after a -7 to +7 reversal at ss is 0.38 unit larger than the held +7 step (whole
-   chain, ``edges`` at ss), against 0.3. Attempts so far: the first cut gave -0.40 and +0.40;
-   switches below the cascodes gave -1.1 and +0.8 (block bench); a shared GATE-side cascode gave
-   -0.75 and +0.23 (block bench); 20/1 cascodes gave -0.07 and +0.28, which met the row but cost
-   the typical burst 11 mV; and a lower driver crossing (lvt upper stack devices) moved it by
-   less than 0.01. The row stays open.
+Slopes that follow the gate level
+   The edges bench at ss read -0.25 and +0.38 unit. The block bench ``levels``
+   (``benches/blocks/levels.sp``, the whole chain, local slope where the gate crosses 0.6, 0.9
+   and 1.2 V inside a +-7 period) showed why: on the first-cut schematic at tt the +7 slope read
+   7.37, 7.01 and 6.62 units at the three levels and the -7 slope -6.48, -6.99 and -7.33, so the
+   net current fell with the gate level at both codes. Four causes were measured, each with the
+   nodes probed in the same bench and the currents into GATE split with zero-volt sources in a
+   copy of the schematic.
+
+   The mean loop's input low-passes (110 and 220 kohm to nodes that hold the mean) loaded GATE
+   as 73 kohm above their poles. The main low-pass is now 550 kohm with no capacitor, because the
+   kit's resistor puts half of its own capacitance at each end and that, with the pair, sets a
+   pole near 5 MHz. The slew assist has its own 1.1 Mohm from GATE. On the same bench that took the
+   +7 spread at tt from 0.75 to 0.39 unit.
+
+   VBPC followed GATE by 22 mV peak to peak through the cascodes' gate-drain overlap, and the
+   source current with it. Two PMOS capacitors of 3.4 pF from VBPC to VDD bring it to 3.9 mV.
+
+   The reset amplifier's input device sat on GATE with its tail floating while RST was low, so it
+   followed the gate as a source follower (its tail node moved 280 mV). A transmission gate now
+   connects it only during RST and parks it on VBIAS otherwise. The tail node then moves 12 mV.
+   The slopes moved by less than 0.02 unit, but the gate no longer sees a device that turns on
+   and off with its level.
+
+   At ss the source cascode ran short of Vds at the top of the range, and its drain capacitance
+   seen from GATE grew from 97 fF at 0.6 V to 165 fF at 1.2 V (from the split currents). The unit
+   source is now 80/0.5 in weak inversion and the cascode 40/0.5, so the cascode keeps about
+   0.2 V at 1.25 V and 1.62 V. The bias resistor that sets the source's Vds was kept at 0.17 V,
+   because 0.13 V put the source at the edge of saturation at ff and 85 C, and the gate output
+   resistance in the loop bench fell to 0.64 Mohm.
+
+   What remains is the D-node capacitance (about 100 fF for the three D nodes). While a bit is
+   on, its D node follows GATE only while the on switch is in triode, which ends near 0.8 V at
+   tt and 1.1 V at ff, so the -7 slope is weaker low in the range. Narrower sink cascodes (6/0.5)
+   cut it by a fifth on the schematic but were not carried into the drawn core, whose placement
+   is set by the 10/0.5 cells. All-lvt switches moved the break point up and read worse at ff
+   (-0.154 unit in the slope set). Removing it needs switches that stay in saturation, with a
+   switch drive below VDD, which is a change of the plan and is not made here.
+
+Edge fidelity at ss
+   With the changes above the edges bench at ss reads -0.08 and +0.08 unit. Earlier attempts,
+   kept for the record: the first cut gave -0.40 and +0.40; switches below the cascodes gave -1.1
+   and +0.8 (block bench); a shared GATE-side cascode gave -0.75 and +0.23 (block bench); 20/1
+   cascodes gave -0.07 and +0.28, which met the row but cost the typical burst 11 mV; and a lower
+   driver crossing (lvt upper stack devices) moved it by less than 0.01.
+
+Slope set against the level of each code
+   The slopes bench takes the +7 step in the upper half of the range and the -7 step in the
+   lower half, so the endpoint fit sees their difference as an offset of the middle codes. Once
+   the source side was flat and the D-node side was not, the middle codes read low on the
+   schematic: -0.104 unit at tt and -0.125 at ff with 10/0.5 sink cascodes, -0.094 and -0.116
+   with 6/0.5. The drawn core is smaller in this respect (see the results table).
 
 Gate node above 2 pF
    The longer source cascodes added about 0.12 pF of drain on GATE, and the fitted unit step fell
@@ -135,7 +190,11 @@ Loop retuning
    With the real pump the first loop crossed at 1.35 MHz with 56 deg. Rz was lowered to 128 kohm,
    the low-pass pole raised to about 11 MHz, and Cz set for a zero near fc/5 (6.3 pF). A zero at
    fc/7 gave 68 deg but a slow tail that was still settling in the measured window of the burst.
-   The loop bench now reads 64 to 65 deg and 1.0 to 1.2 MHz at every corner.
+   The larger input resistor of the low-pass (see "Slopes that follow the gate level") brought
+   the pole down to about 5 MHz and, with the slew assist's filter still cascaded on it, the
+   margin to 42 deg. The slew assist now has its own resistor from GATE, Rz is 96 kohm for the
+   1.2 gain of the trim, and Cz is 7.7 pF. The loop bench reads 62.6 to 63.2 deg and 0.92 to
+   1.16 MHz at tt, ss and ff.
 
 Clock, latches and drivers
 --------------------------
@@ -178,3 +237,27 @@ Transient step size
    With a 200 ps step limit the slope errors at tt moved by 0.03 unit against a 20 ps run. A 50 ps
    limit agrees with 20 ps to within 0.005 unit and takes a quarter of the CPU time of the first
    decks, which forced 20 ps steps through their print step.
+
+Cheaper transient settings
+   The edges bench at ss was rerun with cheaper settings and compared with the 50 ps run (-0.246
+   and +0.376 unit). A 100 ps step limit took about 45% less CPU but moved the step after a +7 to
+   -7 reversal to -0.219 unit. With KLU, a 75 ps limit moved the other reversal to +0.402 unit,
+   and bypass moved both by more than 0.08 unit. At 100 ps the slopes bench moved its worst slope
+   error by 0.012 unit at tt and 0.011 unit at ss. KLU alone moved no edge, slope or burst figure
+   by more than 0.007 unit or 0.15 mV, so every transient bench selects it. The mean-offset
+   benches (mean, recovery and startup) average the gate over 50 to 300 periods, and at 100 ps
+   they moved by under 1 mV at every corner, so they run with a 100 ps step limit.
+
+Recovery start at ff
+   The recovery bench used to start from the operating point of a static +1 code with RST low.
+   At ff the trim absorbs that unit, so the loop balanced there (VCTL 0.99 V, GATE 0.90 V) and no
+   railed start was shown. A static +7 code is beyond the trim at every corner. VCTL now starts
+   within 13 mV of VDD at ss and ff and stays there until RST rises. At tt it starts at VDD with
+   the first circuit and at 0 V with the present one, and there VCTL has risen to 0.32 V by the
+   time RST rises, still below the 0.35 V at which the trim leaves zero.
+
+Mean settle at ff
+   We tried a 200-period settle on the mean bench, dropping 100 periods of the code stream so the
+   measured window kept its codes. At ff the figure moved from -8.7 to -11.5 mV, more than a
+   tenth of its margin. The same codes with the 300-period settle and KLU read -8.7 mV again, so
+   the loop is still settling 140 periods after RST. The bench keeps its 300-period settle.

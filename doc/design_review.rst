@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading and hand calculation only. Each row
 below is a fault that was shown with a concrete case, the fix that went into the plan or the
 circuit, and the test or signoff run that now covers it. Rows R1 to R12 come from the first review
-of the plan and rows S1 to S4 from a second reading of the revised plan. Severity is "serious" when
-a row of the specification would fail, and "minor" when only margin is lost.
+of the plan and rows S1 to S4 from a second reading of the revised plan. Rows C1 to C6 come from a
+review of the first transistor circuit, which reran it and probed its nodes; the figures in them
+are from the schematic. Severity is "serious" when a row of the specification would fail, and
+"minor" when only margin is lost.
 
 .. list-table::
    :header-rows: 1
@@ -132,5 +134,50 @@ a row of the specification would fail, and "minor" when only margin is lost.
      - An RST switch bypasses Rz, so the reset amplifier drives Cz itself.
      - ``startup`` (supplies ramped, every node from 0 V, RST released 60 periods after the ramp)
        and the project's own row ``reset_recovery`` (a 60-period RST pulse from the operating point
-       that a static +1 code leaves with RST low). That point has VCTL at 0 V at tt and at VDD at
-       ss, but at ff the loop balances there, so no railed start is shown at ff yet.
+       that a static +7 code leaves with RST low). No trim setting takes seven units, so VCTL
+       starts on a rail at tt, ss and ff.
+   * - C1
+     - The net slope follows the gate level. In the edges bench at ss the +7 slope fell from 7.64
+       units at 0.6 V to 6.72 at 1.2 V and the -7 slope grew from 6.84 to 7.45, so edge_fidelity
+       read -0.25 and +0.38 unit.
+     - serious
+     - Measured causes and fixes (see the design notes, "Slopes that follow the gate level"): the
+       loop's low-passes loaded GATE as 73 kohm (now 550 kohm and 1.1 Mohm), VBPC followed GATE by
+       22 mV (now 6.8 pF of MOS capacitance to VDD, 3.9 mV), the reset amplifier's input followed
+       GATE (now switched in only during RST), and the source cascode ran short of Vds at the top
+       at ss (now 80/0.5 under 40/0.5). The D-node capacitance, seen only while the on switch is
+       in triode, still weakens the -7 slope low in the range by about 0.3 unit, so the three
+       levels are not yet within +-0.1 unit of each other.
+     - Block bench ``levels`` at tt, ss and ff; ``edge_fidelity`` at ss (-0.08 and +0.08 unit in a
+       single run); the waveform and slope-set rows.
+   * - C2
+     - reset_recovery started from a static +1 code, which the trim absorbs at ff, so no railed
+       start was shown there.
+     - serious
+     - The bench starts from a static +7 code, which no trim setting absorbs, so VCTL starts on its
+       upper rail at every corner.
+     - ``reset_recovery`` at tt, ss and ff.
+   * - C3
+     - The schematic sign-off alone took 226 CPU minutes, before the extracted core, the model and
+       the flow.
+     - serious
+     - Transient benches use KLU, settles were shortened where the figures held (see the design
+       notes, "Benches"), and the CPU time of every bench is recorded in the datasheet.
+     - The wall time printed by ``.ci/run``; the datasheet's CPU table.
+   * - C4
+     - trim_reaches_zero missed at ff (0.154 unit at VCTL = 0.35 V).
+     - minor
+     - A 1.2 gain trim mirror with a 0.2 i0 offset sink, and Rz lowered to keep the crossover.
+     - ``trim_reaches_zero`` and ``trim_reaches_two`` at tt, ss and ff.
+   * - C5
+     - Datasheet block figures came from benches with ideal stand-ins for neighbouring blocks.
+     - minor
+     - Each block figure in the datasheet names the stand-ins of its bench.
+     - The datasheet's block table.
+   * - C6
+     - OTA DC gain 39.3 dB and offset 11.2 mV at 3 sigma against the plan's 40 dB and 10 mV.
+     - minor
+     - None. The OTA was not changed by C1. The block AC bench now reads 39.3 to 43.7 dB and
+       3.43 mV sigma (10.3 mV at 3 sigma) over 10 fixed-seed samples at tt, and the rows these
+       lines serve (mean hold and its mismatch run, loop margin) are met.
+     - ``benches/blocks/mean_loop_ac.sp`` with 10 samples; ``mean_hold_mismatch``.

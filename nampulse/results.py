@@ -24,14 +24,16 @@ def read_table(path):
     return rows
 
 
-def markdown(rows, run):
+def markdown(tables, run):
+    """One table of every row; tables maps each configuration to the rows of its run."""
     out = [f"Figures from {run}. \"Where\" is the corner (or mismatch sample) of the worst value.",
            "",
-           "| Row | Limit | Worst | Unit | Where | Status |",
-           "|---|---|---|---|---|---|"]
-    for row in rows:
-        out.append(f"| {row['Row']} | {row['Limit']} | {row['Worst'] or '-'} | {row['Unit']} | "
-                   f"{row['Where'] or '-'} | {row['Status']} |")
+           "| Configuration | Row | Limit | Worst | Unit | Where | Status |",
+           "|---|---|---|---|---|---|---|"]
+    for config, rows in tables.items():
+        for row in rows:
+            out.append(f"| {config} | {row['Row']} | {row['Limit']} | {row['Worst'] or '-'} | "
+                       f"{row['Unit']} | {row['Where'] or '-'} | {row['Status']} |")
     return "\n".join(out)
 
 
@@ -45,11 +47,19 @@ def update(readme, table_text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--table", default="build/signoff/nampulse/spec/table.md")
+    parser.add_argument("--table", action="append", metavar="CONFIG=TABLE",
+                        help="a configuration's name and the table its run left (repeatable)")
     parser.add_argument("--readme", default="README.md")
-    parser.add_argument("--run", default=f"`signoff run signoff/nampulse.toml`, {date.today().isoformat()}")
+    parser.add_argument("--run", default=f"`signoff run` on each configuration, {date.today().isoformat()}")
     args = parser.parse_args(argv)
-    update(args.readme, markdown(read_table(args.table), args.run))
+    pairs = args.table or [f"{name}=build/signoff/{name}/spec/table.md" for name in ("pump_core", "nampulse")]
+    tables = {}
+    for pair in pairs:
+        config, sep, path = pair.partition("=")
+        if not sep or not config or not path:
+            raise ValueError(f"--table wants CONFIG=TABLE, not {pair}")
+        tables[config] = read_table(path)
+    update(args.readme, markdown(tables, args.run))
 
 
 if __name__ == "__main__":

@@ -58,7 +58,7 @@ def burst_stimulus(case, periods=700, window=(400, 700)):
     return Stimulus("burst", 5e-9, codes, RESET_PERIODS, window, notes={"case": str(case)})
 
 
-def slopes_stimulus(name="slopes", period=5e-9, settle=100, rounds=4):
+def slopes_stimulus(name="slopes", period=5e-9, settle=80, rounds=4):
     """Each code between its negations, every code in every round, so a slow drift of the trim
     spreads over all codes instead of bending the slope set."""
     codes = idle(settle)
@@ -102,12 +102,13 @@ def startup_stimulus(periods=400, ramp=100e-9, release_periods=RESET_PERIODS):
                     supply_ramp=ramp)
 
 
-def recovery_stimulus(periods=400, rail_periods=20):
-    """RST pulsed from the operating point that a static +1 code leaves with RST low.
+def recovery_stimulus(periods=400, rail_periods=20, rail_code=code_of(7)):
+    """RST pulsed from the operating point that a static +7 code leaves with RST low.
 
-    That point has VCTL at 0 V at tt and at VDD at ss, but at ff the loop balances there.
+    Seven units of surplus are more than the trim can take at any corner (it reaches about
+    2 units, 3.9 at ff), so that point has VCTL on a rail at every corner.
     """
-    codes = [IDLE[0]] * rail_periods + idle(periods - rail_periods)
+    codes = [rail_code] * rail_periods + idle(periods - rail_periods)
     return Stimulus("recovery", 5e-9, codes, rail_periods + RESET_PERIODS, (350, 400),
                     reset_start=rail_periods)
 

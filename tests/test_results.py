@@ -14,21 +14,25 @@ def test_table_goes_between_the_markers(tmp_path):
     table.write_text(TABLE)
     readme = tmp_path / "README.md"
     readme.write_text(f"# x\n\n{results.BEGIN}\nold\n{results.END}\n\nafter\n")
-    results.main(["--table", str(table), "--readme", str(readme), "--run", "a run"])
+    results.main(["--table", f"core={table}", "--table", f"top={table}", "--readme", str(readme),
+                  "--run", "a run"])
     text = readme.read_text()
     assert "old" not in text and text.endswith("after\n")
-    assert "| gate error, peak | at most 30 | 18.449 | mV | tt | met on the schematic |" in text
-    assert "| loop margin | at least 55 | - | deg | - | not measured |" in text
+    assert "| core | gate error, peak | at most 30 | 18.449 | mV | tt | met on the schematic |" in text
+    assert "| top | loop margin | at least 55 | - | deg | - | not measured |" in text
+    assert text.index("| core | gate error") < text.index("| top | gate error")
 
 
-def test_missing_markers_or_garbled_table_fail(tmp_path):
+def test_missing_markers_garbled_table_or_unnamed_table_fail(tmp_path):
     table = tmp_path / "table.md"
     table.write_text(TABLE)
     readme = tmp_path / "README.md"
     readme.write_text("# x\n")
     with pytest.raises(ValueError):
-        results.main(["--table", str(table), "--readme", str(readme)])
-    table.write_text(TABLE.replace("| 18.449 | mV |", "| 18.449 |"))
+        results.main(["--table", f"top={table}", "--readme", str(readme)])
     readme.write_text(f"{results.BEGIN}\n{results.END}\n")
     with pytest.raises(ValueError):
         results.main(["--table", str(table), "--readme", str(readme)])
+    table.write_text(TABLE.replace("| 18.449 | mV |", "| 18.449 |"))
+    with pytest.raises(ValueError):
+        results.main(["--table", f"top={table}", "--readme", str(readme)])

@@ -2,7 +2,7 @@ import numpy as np
 
 from nampulse.encoder import slope_of
 from nampulse.stimulus import (IDLE, RESET_PERIODS, edges_stimulus, mean_stimulus, pwl_lines,
-                               slopes_stimulus, source_lines, startup_stimulus)
+                               recovery_stimulus, slopes_stimulus, source_lines, startup_stimulus)
 
 
 def test_mean_stream_is_zero_mean_and_stays_centred():
@@ -56,3 +56,13 @@ def test_startup_holds_reset_through_the_ramp():
     reset = lines[lines.index("vrst rst_drv 0 PWL("):]
     assert reset[1:3] == ["+ 0n 0", "+ 100.0000n {vdd}"]
     assert stimulus.clock_edges()[0] == 100e-9 + 0.5 * stimulus.period
+
+
+def test_recovery_starts_past_the_trim_range():
+    stimulus = recovery_stimulus()
+    held = slope_of(stimulus.codes[:stimulus.reset_start])
+    assert stimulus.reset_start > 0 and set(held.tolist()) == {7}
+    assert stimulus.reset_periods == stimulus.reset_start + RESET_PERIODS
+    lines = source_lines(stimulus)
+    reset = lines[lines.index("vrst rst_drv 0 PWL("):]
+    assert reset[1] == "+ 0.0000n 0"

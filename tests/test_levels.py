@@ -1,0 +1,54 @@
+import numpy as np
+import pytest
+
+from nampulse.encoder import code_of, slope_of
+from nampulse.levels import level_slopes, levels_stimulus, main
+from nampulse.measure import Refused
+from tests.synthetic import write_table
+
+
+def bent_gate(stimulus, bend_plus, bend_minus, delay=0.5e-9, unit=0.05, points=400):
+    """Gate whose +7 slope falls by bend_plus and whose -7 slope grows by bend_minus per volt
+    above 0.9 V, both relative; every other code is ideal."""
+    period = stimulus.period
+    codes = np.asarray(stimulus.codes)
+    edges = stimulus.clock_edges() + delay
+    time = np.linspace(0.0, stimulus.stop_time(), codes.size * points + 1)
+    gate = np.empty_like(time)
+    level = 0.9
+    step = time[1] - time[0]
+    for k, t in enumerate(time):
+        gate[k] = level
+        period_index = int(np.searchsorted(edges, t, side="right")) - 1
+        if 0 <= period_index < codes.size:
+            code = codes[period_index]
+            rate = slope_of([code])[0] * unit / period
+            if code == code_of(7):
+                rate *= 1 - bend_plus * (level - 0.9)
+            elif code == code_of(-7):
+                rate *= 1 + bend_minus * (level - 0.9)
+            level += rate * step
+    return time, gate
+
+
+def test_bent_slopes_are_read_at_each_level_and_sign():
+    stimulus = levels_stimulus(settle=10, rounds=2)
+    time, gate = bent_gate(stimulus, bend_plus=0.2, bend_minus=-0.1)
+    slopes, unit, delay = level_slopes(time, gate, stimulus)
+    plus, minus = code_of(7), code_of(-7)
+    assert slopes[plus, 0.6] == pytest.approx(7 * 1.06, abs=0.03)
+    assert slopes[plus, 1.2] == pytest.approx(7 * 0.94, abs=0.03)
+    assert slopes[minus, 0.6] == pytest.approx(-7 * 1.03, abs=0.03)
+    assert slopes[minus, 1.2] == pytest.approx(-7 * 0.97, abs=0.03)
+    assert unit * 5e-9 == pytest.approx(0.05, rel=0.01)
+    assert delay == pytest.approx(0.5e-9, abs=0.02e-9)
+
+
+def test_flat_gate_or_missing_column_gives_no_figure(tmp_path, capsys):
+    stimulus = levels_stimulus(settle=10, rounds=2)
+    time = np.linspace(0.0, stimulus.stop_time(), 20001)
+    with pytest.raises(Refused):
+        level_slopes(time, np.full_like(time, 0.9), stimulus)
+    write_table(tmp_path / "levels.txt", {"time": time, "v(vdd)": np.full_like(time, 1.8)})
+    assert main(["--folder", str(tmp_path)]) == 1
+    assert "no figure" in capsys.readouterr().err

@@ -57,9 +57,13 @@ Figures from `signoff run signoff/nampulse.toml` in `.ci/run` on a clean clone (
 | mean gate against the bias pin after a 60-period RST pulse given while the loop sits at its rail | at least -20, at most 20 | 12.141 | mV | ss | met on the schematic |
 <!-- end of results -->
 
-The reset_recovery row starts from the operating point that a static +1 code leaves with RST low.
-VCTL sits at 0 V there at tt and at VDD at ss, but at ff the loop balances, so the row shows no
-railed start at ff. The figures in the table are from the schematic. No layout is drawn yet, and the behavioural
+The reset_recovery row starts from the operating point that a static +7 code leaves with RST low.
+No trim setting takes seven units, so VCTL sits on a rail there at every corner, and the bench then
+pulses RST for 60 periods. With the present circuits VCTL reads 0.2 mV at tt, 1.620 V at ss and
+1.967 V at ff in that operating point. The table's figure for that row is from the earlier start
+(a static +1 code, which left the loop balanced at ff with VCTL at 0.99 V). Single `signoff sim`
+runs of the present bench on the schematic read 1.2 mV at tt, 7.5 mV at ss and -7.3 mV at ff.
+The figures in the table are from the schematic. No layout is drawn yet, and the behavioural
 model, the sequencer and its flow are not built yet; those rows are on the open list. The plot
 below is the typical burst (gate against the encoder's reconstruction), written by
 `python3 -m nampulse.plot` from the `burst` bench at tt on the schematic.
@@ -75,30 +79,39 @@ runs the product tests and then the whole sign-off.
     make burst
     make test
 
-`make block BENCH=slopes CORNER=ss` runs one bench at one corner while designing.
+`make block BENCH=slopes CORNER=ss` runs one bench at one corner while designing, and
+`make blockbench BENCH=levels CORNER=ss` one of the block benches. `make layout` draws pump_core
+into `build/layout/` (the other targets call it), and `make crossings` runs each block's shortest
+bench at the crossings of the specification's ranges, outside CI (see `doc/crossings.rst`).
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`).
-`make test` ends with `signoff run signoff/nampulse.toml`, which runs every bench at the typical,
-slow and fast corners and in fixed-seed mismatch, and holds each figure to the limits in
-`signoff/nampulse.limits.toml`. Its last line is the verdict. Only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`, which also names
-the parts that are not built yet.
+`make test` draws pump_core and ends with `signoff run` on each configuration in `signoff/`.
+`signoff/pump_core.toml` checks the drawn core alone (DRC in KLayout and Magic, LVS against
+`circuits/pump_core.sp`, the planted layout fault, and the slope set with the core extracted).
+`signoff/nampulse.toml` runs every bench at the typical, slow and fast corners and in fixed-seed
+mismatch, with pump_core extracted from its layout and the other blocks on their schematics, and
+holds each figure to the limits in `signoff/nampulse.limits.toml`. The last line of each run is its
+verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list
+in `signoff/pending`, which also names the parts that are not built yet.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, and nampulse_top |
-| benches/ | plain ngspice decks; benches/blocks/ holds the block benches |
+| benches/ | plain ngspice decks; benches/blocks/ holds the block benches, benches/core/ the deck of the drawn core |
+| layout/ | the Magic script that draws pump_core, and the script that pictures it |
+| crossings/ | the configuration of the crossing runs, outside the sign-off |
 | nampulse/ | encoder, stimulus writer, measurements and plots (Python, numpy and scipy) |
 | tests/ | product tests; tests/cases/ holds the burst case, tests/faults/ the planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, plots |
 
-`signoff/nampulse.limits.toml` is a copy of the locked limits and is never edited here. The
-results table above is written by `python3 -m nampulse.results` from the table that
-`signoff run` leaves in `build/signoff/nampulse/spec/table.md`, and `doc/burst_tt.png` by
-`python3 -m nampulse.plot`. The stimulus under `build/stimulus` is written by
+`signoff/nampulse.limits.toml` and `signoff/pump_core.limits.toml` are copies of the locked limits
+and are never edited here. The results table above is written by `python3 -m nampulse.results` from
+the tables that `signoff run` leaves in `build/signoff/*/spec/table.md`, `doc/burst_tt.png` by
+`python3 -m nampulse.plot`, and `doc/pump_core_layout.png` by `layout/plot_layout.py` (KLayout's
+Python) from the built GDS. The stimulus under `build/stimulus` is written by
 `python3 -m nampulse.stimulus` from `tests/cases/burst.toml` before any bench runs.
