@@ -322,6 +322,60 @@ first and the last 20 periods of their window, so the edges bench keeps its 200 
 and startup rows name their settles, and the loop and trim benches take seconds, so they are left
 out of the sums. The design notes (section Benches) list what was tried.
 
-The schematic sign-off adds up to about 155 CPU minutes with these changes, against 210 before on
-the same count. That is still above the 130 minutes that would leave room for the extracted
-pump_core, the model bench and the flow in a CI run of 200 CPU minutes.
+On the schematic these changes bring the sign-off to about 155 CPU minutes, against 210 before on
+the same count.
+
+With pump_core extracted from its layout the runs are slower, because the extracted core holds 167
+devices against the schematic's 63: every finger is its own device, and 74 of them are the
+dummies of the sink array and the source row. The ``.ci/run`` on a clean clone of f4495e7 took
+41.4 minutes on 8 cores and 263 CPU minutes in all (``times`` at its end). The table gives the time
+from each run's deck to its log in that run, with eight runs sharing the machine, and the sum over
+the runs that CI makes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in CI
+     - Per run (min)
+     - Sum (min)
+   * - burst
+     - 3
+     - 10.2 to 11.0
+     - 32
+   * - slopes
+     - 23
+     - 3.3 to 4.1
+     - 83
+   * - slopes300
+     - 3
+     - 3.5 to 3.9
+     - 11
+   * - edges
+     - 1
+     - 4.9
+     - 5
+   * - mean
+     - 13
+     - 7.6 to 9.3
+     - 106
+   * - startup
+     - 3
+     - 5.6 to 6.8
+     - 18
+   * - recovery
+     - 3
+     - 5.1 to 5.5
+     - 16
+   * - loop, trim
+     - 6
+     - 0.1 to 0.2
+     - 1
+   * - slopes of ``signoff/pump_core.toml``
+     - 3
+     - 3.0 to 3.1
+     - 9
+
+That is over the 30 minutes and the 200 CPU minutes that CI must keep with the model and the flow
+still to come, so the CPU budget is still open (``ci_budget`` on ``signoff/pending``). The mean
+bench and its ten mismatch samples are the largest share, then the slope-set samples.

@@ -139,11 +139,11 @@ Slopes that follow the gate level
    switch drive below VDD, which is a change of the plan and is not made here.
 
 Edge fidelity at ss
-   With the changes above the edges bench at ss reads -0.08 and +0.08 unit. Earlier attempts,
-   kept for the record: the first cut gave -0.40 and +0.40; switches below the cascodes gave -1.1
-   and +0.8 (block bench); a shared GATE-side cascode gave -0.75 and +0.23 (block bench); 20/1
-   cascodes gave -0.07 and +0.28, which met the row but cost the typical burst 11 mV; and a lower
-   driver crossing (lvt upper stack devices) moved it by less than 0.01.
+   With the changes above the edges bench at ss reads -0.090 and +0.092 unit on the schematic.
+   Earlier attempts, kept for the record: the first cut gave -0.40 and +0.40; switches below the
+   cascodes gave -1.1 and +0.8 (block bench); a shared GATE-side cascode gave -0.75 and +0.23
+   (block bench); 20/1 cascodes gave -0.07 and +0.28, which met the row but cost the typical burst
+   11 mV; and a lower driver crossing (lvt upper stack devices) moved it by less than 0.01.
 
 Slope set against the level of each code
    The slopes bench takes the +7 step in the upper half of the range and the -7 step in the

@@ -148,22 +148,26 @@ are from the schematic. Severity is "serious" when a row of the specification wo
        at ss (now 80/0.5 under 40/0.5). The D-node capacitance, seen only while the on switch is
        in triode, still weakens the -7 slope low in the range by about 0.3 unit, so the three
        levels are not yet within +-0.1 unit of each other.
-     - Block bench ``levels`` at tt, ss and ff; ``edge_fidelity`` at ss (-0.08 and +0.08 unit in a
-       single run); the waveform and slope-set rows.
+     - Block bench ``levels`` at tt, ss and ff; ``edge_fidelity`` at ss (-0.094 and +0.069 unit
+       with pump_core extracted, in the CI run of f4495e7); the waveform and slope-set rows.
    * - C2
      - reset_recovery started from a static +1 code, which the trim absorbs at ff, so no railed
        start was shown there.
      - serious
-     - The bench starts from a static +7 code, which no trim setting absorbs, so VCTL starts on its
-       upper rail at every corner.
+     - The bench starts from a static +7 code, which no trim setting absorbs, so VCTL starts on a
+       rail at every corner (0 V at tt and VDD at ss and ff in the operating point on the
+       schematic).
      - ``reset_recovery`` at tt, ss and ff.
    * - C3
      - The schematic sign-off alone took 226 CPU minutes, before the extracted core, the model and
        the flow.
      - serious
-     - Transient benches use KLU, settles were shortened where the figures held (see the design
-       notes, "Benches"), and the CPU time of every bench is recorded in the datasheet.
-     - The wall time printed by ``.ci/run``; the datasheet's CPU table.
+     - Transient benches use KLU, the mean-offset benches a 100 ps step, and the slope benches a
+       shorter settle, where the figures held (see the design notes, "Benches"). That took the
+       schematic sign-off from about 210 to 155 CPU minutes, but the extracted core (167 devices,
+       74 of them dummies, against 63) made the CI run of f4495e7 take 41.4 minutes and 263 CPU
+       minutes, so this row is still open (``ci_budget`` on ``signoff/pending``).
+     - The wall and CPU time printed by ``.ci/run``; the datasheet's CPU tables.
    * - C4
      - trim_reaches_zero missed at ff (0.154 unit at VCTL = 0.35 V).
      - minor

@@ -1,0 +1,128 @@
+Crossings
+=========
+
+The sign-off corners put slow devices with slow passives at the low supply and cold, and fast
+devices with fast passives at the high supply and hot. The specification's ranges also allow the
+crossings below, so each block's shortest bench was run once at each of them, outside CI, with
+``make crossings`` (configuration ``crossings/crossings.toml``). Every figure on this page is from
+that run, made on 2026-12-21 with the circuits of commit f4495e7, with pump_core extracted from its
+layout and every other block on its schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - slow_cold
+     - ss
+     - 1.62 V
+     - -10 C
+     - typical
+   * - fast_hot_low
+     - ff
+     - 1.62 V
+     - 85 C
+     - low
+   * - slow_rc_low
+     - ss
+     - 1.62 V
+     - -10 C
+     - low
+   * - fast_rc_high
+     - ff
+     - 1.98 V
+     - 85 C
+     - high
+
+Figures
+-------
+
+The limit column is the specification's row that the figure serves, or the plan's budget line
+for the block benches. The edges row is specified at ss alone, so its figures here are for
+information.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - Limit
+     - slow_cold
+     - fast_hot_low
+     - slow_rc_low
+     - fast_rc_high
+   * - trim, trim_low_unit (worst)
+     - at most 0.1
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+   * - trim, trim_high_unit (least)
+     - at least 1.9
+     - 2.44
+     - 3.00
+     - 2.79
+     - 3.59
+   * - loop, phase_margin_deg
+     - at least 55
+     - 61.8
+     - 62.0
+     - 60.1
+     - 64.5
+   * - loop, crossover_mhz
+     - 0.5 to 1.5
+     - 0.96
+     - 1.09
+     - 1.04
+     - 0.97
+   * - slopes, slope_error_unit (worst)
+     - +-0.15
+     - -0.063
+     - -0.102
+     - -0.075
+     - -0.091
+   * - edges, reversal_error_unit (worst)
+     - +-0.3 (at ss)
+     - -0.109
+     - -0.271
+     - +0.151
+     - -0.232
+   * - startup, offset_mv
+     - +-20
+     - 10.8
+     - 10.8
+     - 8.8
+     - **42.5, missed**
+   * - timing_block, latency_cross_ns
+     - 0.85 (CLK to switch, at ss)
+     - 0.52
+     - 0.37
+     - 0.52
+     - 0.28
+   * - timing_block, capture_errors and missing_events
+     - 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - tx_block, gate_cap_min_ff to gate_cap_max_ff
+     - at most 80, change at most 20
+     - 53.7 to 70.5
+     - 64.9 to 74.6
+     - 53.7 to 70.5
+     - 64.5 to 70.1
+
+Startup at fast_rc_high
+-----------------------
+
+The startup bench misses its row at fast devices with high resistors and capacitors (42.5 mV
+against +-20 mV). A rerun of the same bench with VCTL and the Cz node saved shows why. The reset
+loop rings while RST is high (VCTL reaches 0.89 V, falls to 0.76 V and is still rising at 0.78 V
+when RST falls), so Cz is released about 25 mV short of the 0.80 V it settles at later. The gate
+then drifts up to 0.967 V about 0.6 us after release and comes back only at about 30 mV a
+microsecond, because an offset of 50 to 80 mV lies beyond the main OTA's linear range but inside
+the dead band of the slew assist, so only the OTA's 0.1 uA tail moves Cz. The case is kept on
+``signoff/pending`` as ``crossing_startup_fast_rc_high`` until the reset loop is damped at this
+corner.
