@@ -1,6 +1,6 @@
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
-PYTHON_EXE ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/nampulse.toml
 CORNER ?= tt
 RUN = build/signoff/nampulse.sim.$(1)/spec/$(1)/$(CORNER)

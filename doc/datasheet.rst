@@ -328,9 +328,11 @@ the same count.
 With pump_core extracted from its layout the runs are slower, because the extracted core holds 167
 devices against the schematic's 63: every finger is its own device, and 74 of them are the
 dummies of the sink array and the source row. The ``.ci/run`` on a clean clone of f4495e7 took
-41.4 minutes on 8 cores and 263 CPU minutes in all (``times`` at its end). The table gives the time
-from each run's deck to its log in that run, with eight runs sharing the machine, and the sum over
-the runs that CI makes.
+41.4 minutes on 8 cores and 263 CPU minutes in all (``times`` at its end), and the one on a clean
+clone of b51ed76, with the same circuits and benches and the same figures, 38.3 minutes and
+247 CPU minutes. The table gives the time
+from each run's deck to its log in the first of these runs, with eight runs sharing the machine,
+and the sum over the runs that CI makes.
 
 .. list-table::
    :header-rows: 1
@@ -377,5 +379,6 @@ the runs that CI makes.
      - 9
 
 That is over the 30 minutes and the 200 CPU minutes that CI must keep with the model and the flow
-still to come, so the CPU budget is still open (``ci_budget`` on ``signoff/pending``). The mean
-bench and its ten mismatch samples are the largest share, then the slope-set samples.
+still to come, and a 2-core machine would need about 125 minutes, over the 120 that a CI run may
+take, so the CPU budget is still open (``ci_budget`` on ``signoff/pending``). The mean bench and its
+ten mismatch samples are the largest share, then the slope-set samples.

@@ -261,3 +261,9 @@ Mean settle at ff
    measured window kept its codes. At ff the figure moved from -8.7 to -11.5 mV, more than a
    tenth of its margin. The same codes with the 300-period settle and KLU read -8.7 mV again, so
    the loop is still settling 140 periods after RST. The bench keeps its 300-period settle.
+
+Mean bench at 200 ps
+   With the core extracted we tried a 200 ps step limit on the mean bench. The figure moved by
+   0.61 mV at tt, 0.15 mV at ss and 0.55 mV at ff against 100 ps, and one run at tt took 4.2 CPU
+   minutes against 5.0, 16% less (single runs, two sharing the machine). That alone would not bring
+   CI within its budget, so the bench keeps 100 ps until the budget is reworked as a whole.

@@ -165,8 +165,9 @@ are from the schematic. Severity is "serious" when a row of the specification wo
      - Transient benches use KLU, the mean-offset benches a 100 ps step, and the slope benches a
        shorter settle, where the figures held (see the design notes, "Benches"). That took the
        schematic sign-off from about 210 to 155 CPU minutes, but the extracted core (167 devices,
-       74 of them dummies, against 63) made the CI run of f4495e7 take 41.4 minutes and 263 CPU
-       minutes, so this row is still open (``ci_budget`` on ``signoff/pending``).
+       74 of them dummies, against 63) made the CI runs of f4495e7 and b51ed76 take 41.4 and 38.3
+       minutes and 263 and 247 CPU minutes, so this row is still open (``ci_budget`` on
+       ``signoff/pending``).
      - The wall and CPU time printed by ``.ci/run``; the datasheet's CPU tables.
    * - C4
      - trim_reaches_zero missed at ff (0.154 unit at VCTL = 0.35 V).

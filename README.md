@@ -28,7 +28,7 @@ VBIAS -----------------------------^
 ## Results
 
 <!-- results: written by python3 -m nampulse.results, do not edit -->
-Figures from `signoff run` on each configuration in `.ci/run` on a clean clone of f4495e7 (2026-12-21); pump_core is extracted from its layout in both, and every other block is on its schematic. "Where" is the corner (or mismatch sample) of the worst value.
+Figures from `signoff run` on each configuration in `.ci/run` on a clean clone of b51ed76 (2026-12-21; the run of f4495e7 gave the same figures); pump_core is extracted from its layout in both configurations, and every other block is on its schematic. "Where" is the corner (or mismatch sample) of the worst value.
 
 | Configuration | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|---|
@@ -69,8 +69,8 @@ reset_recovery row starts from the operating point that a static +7 code leaves 
 no trim setting absorbs, so VCTL starts on a rail at every corner (0 V at tt and VDD at ss and ff,
 read from the operating point on the schematic). The crossings of the specification's ranges are in
 `doc/crossings.rst`. The plot below is the typical burst (gate against the encoder's
-reconstruction), written by `python3 -m nampulse.plot` from the `burst` run at tt of the same CI
-run.
+reconstruction), written by `python3 -m nampulse.plot` from the `burst` run at tt of the CI run
+of f4495e7.
 
 ![Typical burst, pump_core extracted](doc/burst_tt.png)
 
