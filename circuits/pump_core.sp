@@ -62,7 +62,7 @@ xti td VCTL ts VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.
 xrt ts VSS VSS sky130_fd_pr__res_high_po w=0.69 l=27 $ degeneration, about 12 kohm for Gt near 50 uS
 
 * trim mirrors
-* The input device's threshold moves about 0.2 V from ss to ff. An offset of 0.2 i0 taken off
+* The input device's Vgs at i0 moves 0.17 V from ss to ff (VREF). An offset of 0.2 i0 taken off
 * a 1.2 gain mirror cuts the trim off at the bottom of VCTL at ff and still reaches two units at ss.
 xtp1 td td VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low Vsg leaves the input headroom at 2 i0
 xtp2 tm td VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ gain 1.2, so 1.2 units less the offset leave one unit at VREF

@@ -60,12 +60,13 @@ ITAIL too high
    tt, ss and ff (operating point of the loop bench), which the loop figures include.
 
 Trim left on at ff
-   At VCTL = 0.35 V the trim still passed 0.154 unit at ff (``trim`` bench), because the lvt
-   input device's threshold is about 0.2 V lower there than at ss, while at ss the top end had
-   only 0.07 unit over the 1.9 units it must reach. The PMOS mirror now has a gain of 1.2 and a
-   0.2 i0 sink takes an offset off its output, so one unit still flows at VREF. The trim reads
-   0.008 unit at the bottom at ff and 2.18 units at the top at ss. The loop gain rose by the
-   same 1.2, which Rz took back (see "Loop retuning").
+   At VCTL = 0.35 V the trim still passed 0.154 unit at ff (``trim`` bench, schematic), while at ss
+   the top end had only 0.07 unit over the 1.9 units it must reach. The cause is the lvt input
+   device's spread: its replica in bias_mirror, at the same i0, reads a threshold of 0.62 V at ss
+   and 0.48 V at ff and puts VREF at 0.887 V and 0.717 V (operating point on the schematic). The
+   PMOS mirror now has a gain of 1.2 and a 0.2 i0 sink takes an offset off its output, so one unit
+   still flows at VREF. The trim reads 0.008 unit at the bottom at ff and 2.18 units at the top at
+   ss. The loop gain rose by the same 1.2, which Rz took back (see "Loop retuning").
 
 Output resistance at GATE
    The first cut gave 0.46 Mohm at tt and 0.22 Mohm at ff over GATE 0.55 to 1.25 V
@@ -106,7 +107,7 @@ Slopes that follow the gate level
    7.37, 7.01 and 6.62 units at the three levels and the -7 slope -6.48, -6.99 and -7.33, so the
    net current fell with the gate level at both codes. Four causes were measured, each with the
    nodes probed in the same bench and the currents into GATE split with zero-volt sources in a
-   copy of the schematic.
+   copy of the schematic. Every figure in this entry is from the schematic.
 
    The mean loop's input low-passes (110 and 220 kohm to nodes that hold the mean) loaded GATE
    as 73 kohm above their poles. The main low-pass is now 550 kohm with no capacitor, because the
