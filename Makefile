@@ -25,11 +25,17 @@ test: deps unit stimulus signoff
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# the drawn core alone, then the whole IP with the core extracted; both run even if one fails
+# the drawn core alone and the whole IP with the core extracted, side by side; each log is
+# printed once both have finished, and either one failing fails the target
 CONFIGS := signoff/pump_core.toml $(CONFIG)
 
 signoff: layout
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	mkdir -p build/signoff && rm -f build/signoff/*.status
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+		(signoff run $$config > build/signoff/$$name.log 2>&1; echo $$? > build/signoff/$$name.status) & \
+	done; wait
+	status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); cat build/signoff/$$name.log; \
+		test "$$(cat build/signoff/$$name.status)" = 0 || status=1; done; exit $$status
 
 # one bench at one corner while designing, for example make block BENCH=slopes CORNER=ss
 block: stimulus layout

@@ -111,8 +111,9 @@ Layout of pump_core
 
 pump_core is drawn by ``layout/pump_core.tcl`` in Magic from the kit's device generators and
 measures 89.0 by 184.1 um (16380 um2 in the signoff run of ``signoff/pump_core.toml``). The 14
-unit sinks sit in two rows of seven under a ring of dummies, in the order below, so the 2, 4 and
-8 i0 groups share one centroid. Each unit carries its cascode above it, and the D tracks are short
+unit sinks sit in two rows of seven, in the order below, so the 2, 4 and 8 i0 groups share one
+centroid. A dummy column stands at each side, a row of dummy cascodes below the array and a row of
+dummy sinks above it, so every working device has a dummy as its outer neighbour. Each unit carries its cascode above it, and the D tracks are short
 and spread apart, because every femtofarad on a D node weakens the -7 slope low in the gate range.
 
 ::

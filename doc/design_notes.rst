@@ -263,8 +263,34 @@ Mean settle at ff
    tenth of its margin. The same codes with the 300-period settle and KLU read -8.7 mV again, so
    the loop is still settling 140 periods after RST. The bench keeps its 300-period settle.
 
-Mean bench at 200 ps
-   With the core extracted we tried a 200 ps step limit on the mean bench. The figure moved by
-   0.61 mV at tt, 0.15 mV at ss and 0.55 mV at ff against 100 ps, and one run at tt took 4.2 CPU
-   minutes against 5.0, 16% less (single runs, two sharing the machine). That alone would not bring
-   CI within its budget, so the bench keeps 100 ps until the budget is reworked as a whole.
+Mean-offset benches at 200 ps
+   With the core extracted we tried a 200 ps step limit on the three mean-offset benches, against
+   100 ps, at tt, ss and ff. The mean figure moved by 0.61, 0.15 and 0.55 mV, the recovery figure
+   by 0.008, 0.017 and 0.039 mV and the startup figure by 0.06, 0.01 and 0.03 mV, all under a
+   tenth of each row's margin, for 15 to 17% less CPU a run. The three benches now run at 200 ps.
+
+Slope set still moving in the first rounds
+   The slopes bench used to average four rounds after an 80-period settle. A run of eight rounds
+   at tt, with VBNC and the loop nodes saved, showed the error of code 4 at -0.079 unit in the
+   first round, -0.094 in the second and -0.098 to -0.100 in the third to the eighth. VBNC fell by
+   8 mV over the first 300 ns of the pattern, because the cascode gates pick up the switching of
+   the D nodes, and it is steady from the third round on. The four-round average (-0.093 unit)
+   was therefore 0.006 unit kinder than the settled slope set. The bench now runs two unmeasured
+   rounds after a 64-period settle (60 of them RST) and measures the third, 164 periods in all
+   against 212, and reads -0.0995 unit at tt, -0.069 at ss and -0.101 at ff with the core
+   extracted.
+
+Step limit of the slope benches
+   Resampling a 50 ps slopes waveform onto a 100 ps grid moved the slope errors by up to 0.011
+   unit at tt, as much as a run at 100 ps did (0.006 to 0.012 unit). The limit is set by reading
+   the gate at the kink between two periods, not by the integration, and cubic or monotone
+   interpolation did no better on the 100 ps grid. The slopes, edges and burst benches keep 50 ps.
+
+Dummies of the sink array
+   Every dummy is its own device in the extracted netlist, and a dummy costs as much simulation
+   time as a working device. A slopes run at tt took 14% less time with the 74 dummies of the first
+   drawing deleted from the netlist. The bottom dummy row now holds only cascodes, which face the
+   sinks of the first working row, and the top dummy row only sinks, which face the cascodes of
+   the second, so 27 devices are gone (140 in the extracted core against 167). The side columns
+   keep both devices. Side by side on the same machine a slopes run at tt took 10% less time,
+   the slope errors moved by at most 0.0001 unit, and DRC and LVS stay clean.

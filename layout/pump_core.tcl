@@ -156,8 +156,13 @@ for {set row 0} {$row < $rows} {incr row} {
     for {set col 0} {$col < $cols} {incr col} {
         set net [lindex $sink_plan $row $col]
         set cx [expr {$col0 + $col * $pitch}]
-        device sink_${row}_$col sky130_fd_pr__nfet_01v8 $cx $my w $sink_w l $sink_l nf 1 guard 0
-        device casc_${row}_$col sky130_fd_pr__nfet_01v8 $cx $cy w $casc_wf l $casc_l nf $casc_nf guard 0
+        # the outer dummy rows keep only the device that faces the array
+        if {$net ne "x" || $row > 0} {
+            device sink_${row}_$col sky130_fd_pr__nfet_01v8 $cx $my w $sink_w l $sink_l nf 1 guard 0
+        }
+        if {$net ne "x" || $row < $rows - 1} {
+            device casc_${row}_$col sky130_fd_pr__nfet_01v8 $cx $cy w $casc_wf l $casc_l nf $casc_nf guard 0
+        }
         if {$net eq "x"} {
             # dummy: every terminal on one sheet of metal1
             set half [expr {max($sink_sx, $casc_sx) + 0.115}]

@@ -58,15 +58,19 @@ def burst_stimulus(case, periods=700, window=(400, 700)):
     return Stimulus("burst", 5e-9, codes, RESET_PERIODS, window, notes={"case": str(case)})
 
 
-def slopes_stimulus(name="slopes", period=5e-9, settle=80, rounds=4):
+def slopes_stimulus(name="slopes", period=5e-9, settle=64, warm=2, rounds=1):
     """Each code between its negations, every code in every round, so a slow drift of the trim
-    spreads over all codes instead of bending the slope set."""
+    spreads over all codes instead of bending the slope set.
+
+    The first rounds are not measured, because the sink cascode bias and the gate level are still
+    moving when the pattern starts.
+    """
     codes = idle(settle)
-    for _ in range(rounds):
+    for _ in range(warm + rounds):
         for code in range(8):
             codes += [code, 7 - code] * 2
     codes += idle(4)
-    return Stimulus(name, period, codes, RESET_PERIODS, (settle, len(codes) - 4))
+    return Stimulus(name, period, codes, RESET_PERIODS, (settle + warm * 32, len(codes) - 4))
 
 
 def edges_stimulus(settle=200, runs=20):

@@ -20,7 +20,16 @@ def test_slope_stream_holds_every_code_between_its_negations():
     window = codes[first:last]
     for code in range(8):
         after = [k for k in range(1, window.size) if window[k] == code and window[k - 1] == 7 - code]
-        assert len(after) >= 4
+        assert len(after) >= 3
+
+
+def test_slope_window_follows_two_unmeasured_rounds():
+    stimulus = slopes_stimulus()
+    codes = stimulus.codes
+    first, last = stimulus.window
+    assert last - first == 32
+    assert codes[first - 64:first - 32] == codes[first - 32:first] == codes[first:last]
+    assert first - 64 >= RESET_PERIODS
 
 
 def test_edge_stream_runs_two_by_two_around_the_bias():
