@@ -8,15 +8,15 @@ xn0 nx0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=4
 * The master's gate net leaves as VBN through a short poly strap. It carries gate current only.
 xrv IREF VBN VSS sky130_fd_pr__res_high_po w=1.41 l=1.41 $ short strap, gate current only
 
-* nmos cascode bias, i0/2
-xp3 px3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ half unit source
-xpc3 VBNC VBPC px3 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as the unit source cascode at i0/2
-xnd VBNC VBNC nr VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit cascode density at i0/2
-xrn nr VSS VSS sky130_fd_pr__res_high_po w=0.69 l=52 $ 0.23 V across the unit sink at ff, clear of its Vdsat when hot
+* nmos cascode bias, 2 i0
+xp3 px3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ two unit sources, so VBNC and its decoupling settle within RST
+xpc3 VBNC VBPC px3 VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ two unit source cascodes
+xnd VBNC VBNC nr VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit cascode density at 2 i0
+xrn nr VSS VSS sky130_fd_pr__res_high_po w=0.69 l=12.5 $ 0.23 V across the unit sink at ff, clear of its Vdsat when hot
 
 * start-up
 * While the loop is dead, IREF and so VBN float high and VBP sits near VDD, so the bias is sensed on VBP.
-xdetect_up detect VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ i0/5 once the master conducts
+xdetect_up detect VBP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 4 i0/5 once the master conducts, so the kick ends within 20 periods of the ramp at ff
 xdetect_down detect VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ i0/80, loses to the pull-up
 xdetect_cap detect VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ holds detect low while VDD ramps
 xkick_up kick detect VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ inverter, off with detect at VDD
@@ -30,11 +30,11 @@ xnc1 VBP VBNC nx1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 
 xpc1 VBP VBPC px1 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ as the unit cascode
 xp1 px1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16 $ as the unit source
 
-* pmos cascode bias, i0/2
-xn2 nx2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half unit sink
-xnc2 VBPC VBNC nx2 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half unit cascode at i0/2
-xpd VBPC VBPC pr VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit cascode density at i0/2
-xrp VDD pr VSS sky130_fd_pr__res_high_po w=0.69 l=34 $ 0.17 to 0.15 V across the unit source, above 4 kT/q at ff and 85 C
+* pmos cascode bias, 2 i0
+xn2 nx2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ two unit sinks, so VBPC and its 6.8 pF settle within RST
+xnc2 VBPC VBNC nx2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ two unit cascodes
+xpd VBPC VBPC pr VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ unit cascode density at 2 i0
+xrp VDD pr VSS sky130_fd_pr__res_high_po w=0.69 l=7.5 $ 0.18 to 0.15 V across the unit source, above 4 kT/q at ff and 85 C
 
 * trim replica
 xp4 px4 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16 $ unit source

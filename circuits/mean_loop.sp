@@ -72,23 +72,26 @@ chold HOLD VSS 2f   $ wire estimate
 
 * reset: bypass Rz so that Cz follows VCTL
 * Standard-Vt switches here add about 0.1 Mohm at ss and cold and limit the current that the
-* reset amplifier can put into Cz.
+* reset amplifier can put into Cz. The few kohm of the lvt pair stay in series with Cz and give
+* the reset loop a zero near its crossover.
 xszn VCTL RST ZN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ lvt, standard Vt reaches 0.1 Mohm at ss and cold
 xszp VCTL RSTB ZN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ lvt, about 5 kohm at ss and cold
 
-* reset amplifier on Cz, tail boosted while RST is high
-* The output reaches Cz through its own switch, which opens before the tail switch on a
-* falling RST, so the tail's collapse draws no charge from Cz. After reset ROUT is parked on
-* VBIAS, so the lvt output switch sees a negative gate drive from both sides and leaks nothing.
+* reset amplifier on VCTL, tail boosted while RST is high
+* The output drives VCTL, not Cz, through its own switch. Driving Cz directly left the reset loop
+* without a zero, and after the bias woke late at ss it rang through most of RST. The switch
+* opens before the tail switch on a falling RST, so the tail's collapse draws no charge. After
+* reset ROUT is parked on VBIAS (at ss and cold the park stays off and ROUT floats near 1.2 V),
+* so the lvt output switch sees a negative gate drive from both sides and leaks nothing.
 xmrt RTAILM ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58   $ about 35x the diode
 xmrs RTAIL RST RTAILM VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58    $ tail switch
 xm5 RMIR RIN RTAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58       $ matched pair, gm near 0.5 mS sets the reset loop's unity gain
 xm6 ROUT VBIAS RTAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58      $ matched pair, gm near 0.5 mS sets the reset loop's unity gain
-xm7 RMIR RMIR VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58    $ standard Vt, an lvt output leaks tens of nA at 85 C
-xm8 ROUT RMIR VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58    $ standard Vt, an lvt output leaks tens of nA at 85 C
+xm7 RMIR RMIR VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58    $ wide for a low Vsg, RMIR nearer ROUT at ss; standard Vt, lvt leaks at 85 C
+xm8 ROUT RMIR VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58    $ as xm7
 xmoff RMIR RST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ holds xm8 off after reset
-xson ROUT RST ZN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ output switch, small so that its charge on Cz is negligible
-xsop ROUT RSTB ZN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ output switch, lvt, about 5 kohm at ss and cold
+xson ROUT RST VCTL VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ output switch, small, its charge on VCTL leaks to Cz through Rz
+xsop ROUT RSTB VCTL VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ output switch, lvt, about 5 kohm at ss and cold
 xspk ROUT RSTB VBIAS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ parks ROUT after reset
 crmir RMIR VSS 2f   $ wire estimate
 

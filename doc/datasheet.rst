@@ -83,7 +83,8 @@ Blocks
    * - Block
      - Contents
    * - bias_mirror
-     - wide-swing cascode mirror from IREF, VBN/VBNC and VBP/VBPC for the unit cells, VREF from a
+     - wide-swing cascode mirror from IREF, VBN/VBNC and VBP/VBPC for the unit cells (the
+       cascode-bias branches at 2 i0, so their decoupled nodes settle within RST), VREF from a
        replica of the trim input at i0, ITAIL (2 uA) for the loop, and a start-up that injects into
        VBNC only while VBP shows no current
    * - pump_core
@@ -101,8 +102,8 @@ Blocks
    * - mean_loop
      - 550 kohm low-pass, lvt 5T OTA on a 0.1 uA tail, Rz 96 kohm and Cz 7.7 pF, a degenerated
        slew-assist pair behind its own 1.1 Mohm that is silent within about 100 mV of balance, and
-       the RST path (hold resistor, boosted reset amplifier switched onto GATE and driving the Cz
-       node, Rz bypass)
+       the RST path (hold resistor, boosted reset amplifier switched onto GATE and driving VCTL,
+       Rz bypass, whose few kohm in series with Cz give the reset loop its zero)
    * - tx_stage
      - nfet_g5v0d10v5 40/0.5 common source under a 40/0.5 cascode with its gate on VDD
 

@@ -168,6 +168,20 @@ Bias start-up
    injector became a follower, which cannot lift VBNC above VDD - Vth. The start-up settles VBP
    within 160 to 230 ns of the ramp and moves no bias by more than 0.1 uV afterwards.
 
+Cascode bias slow to start
+   The startup figure read 15.9, 13.4 and 18.2 mV at tt, ss and ff against +-20 mV, and 42.5 mV
+   at ff with high resistors and capacitors. A rerun of the startup bench at ff with the bias
+   nodes saved showed the start-up kick holding VBPC near 0.1 V until about 40 periods after the
+   supply ramp, and VBPC then charging its 6.8 pF through the i0/2 replica diode and its 34-square
+   resistor with a time constant near 180 ns. At the fall of RST it stood at 0.65 V against its
+   final 0.89 V, and VBNC was still 20 mV high. The reset loop had set the trim for the pump
+   current of that moment, the current moved as the bias settled, and the main loop let the gate
+   rise 45 mV above the bias pin and still stood 18 mV off after 400 periods. Both cascode-bias
+   branches now run at 2 i0 with four times the widths and about a quarter of the resistance
+   (lengths chosen so that VBPC and VBNC stay within 4.5 mV of their former operating points at
+   tt, ss and ff), and the detector's pull-up is four times wider, so the kick ends about 15
+   periods after the ramp at ff. VBPC now settles within RST, for about 0.1 mW more from VDD.
+
 Loop input range at ss
    At ss and -10 C the typical burst left the gate stuck near 0.45 V for 3 us. The filtered gate
    had fallen below the input range of the standard NMOS pair, its tail starved, the OTA stopped
@@ -179,6 +193,25 @@ Reset loop ringing
    it rang for hundreds of nanoseconds. Wider hold switches and a 6.6 kohm resistor bring the pole
    near 10 MHz and the unity gain near 4 MHz. The reset amplifier now drives the Cz node through a
    switch of its own that opens before its tail, so the release draws no charge from Cz.
+
+Reset loop without a zero
+   With the bias settled, the startup figure at ss still read 15.2 mV. At ss and cold the bias
+   wakes about 30 periods after the ramp, the reset amplifier then slewed VCTL from 0.22 to 1.03 V
+   and rang, and VCTL was still rising when RST fell, with the gate 17 mV above the bias pin. The
+   amplifier drove the Cz node itself, so the reset loop was a bare integrator behind the gate
+   pole. It now drives VCTL, and the few kohm of the Rz bypass switches in series with Cz give it a
+   zero near its crossover. At ss VCTL settles about 20 periods after the slew with little ringing and
+   ends RST within 1 mV of Cz.
+
+Reset amplifier offset at ss
+   The settled reset loop then showed the amplifier's offset. At ss the gate sat 4.7 mV above the
+   bias pin at the end of RST, and the hold resistor turns that into 0.6 uA that the main loop
+   must take over after release. The amplifier's PMOS mirror had 1.23 V of Vsg at ss and cold, so
+   RMIR sat at 0.39 V against 0.88 V on ROUT. Mirror devices four times wider raise RMIR to
+   0.48 V and bring the offset to 3.4 mV. The startup bench now reads 0.65, 9.9 and -7.8 mV at tt,
+   ss and ff (single runs, core extracted). The mean bench at ss reads 8.4 mV against 5.5 mV
+   before, because RST now releases from this offset, where the ringing reset loop of the former
+   circuit happened to release with the gate 2.1 mV below the bias pin.
 
 Loop budget lines still missed
    In the block AC bench (``benches/blocks/mean_loop_ac.sp``, 10 fixed-seed samples at tt) the
@@ -284,7 +317,10 @@ Step limit of the slope benches
    Resampling a 50 ps slopes waveform onto a 100 ps grid moved the slope errors by up to 0.011
    unit at tt, as much as a run at 100 ps did (0.006 to 0.012 unit). The limit is set by reading
    the gate at the kink between two periods, not by the integration, and cubic or monotone
-   interpolation did no better on the 100 ps grid. The slopes, edges and burst benches keep 50 ps.
+   interpolation did no better on the 100 ps grid. A tighter truncation tolerance with a longer
+   step limit, meant to place the steps at the kinks, saved nothing: trtol=1 with 200 or 500 ps
+   took the same time as 50 ps, and trtol=2 with 200 ps took 16% less but moved the errors by up
+   to 0.006 unit. The slopes, edges and burst benches keep 50 ps.
 
 Dummies of the sink array
    Every dummy is its own device in the extracted netlist, and a dummy costs as much simulation

@@ -131,7 +131,9 @@ are from the schematic. Severity is "serious" when a row of the specification wo
      - After a 20-period RST, Cz has charged only 12% of the way through Rz, and VCTL falls back
        on release.
      - serious
-     - An RST switch bypasses Rz, so the reset amplifier drives Cz itself.
+     - An RST switch bypasses Rz, so the reset amplifier sets Cz itself. It drives VCTL, and the
+       few kohm of the bypass in series with Cz give the reset loop a zero (design notes, "Reset
+       loop without a zero").
      - ``startup`` (supplies ramped, every node from 0 V, RST released 60 periods after the ramp)
        and the project's own row ``reset_recovery`` (a 60-period RST pulse from the operating point
        that a static +7 code leaves with RST low). No trim setting takes seven units, so VCTL
