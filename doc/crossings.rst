@@ -5,7 +5,7 @@ The sign-off corners put slow devices with slow passives at the low supply and c
 devices with fast passives at the high supply and hot. The specification's ranges also allow the
 crossings below, so each block's shortest bench was run once at each of them, outside CI, with
 ``make crossings`` (configuration ``crossings/crossings.toml``). Every figure on this page is from
-that run, made on 2026-12-21 with the circuits of commit f4495e7, with pump_core extracted from its
+that run, made on 2026-12-21 with the circuits of commit cc002bc, with pump_core extracted from its
 layout and every other block on its schematic.
 
 .. list-table::
@@ -63,38 +63,38 @@ information.
      - at least 1.9
      - 2.44
      - 3.00
-     - 2.79
+     - 2.78
      - 3.59
    * - loop, phase_margin_deg
      - at least 55
-     - 61.8
+     - 61.7
      - 62.0
-     - 60.1
-     - 64.5
+     - 59.9
+     - 64.4
    * - loop, crossover_mhz
      - 0.5 to 1.5
-     - 0.96
+     - 0.97
      - 1.09
      - 1.04
      - 0.97
    * - slopes, slope_error_unit (worst)
      - +-0.15
-     - -0.063
-     - -0.102
-     - -0.075
-     - -0.091
+     - -0.072
+     - -0.111
+     - -0.080
+     - -0.098
    * - edges, reversal_error_unit (worst)
      - +-0.3 (at ss)
-     - -0.109
-     - -0.271
-     - +0.151
-     - -0.232
+     - -0.112
+     - -0.261
+     - -0.155
+     - -0.245
    * - startup, offset_mv
      - +-20
-     - 10.8
-     - 10.8
-     - 8.8
-     - **42.5, missed**
+     - 7.5
+     - 0.2
+     - 6.0
+     - -5.6
    * - timing_block, latency_cross_ns
      - 0.85 (CLK to switch, at ss)
      - 0.52
@@ -117,12 +117,10 @@ information.
 Startup at fast_rc_high
 -----------------------
 
-The startup bench misses its row at fast devices with high resistors and capacitors (42.5 mV
-against +-20 mV). A rerun of the same bench with VCTL and the Cz node saved shows why. The reset
-loop rings while RST is high (VCTL reaches 0.89 V, falls to 0.76 V and is still rising at 0.78 V
-when RST falls), so Cz is released about 25 mV short of the 0.80 V it settles at later. The gate
-then drifts up to 0.967 V about 0.6 us after release and comes back only at about 30 mV a
-microsecond, because an offset of 50 to 80 mV lies beyond the main OTA's linear range but inside
-the dead band of the slew assist, so only the OTA's 0.1 uA tail moves Cz. The case is kept on
-``signoff/pending`` as ``crossing_startup_fast_rc_high`` until the reset loop is damped at this
-corner.
+In the first run of these crossings, with the circuits of commit f4495e7, the startup bench
+missed its row at fast devices with high resistors and capacitors (42.5 mV against +-20 mV). The
+cascode bias was still settling when RST fell, and the reset loop was ringing. Both were mended
+(design notes, "Cascode bias slow to start" and "Reset loop without a zero"), and the same bench
+now reads -5.6 mV there. Every other figure of that first run was within its row, and the
+slopes figures of this run are worse by up to 0.01 unit because the slopes bench now measures
+its settled third round.
