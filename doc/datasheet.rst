@@ -208,16 +208,16 @@ blocks' schematics included. The CPU time of each bench is in the next section.
      - 700
      - wave_error_mv, unit_mv, latency_ns, pump_mw, tx_mw
    * - slopes
-     - 212
+     - 164
      - slope_error_unit for each code
    * - slopes300
-     - 212 at 3.33 ns
+     - 164 at 3.33 ns
      - slope_error_unit for each code
    * - edges
      - 285
      - reversal_error_unit for both reversals
    * - mean
-     - 600
+     - 500
      - offset_mv
    * - startup
      - 400 after a 100 ns ramp

@@ -295,6 +295,11 @@ Mean settle at ff
    measured window kept its codes. At ff the figure moved from -8.7 to -11.5 mV, more than a
    tenth of its margin. The same codes with the 300-period settle and KLU read -8.7 mV again, so
    the loop is still settling 140 periods after RST. The bench keeps its 300-period settle.
+   With the reset loop mended (see "Reset loop without a zero") the settle stays, but the measured
+   window is now 200 periods (300 to 500) in place of 300. The stream's first 500 codes are the
+   same, and in the CI run of 9f9d092 the shorter window read within 1.2 mV of the longer one at
+   tt, ss and ff and in all 10 mismatch samples, larger in magnitude in the worst cases (ff -9.78
+   against -9.42 mV, sample 7 9.54 against 8.48 mV), for a sixth less CPU.
 
 Mean-offset benches at 200 ps
    With the core extracted we tried a 200 ps step limit on the three mean-offset benches, against
@@ -305,13 +310,21 @@ Mean-offset benches at 200 ps
 Slope set still moving in the first rounds
    The slopes bench used to average four rounds after an 80-period settle. A run of eight rounds
    at tt, with VBNC and the loop nodes saved, showed the error of code 4 at -0.079 unit in the
-   first round, -0.094 in the second and -0.098 to -0.100 in the third to the eighth. VBNC fell by
-   8 mV over the first 300 ns of the pattern, because the cascode gates pick up the switching of
-   the D nodes, and it is steady from the third round on. The four-round average (-0.093 unit)
-   was therefore 0.006 unit kinder than the settled slope set. The bench now runs two unmeasured
-   rounds after a 64-period settle (60 of them RST) and measures the third, 164 periods in all
-   against 212, and reads -0.0995 unit at tt, -0.069 at ss and -0.101 at ff with the core
-   extracted.
+   first round, -0.094 in the second and -0.098 to -0.100 in the third to the eighth. Over the
+   same rounds VBNC fell by 8 mV and the mean gate of each round moved from 27 mV below the bias
+   pin to 34 mV above it. With the cascode bias four times faster (see "Cascode bias slow to
+   start") the first three rounds of the CI run drift just as before (-0.078, -0.094 and -0.100
+   unit at tt), so VBNC is not the cause. The slopes' dependence on the gate level (C1) fits the
+   drift of the gate's mean, but the two were not separated. The four-round average (-0.093 unit)
+   was 0.006 unit kinder than the settled slope set. The bench now runs two unmeasured rounds after
+   a 64-period settle (60 of them RST) and measures the third, 164 periods in all against 212, and
+   reads -0.0995 unit at tt, -0.069 at ss and -0.101 at ff with the core extracted.
+
+Shorter RST on the slopes bench
+   A 40-period RST in place of 60 on the slopes bench moved no slope error at tt, ss and ff by
+   more than 0.0007 unit, but in the first four mismatch samples it moved them by 0.004 to 0.029
+   unit, because the reset loop has not settled from the DC start in 40 periods there. Every bench
+   keeps the 60-period RST of the sequencer.
 
 Step limit of the slope benches
    Resampling a 50 ps slopes waveform onto a 100 ps grid moved the slope errors by up to 0.011

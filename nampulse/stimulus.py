@@ -79,7 +79,7 @@ def edges_stimulus(settle=200, runs=20):
     return Stimulus("edges", 5e-9, codes, RESET_PERIODS, (settle + 1, len(codes) - 4))
 
 
-def mean_stimulus(periods=600, window=(300, 600), seed=11, largest=5):
+def mean_stimulus(periods=500, window=(300, 500), seed=11, largest=5):
     """Random codes up to +-largest units, each followed by its negation.
 
     A +-7 pair alone spans the whole 0.55 to 1.25 V range, so the stream stops at +-5. The
