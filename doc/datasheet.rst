@@ -179,16 +179,16 @@ blocks.
      - benches/trim.sp
      - as above
    * - loop gain, phase margin and crossover
-     - 62.7 deg, 1.09 MHz
-     - 63.2 deg, 0.92 MHz
-     - 62.6 deg, 1.16 MHz
+     - 62.7 deg, 1.05 MHz
+     - 63.2 deg, 0.89 MHz
+     - 62.6 deg, 1.12 MHz
      - benches/loop.sp
      - static code 3 at the switch gates in place of the drivers, a 20 uA bench source for the
        surplus unit; the real bias_mirror, pump_core, mean_loop and tx_stage
 
 The timing and transmit-gate figures are from the first circuit, whose clock, latch, driver and
-transmit blocks are unchanged. The trim and loop figures are from the present circuit with the
-pump_core schematic.
+transmit blocks are unchanged. The trim and loop figures are from the CI run of 91a8961, with
+pump_core extracted.
 
 Benches
 -------
@@ -240,101 +240,10 @@ CPU time
 
 Every bench is a single ngspice run on one thread, and its CPU time grows with the periods
 simulated. The mismatch samples at tt (20 of the slopes bench and 10 of the mean bench) make up
-most of the sign-off.
-
-The table gives the CPU time of single runs of ``signoff sim signoff/nampulse.toml BENCH --corner
-CORNER --samples 0 -j 1`` on the schematic of the first circuit, with the decks and stimuli before
-and after the changes below, and what the runs that CI makes add up to. Each mismatch sample is
-counted at the tt time, and so is a corner that was not run (a dash). Other simulations shared the
-machine during these runs, so single times can differ by several percent from one run to the next.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Periods
-     - Runs in CI
-     - CPU per run before, tt / ss / ff (min)
-     - CPU per run now, tt / ss / ff (min)
-     - In CI before (min)
-     - In CI now (min)
-   * - burst
-     - 700
-     - 3 corners
-     - 7.6 / 6.9 / 7.4
-     - 6.9 / 6.7 / 6.8
-     - 22
-     - 20
-   * - slopes
-     - 232, now 212
-     - 3 corners, 20 samples at tt
-     - 2.7 / 2.7 / 2.4
-     - 2.2 / 2.1 / 2.0
-     - 62
-     - 51
-   * - slopes300
-     - 232, now 212
-     - 3 corners
-     - 2.0 / 1.9 / 2.0
-     - 1.7 / 1.6 / 1.6
-     - 6
-     - 5
-   * - edges
-     - 285
-     - ss
-     - - / 3.3 / -
-     - - / 2.9 / -
-     - 3
-     - 3
-   * - mean
-     - 600
-     - 3 corners, 10 samples at tt
-     - 6.7 / 6.0 / 5.8
-     - 4.4 / 4.0 / 4.1
-     - 86
-     - 56
-   * - startup
-     - 400
-     - 3 corners
-     - 6.0 / 5.8 / 5.9
-     - 3.5 / 3.3 / 3.4
-     - 18
-     - 10
-   * - recovery
-     - 400
-     - 3 corners
-     - 4.4 / 4.3 / 4.7
-     - 3.2 / 2.9 / 3.1
-     - 13
-     - 9
-
-Every transient deck selects the KLU solver (``.options klu``). On the 50 ps benches it took 2 to
-12% less CPU and moved no reversal or slope figure by more than 0.001 unit and no burst figure by
-more than 0.15 mV. The mean, recovery and startup benches average the gate over 50 to 300 periods,
-and with a 100 ps step limit their figures moved by less than 1 mV at tt, ss and ff (at most 0.80
-mV, on the mean bench at tt) for 25 to 43% less CPU. The edge, slope and burst benches keep 50 ps,
-because 100 ps moved the reversal figure at ss by 0.027 unit and the worst slope error by 0.012
-unit. The slopes and slopes300 benches now settle for 80 periods (20 after RST) in place of 100,
-which with KLU moved each slope error by at most 0.001 unit at 200 MS/s and 0.005 unit at 300 MS/s,
-at every corner.
-
-Other settles stay as they were. The mean bench needs its 300 periods, because a 200-period settle
-moved the figure at ff by 2.8 mV. The edges figures at ss still differ by 0.02 unit between the
-first and the last 20 periods of their window, so the edges bench keeps its 200 periods. The burst
-and startup rows name their settles, and the loop and trim benches take seconds, so they are left
-out of the sums. The design notes (section Benches) list what was tried.
-
-On the schematic these changes bring the sign-off to about 155 CPU minutes, against 210 before on
-the same count.
-
-With pump_core extracted from its layout the runs are slower, because the extracted core holds 167
-devices against the schematic's 63: every finger is its own device, and 74 of them are the
-dummies of the sink array and the source row. The ``.ci/run`` on a clean clone of f4495e7 took
-41.4 minutes on 8 cores and 263 CPU minutes in all (``times`` at its end), and the one on a clean
-clone of b51ed76, with the same circuits and benches and the same figures, 38.3 minutes and
-247 CPU minutes. The table gives the time
-from each run's deck to its log in the first of these runs, with eight runs sharing the machine,
-and the sum over the runs that CI makes.
+most of the sign-off. The table gives each bench's time from its deck to its log in the ``.ci/run``
+on a clean clone of 91a8961, with both configurations running side by side on 8 cores (eleven
+runs shared the machine for the first 3 minutes and eight after that), and the sum over the runs
+that CI makes. That ``.ci/run`` took 23.2 minutes and 169 CPU minutes (``times`` at its end).
 
 .. list-table::
    :header-rows: 1
@@ -345,42 +254,55 @@ and the sum over the runs that CI makes.
      - Sum (min)
    * - burst
      - 3
-     - 10.2 to 11.0
-     - 32
+     - 8.2 to 9.2
+     - 26
    * - slopes
      - 23
-     - 3.3 to 4.1
-     - 83
+     - 1.6 to 3.4
+     - 53
    * - slopes300
      - 3
-     - 3.5 to 3.9
-     - 11
+     - 1.9 to 2.0
+     - 6
    * - edges
      - 1
-     - 4.9
-     - 5
+     - 4.0
+     - 4
    * - mean
      - 13
-     - 7.6 to 9.3
-     - 106
+     - 4.2 to 4.8
+     - 59
    * - startup
      - 3
-     - 5.6 to 6.8
-     - 18
+     - 3.4 to 4.0
+     - 11
    * - recovery
      - 3
-     - 5.1 to 5.5
-     - 16
+     - 2.8 to 3.2
+     - 9
    * - loop, trim
      - 6
-     - 0.1 to 0.2
-     - 1
+     - 0.1
+     - 0.4
    * - slopes of ``signoff/pump_core.toml``
      - 3
      - 3.0 to 3.1
      - 9
 
-That is over the 30 minutes and the 200 CPU minutes that CI must keep with the model and the flow
-still to come, and a 2-core machine would need about 125 minutes, over the 120 that a CI run may
-take, so the CPU budget is still open (``ci_budget`` on ``signoff/pending``). The mean bench and its
-ten mismatch samples are the largest share, then the slope-set samples.
+The runs of this machine are not steady. In the ``.ci/run`` of 9f9d092, an hour earlier and with
+the same circuits and every bench but a 600-period mean bench, the burst took 13.5 to 14.2 minutes
+a run, and that run took 32.1 minutes and 221 CPU minutes. Times compare only within one run.
+
+The first ``.ci/run`` with pump_core drawn (f4495e7) took 41.4 minutes and 263 CPU minutes, and
+its burst 10.2 to 11.0 minutes a run. Since then every transient deck selects KLU, the mean,
+recovery and startup benches run with a 200 ps step limit, the slopes and slopes300 benches
+measure one settled round after two unmeasured ones (164 periods against 212), the mean bench
+measures 200 periods after its 300-period settle (500 against 600), the outer dummy rows of the
+sink array keep only the devices that face the array (140 devices in the extracted core against
+167), and the two configurations run side by side. Each change was checked against the figures
+at tt, ss and ff, and the design notes (section Benches) give what each moved and what was tried
+and left. The slope, edge and burst benches keep a 50 ps step, because the gate is read at the
+kink between two periods. The burst and startup rows name their settles.
+
+The model and the flow are still to come, and the whole of CI should stay near 200 CPU minutes,
+so they have about 30 CPU minutes on a machine as fast as in the run of 91a8961.

@@ -150,8 +150,8 @@ are from the schematic. Severity is "serious" when a row of the specification wo
        at ss (now 80/0.5 under 40/0.5). The D-node capacitance, seen only while the on switch is
        in triode, still weakens the -7 slope low in the range by about 0.3 unit, so the three
        levels are not yet within +-0.1 unit of each other.
-     - Block bench ``levels`` at tt, ss and ff; ``edge_fidelity`` at ss (-0.094 and +0.069 unit
-       with pump_core extracted, in the CI run of f4495e7); the waveform and slope-set rows.
+     - Block bench ``levels`` at tt, ss and ff; ``edge_fidelity`` at ss (-0.084 and +0.070 unit
+       with pump_core extracted, in the CI run of 91a8961); the waveform and slope-set rows.
    * - C2
      - reset_recovery started from a static +1 code, which the trim absorbs at ff, so no railed
        start was shown there.
@@ -164,13 +164,16 @@ are from the schematic. Severity is "serious" when a row of the specification wo
      - The schematic sign-off alone took 226 CPU minutes, before the extracted core, the model and
        the flow.
      - serious
-     - Transient benches use KLU, the mean-offset benches a 100 ps step, and the slope benches a
-       shorter settle, where the figures held (see the design notes, "Benches"). That took the
-       schematic sign-off from about 210 to 155 CPU minutes, but the extracted core (167 devices,
-       74 of them dummies, against 63) made the CI runs of f4495e7 and b51ed76 take 41.4 and 38.3
-       minutes and 263 and 247 CPU minutes, so this row is still open (``ci_budget`` on
-       ``signoff/pending``).
-     - The wall and CPU time printed by ``.ci/run``; the datasheet's CPU tables.
+     - Transient benches use KLU and the mean-offset benches a 200 ps step. The slope benches
+       measure one settled round after two unmeasured ones, and the mean bench a 200-period window
+       after its settle. The outer dummy rows of the sink array keep only the devices facing the
+       array (140 extracted devices against 167), and the two configurations run side by side.
+       Each change was checked against the figures at tt, ss and ff (design notes, "Benches").
+       The ``.ci/run`` of 91a8961 took 23.2 minutes and 169 CPU minutes, against 41.4 and 263 for
+       f4495e7. One hour earlier the same machine took 1.5 to 1.7 times as long per burst run
+       (32.1 minutes for 9f9d092, with a longer mean bench), and the model and the flow have about
+       30 CPU minutes left under 200.
+     - The wall and CPU time printed by ``.ci/run``; the datasheet's CPU table.
    * - C4
      - trim_reaches_zero missed at ff (0.154 unit at VCTL = 0.35 V).
      - minor

@@ -28,34 +28,34 @@ VBIAS -----------------------------^
 ## Results
 
 <!-- results: written by python3 -m nampulse.results, do not edit -->
-Figures from `signoff run` on each configuration in `.ci/run` on a clean clone of b51ed76 (2026-12-21; the run of f4495e7 gave the same figures); pump_core is extracted from its layout in both configurations, and every other block is on its schematic. "Where" is the corner (or mismatch sample) of the worst value.
+Figures from `signoff run` on each configuration in `.ci/run` on a clean clone of 91a8961 (2026-12-21); pump_core is extracted from its layout in both configurations, and every other block is on its schematic. "Where" is the corner (or mismatch sample) of the worst value.
 
 | Configuration | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|---|
-| pump_core | each of the 8 slopes against ideal after a two-point endpoint fit, pump_core extracted | at least -0.15, at most 0.15 | -0.093294 | unit | ff | met |
-| nampulse | gate voltage at sample instants against the reconstruction, peak | at most 30 | 24.908 | mV | tt | met on the schematic |
-| nampulse | gate voltage at sample instants against the reconstruction, peak, every corner | at most 60 | 49.265 | mV | ff | met on the schematic |
-| nampulse | each of the 8 slopes against ideal after an endpoint fit | at least -0.15, at most 0.15 | -0.093294 | unit | ff | met on the schematic |
-| nampulse | slope set in the fixed-seed mismatch run | at least -0.15, at most 0.15 | -0.12179 | unit | tt sample 14 | met on the schematic |
-| nampulse | step after a +7/-7 reversal against the held step | at least -0.3, at most 0.3 | -0.094027 | unit | ss | met on the schematic |
-| nampulse | mean gate voltage against the bias pin, zero-mean code stream | at least -20, at most 20 | -9.0615 | mV | ff | met on the schematic |
-| nampulse | mean hold in the fixed-seed mismatch run | at least -20, at most 20 | 7.2467 | mV | tt sample 5 | met on the schematic |
-| nampulse | mean regulation loop phase margin | at least 55 | 62.662 | deg | ff | met on the schematic |
-| nampulse | mean regulation loop crossover frequency | at least 0.5, at most 1.5 | 1.1151 | MHz | ff | met on the schematic |
-| nampulse | mean gate voltage against the bias pin after a 400-period settle from power-up | at least -20, at most 20 | 18.212 | mV | ff | met on the schematic |
-| nampulse | pump supply power at 200 MS/s during the burst | at most 3 | 0.86413 | mW | tt | met on the schematic |
-| nampulse | transmit rail power during the burst, reported | no limit | 0.78342 | mW | tt | measured on the schematic (stretch) |
+| pump_core | each of the 8 slopes against ideal after a two-point endpoint fit, pump_core extracted | at least -0.15, at most 0.15 | -0.10282 | unit | ff | met |
+| nampulse | gate voltage at sample instants against the reconstruction, peak | at most 30 | 25.391 | mV | tt | met on the schematic |
+| nampulse | gate voltage at sample instants against the reconstruction, peak, every corner | at most 60 | 49.294 | mV | ff | met on the schematic |
+| nampulse | each of the 8 slopes against ideal after an endpoint fit | at least -0.15, at most 0.15 | -0.10282 | unit | ff | met on the schematic |
+| nampulse | slope set in the fixed-seed mismatch run | at least -0.15, at most 0.15 | -0.12434 | unit | tt sample 16 | met on the schematic |
+| nampulse | step after a +7/-7 reversal against the held step | at least -0.3, at most 0.3 | -0.08419 | unit | ss | met on the schematic |
+| nampulse | mean gate voltage against the bias pin, zero-mean code stream | at least -20, at most 20 | -9.783 | mV | ff | met on the schematic |
+| nampulse | mean hold in the fixed-seed mismatch run | at least -20, at most 20 | 9.5352 | mV | tt sample 7 | met on the schematic |
+| nampulse | mean regulation loop phase margin | at least 55 | 62.57 | deg | ff | met on the schematic |
+| nampulse | mean regulation loop crossover frequency | at least 0.5, at most 1.5 | 1.1174 | MHz | ff | met on the schematic |
+| nampulse | mean gate voltage against the bias pin after a 400-period settle from power-up | at least -20, at most 20 | 9.8964 | mV | ss | met on the schematic |
+| nampulse | pump supply power at 200 MS/s during the burst | at most 3 | 0.97096 | mW | tt | met on the schematic |
+| nampulse | transmit rail power during the burst, reported | no limit | 0.77934 | mW | tt | measured on the schematic (stretch) |
 | nampulse | RMS difference of the model from the transistor waveform over the burst | at most 10 | - | mV | - | not measured |
 | nampulse | highest in-band non-carrier bin below each carrier, on the model | at least 26 | - | dB | - | not measured |
 | nampulse | spectral floor on the model, stretch | at least 32 | - | dB | - | not measured (stretch) |
-| nampulse | slope set at 300 MS/s, stretch | at least -0.15, at most 0.15 | -0.07756 | unit | ff | met on the schematic (stretch) |
+| nampulse | slope set at 300 MS/s, stretch | at least -0.15, at most 0.15 | -0.081162 | unit | ff | met on the schematic (stretch) |
 | nampulse | self-checking logic bench around the model, failures | at most 0 | - |  | - | not measured |
 | nampulse | unknown outputs after reset in Icarus | at most 0 | - |  | - | not measured |
 | nampulse | worst setup and hold slack at the slow and fast corners with a 5% derate | at least 0 | - | ns | - | not measured |
 | nampulse | routing and DRC violations after the stock flow | at most 0 | - |  | - | not measured |
-| nampulse | trim current with VCTL at 0.35 V, gate at 0.55 V and at 1.25 V | at most 0.1 | 0.0083879 | unit | ff | met on the schematic |
-| nampulse | trim current with VCTL at VDD - 0.35 V, gate at 0.55 V and at 1.25 V | at least 1.9 | 2.1789 | unit | ss | met on the schematic |
-| nampulse | mean gate against the bias pin after a 60-period RST pulse from the point a static +7 code leaves with RST low, VCTL on a rail | at least -20, at most 20 | -7.302 | mV | ff | met on the schematic |
+| nampulse | trim current with VCTL at 0.35 V, gate at 0.55 V and at 1.25 V | at most 0.1 | 0.0084364 | unit | ff | met on the schematic |
+| nampulse | trim current with VCTL at VDD - 0.35 V, gate at 0.55 V and at 1.25 V | at least 1.9 | 2.1771 | unit | ss | met on the schematic |
+| nampulse | mean gate against the bias pin after a 60-period RST pulse from the point a static +7 code leaves with RST low, VCTL on a rail | at least -20, at most 20 | -9.017 | mV | ff | met on the schematic |
 <!-- end of results -->
 
 Every row of `signoff/nampulse.toml` ran with pump_core extracted from its layout (Magic, C only)
@@ -63,14 +63,14 @@ and the other blocks on their schematics: signoff's status column reads "on the 
 configuration, while the netlist it simulated for pump_core (`netlists/pump_core.spice` in its run
 folder) is the one Magic extracted from the layout. `signoff/pump_core.toml` ended SIGNOFF PASS (DRC
 clean in KLayout and Magic, LVS matched, the layout fault caught), and `signoff/nampulse.toml`
-SIGNOFF OPEN with every open item on `signoff/pending`: the model, the sequencer and their rows, one
-crossing miss and the CI budget. The start-up row holds with 1.8 mV to spare at ff. The
+SIGNOFF OPEN with every open item on `signoff/pending`: the model, the sequencer and their rows.
+That `.ci/run` took 23.2 minutes and 169 CPU minutes on 8 cores. The
 reset_recovery row starts from the operating point that a static +7 code leaves with RST low, which
 no trim setting absorbs, so VCTL starts on a rail at every corner (0 V at tt and VDD at ss and ff,
 read from the operating point on the schematic). The crossings of the specification's ranges are in
 `doc/crossings.rst`. The plot below is the typical burst (gate against the encoder's
 reconstruction), written by `python3 -m nampulse.plot` from the `burst` run at tt of the CI run
-of f4495e7.
+of 91a8961.
 
 ![Typical burst, pump_core extracted](doc/burst_tt.png)
 
