@@ -137,7 +137,10 @@ Slopes that follow the gate level
    cut it by a fifth on the schematic but were not carried into the drawn core, whose placement
    is set by the 10/0.5 cells. All-lvt switches moved the break point up and read worse at ff
    (-0.154 unit in the slope set). Removing it needs switches that stay in saturation, with a
-   switch drive below VDD, which is a change of the plan and is not made here.
+   switch drive below VDD, which is a change of the plan and is not made here. With the core
+   extracted and the bias of "Cascode bias slow to start", the levels bench (block bench runs on
+   7949e0a) reads spreads of 0.20 and 0.45 unit for the +7 and -7 slopes at tt, 0.25 and 0.23 at
+   ss, and 0.14 and 0.58 at ff.
 
 Edge fidelity at ss
    With the changes above the edges bench at ss reads -0.090 and +0.092 unit on the schematic.
