@@ -114,7 +114,8 @@ pump_core is drawn by ``layout/pump_core.tcl`` in Magic from the kit's device ge
 measures 89.0 by 184.1 um (16380 um2 in the signoff run of ``signoff/pump_core.toml``). The 14
 unit sinks sit in two rows of seven, in the order below, so the 2, 4 and 8 i0 groups share one
 centroid. A dummy column stands at each side, a row of dummy cascodes below the array and a row of
-dummy sinks above it, so every working device has a dummy as its outer neighbour. Each unit carries its cascode above it, and the D tracks are short
+dummy sinks above it, so every working device has a dummy as its outer neighbour. Each unit
+carries its cascode above it, and the D tracks are short
 and spread apart, because every femtofarad on a D node weakens the -7 slope low in the gate range.
 
 ::
@@ -125,7 +126,7 @@ and spread apart, because every femtofarad on a D node weakens the -7 slope low 
 The eight source cells sit in one row with a dummy at each end, and the switch pairs, the trim
 branch, the decoupling capacitors and the MIM are placed around them. Magic's extraction gives
 142 fF of wiring on GATE, of which about 70 fF appears between the MIM's own plates, and 14 to
-25 fF on each D node. DRC is clean in KLayout and in Magic's full rules and LVS matches
+26 fF on each D node (extraction in the CI run of 91a8961). DRC is clean in KLayout and in Magic's full rules and LVS matches
 ``circuits/pump_core.sp`` (same run).
 
 .. image:: pump_core_layout.png
@@ -294,13 +295,13 @@ the same circuits and every bench but a 600-period mean bench, the burst took 13
 a run, and that run took 32.1 minutes and 221 CPU minutes. Times compare only within one run.
 
 The first ``.ci/run`` with pump_core drawn (f4495e7) took 41.4 minutes and 263 CPU minutes, and
-its burst 10.2 to 11.0 minutes a run. Since then every transient deck selects KLU, the mean,
+its burst 10.2 to 11.0 minutes a run. Since then the mean,
 recovery and startup benches run with a 200 ps step limit, the slopes and slopes300 benches
 measure one settled round after two unmeasured ones (164 periods against 212), the mean bench
 measures 200 periods after its 300-period settle (500 against 600), the outer dummy rows of the
 sink array keep only the devices that face the array (140 devices in the extracted core against
-167), and the two configurations run side by side. Each change was checked against the figures
-at tt, ss and ff, and the design notes (section Benches) give what each moved and what was tried
+167), and the two configurations run side by side. KLU was already in the decks of f4495e7. Each
+bench change was checked against the figures at tt, ss and ff, and the design notes (section Benches) give what each moved and what was tried
 and left. The slope, edge and burst benches keep a 50 ps step, because the gate is read at the
 kink between two periods. The burst and startup rows name their settles.
 

@@ -172,12 +172,13 @@ Bias start-up
    within 160 to 230 ns of the ramp and moves no bias by more than 0.1 uV afterwards.
 
 Cascode bias slow to start
-   The startup figure read 15.9, 13.4 and 18.2 mV at tt, ss and ff against +-20 mV, and 42.5 mV
-   at ff with high resistors and capacitors. A rerun of the startup bench at ff with the bias
+   The startup figure read 15.9, 13.4 and 18.2 mV at tt, ss and ff against +-20 mV (single runs
+   at 100 ps on the circuits of 3092164, core extracted), and 42.5 mV at ff with high resistors
+   and capacitors (``make crossings`` on f4495e7). A rerun of the startup bench at ff with the bias
    nodes saved showed the start-up kick holding VBPC near 0.1 V until about 40 periods after the
    supply ramp, and VBPC then charging its 6.8 pF through the i0/2 replica diode and its 34-square
    resistor with a time constant near 180 ns. At the fall of RST it stood at 0.65 V against its
-   final 0.89 V, and VBNC was still 20 mV high. The reset loop had set the trim for the pump
+   final 0.89 V, and VBNC was still 18 mV high. The reset loop had set the trim for the pump
    current of that moment, the current moved as the bias settled, and the main loop let the gate
    rise 45 mV above the bias pin and still stood 18 mV off after 400 periods. Both cascode-bias
    branches now run at 2 i0 with four times the widths and about a quarter of the resistance
@@ -212,8 +213,9 @@ Reset amplifier offset at ss
    must take over after release. The amplifier's PMOS mirror had 1.23 V of Vsg at ss and cold, so
    RMIR sat at 0.39 V against 0.88 V on ROUT. Mirror devices four times wider raise RMIR to
    0.48 V and bring the offset to 3.4 mV. The startup bench now reads 0.65, 9.9 and -7.8 mV at tt,
-   ss and ff (single runs, core extracted). The mean bench at ss reads 8.4 mV against 5.5 mV
-   before, because RST now releases from this offset, where the ringing reset loop of the former
+   ss and ff (single runs, core extracted, and the same in the CI run of 91a8961). The mean bench
+   at ss read 8.4 mV on its 600-period form in the CI run of 9f9d092, against 5.5 mV for the
+   former circuit (single run at 200 ps, core extracted), because RST now releases from this offset, where the ringing reset loop of the former
    circuit happened to release with the gate 2.1 mV below the bias pin.
 
 Loop budget lines still missed
@@ -316,7 +318,7 @@ Slope set still moving in the first rounds
    first round, -0.094 in the second and -0.098 to -0.100 in the third to the eighth. Over the
    same rounds VBNC fell by 8 mV and the mean gate of each round moved from 27 mV below the bias
    pin to 34 mV above it. With the cascode bias four times faster (see "Cascode bias slow to
-   start") the first three rounds of the CI run drift just as before (-0.078, -0.094 and -0.100
+   start") the first three rounds in the CI run of 9f9d092 drift just as before (-0.078, -0.094 and -0.100
    unit at tt), so VBNC is not the cause. The slopes' dependence on the gate level (C1) fits the
    drift of the gate's mean, but the two were not separated. The four-round average (-0.093 unit)
    was 0.006 unit kinder than the settled slope set. The bench now runs two unmeasured rounds after

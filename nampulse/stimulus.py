@@ -62,8 +62,7 @@ def slopes_stimulus(name="slopes", period=5e-9, settle=64, warm=2, rounds=1):
     """Each code between its negations, every code in every round, so a slow drift of the trim
     spreads over all codes instead of bending the slope set.
 
-    The first rounds are not measured, because the sink cascode bias and the gate level are still
-    moving when the pattern starts.
+    The first two rounds are not measured, because the slope set is still moving in them.
     """
     codes = idle(settle)
     for _ in range(warm + rounds):

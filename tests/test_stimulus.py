@@ -20,7 +20,7 @@ def test_slope_stream_holds_every_code_between_its_negations():
     window = codes[first:last]
     for code in range(8):
         after = [k for k in range(1, window.size) if window[k] == code and window[k - 1] == 7 - code]
-        assert len(after) >= 3
+        assert len(after) == 3
 
 
 def test_slope_window_follows_two_unmeasured_rounds():
