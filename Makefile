@@ -3,9 +3,10 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/nampulse.toml
 CORNER ?= tt
+SEQUENCER := build/sequencer/nampulse_sequencer.sp
 RUN = build/signoff/nampulse.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: deps stimulus burst test unit signoff block blockbench layout layout-plot crossings clean
+.PHONY: deps stimulus burst test unit signoff block blockbench layout layout-plot crossings model logic flow encoder-sweep sequencer clean
 
 deps:
 	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
@@ -29,7 +30,7 @@ unit:
 # printed once both have finished, and either one failing fails the target
 CONFIGS := signoff/pump_core.toml $(CONFIG)
 
-signoff: layout
+signoff: layout sequencer
 	mkdir -p build/signoff && rm -f build/signoff/*.status
 	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
 		(signoff run $$config > build/signoff/$$name.log 2>&1; echo $$? > build/signoff/$$name.status) & \
@@ -38,12 +39,37 @@ signoff: layout
 		test "$$(cat build/signoff/$$name.status)" = 0 || status=1; done; exit $$status
 
 # one bench at one corner while designing, for example make block BENCH=slopes CORNER=ss
-block: stimulus layout
+block: stimulus layout sequencer
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # one block bench at one corner, for example make blockbench BENCH=timing_block CORNER=ss
 blockbench: stimulus layout
 	signoff sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER)
+
+# the model bench at one corner: characterisation, transistor burst, model and its spectrum
+model: stimulus layout
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# the sequencer's self-checking bench against the model, and its reset test, in Icarus
+logic:
+	bash benches/logic/run.sh logic build/logic
+	bash benches/logic/run.sh reset build/logic
+
+# the sequencer through the stock ORFS flow for sky130hd, then its worst slack and violation count
+flow:
+	bash flow/run.sh
+	$(PYTHON) flow/report.py build/flow
+
+# the ideal encoder's floor over seeded three-tone sets for each dither setting, outside CI
+encoder-sweep:
+	$(PYTHON) -m nampulse.sweep | tee build/encoder_sweep.txt
+
+# the sequencer on sky130_fd_sc_hd as a SPICE subcircuit, for the start-up bench
+sequencer: $(SEQUENCER)
+
+$(SEQUENCER): rtl/nampulse_sequencer.sv rtl/synth_spice.tcl
+	mkdir -p build/sequencer
+	PDK_ROOT=$(PDK_ROOT) yosys -q -l build/sequencer/yosys.log -c rtl/synth_spice.tcl
 
 # pump_core drawn in Magic from the kit's generators, and its picture for the docs
 layout:
@@ -58,7 +84,7 @@ CROSSINGS := slow_cold fast_hot_low slow_rc_low fast_rc_high
 CROSSING_BENCHES := trim loop slopes edges startup timing_block tx_block
 JOBS ?= 4
 
-crossings: stimulus layout
+crossings: stimulus layout sequencer
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
 	xargs -P $(JOBS) -n 2 sh -c 'signoff sim crossings/crossings.toml $$0 --corner $$1 --out build/crossings/$$0.$$1 \

@@ -1,9 +1,14 @@
-nampulse start-up: supplies ramped from 0 V with RST high, then idle codes
-.include benches/fixture.sp
+nampulse start-up: supplies ramped from 0 V, RST and idle codes from the sequencer
+.include benches/fixture_sequencer.sp
 .include $ROOT/build/stimulus/startup.sp
 
 vdd VDD 0 PWL(0 0 100n {vdd})
 vtx VTX 0 PWL(0 0 100n {vtx})
+
+* sequencer reset, rising with the supply and released 20.25 periods after it settles
+vreset reset_drv 0 PWL(0 0 100n {vdd} 201.25n {vdd} 201.35n 0)
+
+* The stimulus also drives code0_drv .. code2_drv and rst_drv, which nothing here connects to.
 
 .options klu
 
@@ -13,8 +18,9 @@ vtx VTX 0 PWL(0 0 100n {vtx})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(gate) v(vbias) i(vdd) i(vtx) v(vdd) v(vtx)
+save v(gate) v(vbias) i(vdd) i(vtx) v(vdd) v(vtx) v(clk) v(reset) v(rst) v(code0) v(code1) v(code2)
 tran 200p 2.11u 0 200p
 wrdata startup.txt v(gate) v(vbias) i(vdd) i(vtx) v(vdd) v(vtx)
+wrdata sequencer.txt v(clk) v(reset) v(rst) v(code0) v(code1) v(code2)
 .endc
 .end

@@ -47,7 +47,8 @@ Pins
      - input
      - CMOS, high active
      - holds GATE near VBIAS while the reset amplifier sets the loop; must stay high for at least
-       60 clock periods after the supplies settle, with CLK and the idle codes running
+       60 clock periods after the supplies settle, with CLK and the idle codes running (the
+       sequencer gives 64)
    * - CLK
      - input
      - 200 MHz CMOS
@@ -66,7 +67,75 @@ Pins
      - drain of the cascoded transmit device
 
 The benches drive CLK, CODE and RST through 50 ohm with 100 ps edges and launch each code on the
-falling edge of CLK, which leaves 2.5 ns of setup and of hold.
+falling edge of CLK, which leaves 2.5 ns of setup and of hold. The startup bench drives CODE and
+RST from the sequencer below instead, synthesised onto the kit's sky130_fd_sc_hd cells. The other
+benches keep their PWL sources, which launch on the same falling edge with the same edges, so the
+sequencer would give them the same codes at the same times.
+
+Sequencer
+---------
+
+``rtl/nampulse_sequencer.sv`` is the logic that runs the pump. It takes a stream of codes with a
+valid flag and launches one code on every falling edge of CLK, so the pump's latches see it half
+a period later on the rising edge. While no code is valid it launches the idle pair, code 3 and
+then code 4, and it always finishes a pair once begun, so the mean gate voltage is held between
+bursts. A code offered in the middle of a pair waits one period, and ``code_ready`` tells the
+source when its code will be taken. The sequencer's own reset is asserted at once and released
+through two flip-flops on falling edges. From reset it launches code 3 with RST high, and after
+the release it keeps RST high for 64 periods of idle pairs, so the reset loop settles on the idle
+stream before the pump runs free.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clock
+     - input
+     - CLK of the pump; every register takes its falling edge
+   * - reset
+     - input
+     - asynchronous, high active; released inside the sequencer on the second falling edge
+   * - code_in[2:0]
+     - input
+     - next code of the stream, from a source that launches on the rising edge
+   * - code_valid
+     - input
+     - code_in holds a code
+   * - code_ready
+     - output
+     - the next falling edge takes a valid code; low during RST and inside an idle pair
+   * - code[2:0]
+     - output
+     - to CODE[2:0] of nampulse
+   * - pump_reset
+     - output
+     - to RST of nampulse
+
+A code is taken on a falling edge where ``code_valid`` and ``code_ready`` are both high. In the
+example below the source offers A just after an idle pair has begun, so the pair is finished
+first, and B and C follow back to back. When the stream stops, the idle pairs resume.
+
+::
+
+    falling edge 1       2       3       4       5       6       7
+    CLK          \___/---\___/---\___/---\___/---\___/---\___/---\___/---
+    code_valid   ____________/---------------------------\_______________
+    code_in      ============X A             X B     X C     X===========
+    code_ready   ________/-------------------------------\_______/-------
+    CODE[2:0]    X 3     X 4     X A     X B     X C     X 3     X 4
+
+The sequencer goes through the kit's stock OpenROAD flow for sky130hd from ``flow/run.sh``, with
+the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty of sky130_fd_sc_hd and a 5%
+derate on cells and nets. It maps to 13 flip-flops and 51 other cells, 661 um2 in a 50 by 50 um
+die. The outputs must be stable 1.0 ns before the rising edge and 0.5 ns after it, and their
+budget counts from the mean clock arrival at the sequencer's registers, so the pump's CLK must
+come from the same clock tree. Measured from the sequencer's clock pin instead, the outputs miss
+that window by 0.3 ns at the slow corner, because its tree takes 0.52 to 0.65 ns there. The kit
+has no falling-edge flip-flop with a set input alone, and the flow's choice (a set flip-flop
+behind a clock inverter) missed setup by 1.09 ns, so those cells are kept out and the registers
+that reset to one are built from reset flip-flops with inverters.
 
 Operating conditions
 --------------------
@@ -190,6 +259,104 @@ blocks.
 The timing and transmit-gate figures are from the first circuit, whose clock, latch, driver and
 transmit blocks are unchanged. The trim and loop figures are from the CI run of 91a8961, with
 pump_core extracted.
+
+Behavioural model
+-----------------
+
+``model/nampulse_model.sv`` is a real-number model of the gate node and the mean loop, for records
+too long for transistors. On each rising edge of CLK it takes the code then present and runs one
+period in ten equal substeps of dt = T/10, with T = 5 ns:
+
+::
+
+    C(v) dv/dt  = Q[a][b]/T - (It(VCTL) - It(Vref)) - Gg (v - VBIAS) - Glp (v - vf)
+    tlp dvf/dt  = v - vf
+    is          = Iota(vf - VBIAS)
+    tm dim/dt   = is - im
+    io          = (is + im)/2 - go (VCTL - Vref)
+    Cz dvz/dt   = io,   VCTL = vz + Rz io,   both held inside 0 to VDD
+
+Here a is the previous code and b the present one, Q[a][b] is the charge that the pump puts on the
+gate in a period with the trim at Vref, C(v) is the gate capacitance at level v, It is the trim
+current against VCTL, Iota the OTA's static output current against its input, and tm the pole of
+the OTA's mirror, through which half its current passes. While RST is high the gate is pulled
+through Gh towards the level Vh that the reset amplifier holds, vf sits at VBIAS and VCTL at
+Vrst, and when RST falls VCTL steps by dVrel. The gate is read at the start of each period, which
+is the switching instant of the transistors.
+
+Every parameter is characterised at the run's corner by ``nampulse/model.py`` (the model bench),
+from pump_core and mean_loop as signoff simulates them, with pump_core extracted:
+
+- Q[a][b] from a transient of the whole circuit on three circuits of 65 codes, each holding every
+  ordered pair of codes once with the gate inside +-7 units (266 periods with RST). Each period's
+  step is turned into charge on C(v), the trim's change from Vref and the leakage are taken out,
+  and each pair is averaged over the circuits. Vh, Vrst and dVrel come from the same run.
+- C(v), Gg, Glp, Gh, tlp and tm from AC runs with pump_core and mean_loop held apart by sources,
+  It and Iota from DC sweeps of VCTL and of the loop's gate, and go, Rz and Cz from the admittance
+  at VCTL.
+
+Figures of the model bench at each corner, from ``signoff sim`` runs of it on 2026-12-21 with
+pump_core extracted (the CI run named in the results table gave the same figures):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+   * - unit step from Q (mV)
+     - 49.3
+     - 44.9
+     - 53.7
+   * - gate capacitance at VBIAS (pF)
+     - 2.02
+     - 2.22
+     - 1.86
+   * - OTA gm (uS), offset (mV)
+     - 2.17, 0.4
+     - 2.09, 4.5
+     - 2.11, -3.7
+   * - OTA output resistance (Mohm)
+     - 40
+     - 43
+     - 36
+   * - low-pass pole, mirror pole (MHz)
+     - 8.3, 3.9
+     - 6.5, 3.5
+     - 10.0, 4.1
+   * - Rz (kohm), Cz (pF)
+     - 94.7, 7.76
+     - 102.5, 8.67
+     - 86.2, 6.89
+   * - trim gain (uS), trim span over VCTL (uA)
+     - 66.0, 83.7
+     - 59.3, 58.3
+     - 72.9, 95.2
+   * - hold resistance (kohm), hold offset (mV), release step (mV)
+     - 8.2, 0.1, 2.8
+     - 9.8, 3.4, 7.0
+     - 7.4, -3.2, 3.9
+   * - crossover from gm Gt Rz / (2 pi Cg) (MHz)
+     - 1.07
+     - 0.91
+     - 1.13
+   * - RMS error against the transistor burst (mV)
+     - 5.0
+     - 3.8
+     - 14.2
+   * - floor of the whole record, model and ideal encoder (dB)
+     - 28.5, 30.5
+     - 29.4, 30.5
+     - 24.9, 30.5
+
+The model agrees with the transistor burst within 10 mV RMS at tt and ss but not at ff, where
+its gate sits about 11 mV above the transistor's over the measured periods. At 85 C the burst
+drives the loop's filtered gate more than 80 mV from VBIAS for a quarter of the time, and the
+OTA's response to that swing is not held by its DC table and one mirror pole (design notes,
+section Model). The slew-assist pair of mean_loop is folded into Iota with the main OTA's
+low-pass rather than its own, slower one. The spectral floor is taken at ss, where the model
+agrees within 4 mV.
 
 Benches
 -------

@@ -348,3 +348,61 @@ Dummies of the sink array
    the second, so 27 devices are gone (140 in the extracted core against 167). The side columns
    keep both devices. Side by side on the same machine a slopes run at tt took 10% less time,
    the slope errors moved by at most 0.0001 unit, and DRC and LVS stay clean.
+
+Model
+-----
+
+Figures in this section are from ``signoff sim`` runs of the model bench on the working tree
+before it was committed (2026-12-21), with pump_core extracted. Each attempt was run at tt, ss
+and ff unless it says otherwise. The CI figures are in the README.
+
+One pair circuit is not enough
+   The first bench characterised the 64 code pairs from one circuit of 65 codes that holds every
+   ordered pair once with the gate inside +-7 units. Its tables gave 6.7, 3.9 and 18.1 mV of RMS
+   error at tt, ss and ff and a model floor of 26.6 dB at tt. Two more circuits of other seeds
+   gave tables that differed from the first by 0.06 unit RMS and by up to 0.35 unit on single
+   pairs, mostly on codes 5 to 7 low in the gate range, and the model floor at tt moved between
+   26.6, 29.2 and 28.8 dB with the circuit used. A single reading of a pair holds its level and its
+   history as well as the pair, so the bench now runs three circuits in a row (266 periods) and
+   averages each pair over them (29.7 dB at tt from the same three runs).
+
+Reset and release
+   With the gate forced to VBIAS at every RST period, the model started each burst 30 mV above
+   the transistor at ff, because the transistor's gate ends RST on the low point of the idle
+   triangle. The model now pulls the gate through the measured hold conductance (7.4 to
+   9.8 kohm) towards the level that the reset amplifier holds, keeps VCTL where the amplifier
+   leaves it, and steps VCTL by the release step that the characterising run shows (2.8, 7.0 and
+   3.9 mV at tt, ss and ff). RMS error 6.1, 4.3 and 14.6 mV.
+
+Capacitance of the gate against its level
+   The step errors of the model against the transistor at ff followed the product of gate level
+   and slope (5.5 mV per volt and unit), which is what a gate capacitance that falls with the
+   level does. An AC run of the held blocks gives 2.05 pF at 0.55 V and 2.01 pF at 1.0 V at tt,
+   and 1.87 to 1.83 pF at ff. The model now puts each period's charge on the capacitance at its
+   level, and the pair table is taken as charge. RMS error 5.6, 4.4 and 14.2 mV.
+
+OTA mirror pole
+   The OTA's transconductance from the low-pass output falls to 0.65 of its DC value at 10 MHz at
+   ff, as half its output current comes through the mirror's pole (3.5 to 4.1 MHz). The model now
+   passes half the OTA current through that pole. RMS error 5.0, 3.8 and 14.2 mV.
+
+Model agreement at ff
+   The remaining error at ff is mostly a mean offset. Over the measured periods the transistor's
+   gate sits 18.7 mV below VBIAS and the model's 7.8 mV. The single-pole low-pass of the model
+   follows the transistor's FILT within 3.2 mV RMS (a replay of the transistor gate through it),
+   and FILT lies more than 80 mV from VBIAS for 26% of the burst at ff, where the slew-assist pair
+   conducts. Scaling the assist's share of the OTA table by 0.5 or 1.5 moved the model's mean by
+   under 0.5 mV, and 50 substeps a period in place of 10 moved nothing, but raising the OTA's
+   negative side by 20% moved it by 5 mV. So the offset comes from how the OTA rectifies the
+   burst's swing at 85 C, which its DC table and one mirror pole do not hold. The row stays open at
+   ff with 14.2 mV, after the four attempts above.
+
+Encoder setting
+   ``make encoder-sweep`` (``nampulse/sweep.py``) takes the ideal encoder's floor over 40 seeded
+   three-tone sets with bins drawn from 100 to 500, each tone 80 mV, for dither bands from 520 to
+   1200 bins and peaks of 1 to 3 units. In its run of 2026-12-21 the setting in use (bins 560 to
+   800, 2 units) gives a median of 30.6 dB and a worst set of 29.0 dB. The best medians were
+   30.9 dB (560 to 800 at 2.5 units, worst 29.7 dB, and 520 to 1200 at 3 units), and no setting
+   reached 31 dB in the median. Without dither the median is 26.0 dB and the worst 20.5 dB. The
+   32 dB stretch row lies above what the greedy 3-bit slope code reaches here even with ideal
+   slopes. A change of 0.3 dB would move every transistor burst, so the setting was kept.

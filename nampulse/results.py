@@ -7,6 +7,9 @@ from pathlib import Path
 
 BEGIN = "<!-- results: written by python3 -m nampulse.results, do not edit -->"
 END = "<!-- end of results -->"
+RST_BEGIN = ".. results: written by python3 -m nampulse.results, do not edit"
+RST_END = ".. end of results"
+COLUMNS = ("Configuration", "Row", "Limit", "Worst", "Unit", "Where", "Status")
 
 
 def read_table(path):
@@ -32,24 +35,42 @@ def markdown(tables, run):
            "|---|---|---|---|---|---|---|"]
     for config, rows in tables.items():
         for row in rows:
-            out.append(f"| {config} | {row['Row']} | {row['Limit']} | {row['Worst'] or '-'} | "
-                       f"{row['Unit']} | {row['Where'] or '-'} | {row['Status']} |")
+            out.append("| " + " | ".join(cells(config, row)) + " |")
     return "\n".join(out)
 
 
-def update(readme, table_text):
-    text = Path(readme).read_text()
-    pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
+def cells(config, row):
+    return (config, row["Row"], row["Limit"], row["Worst"] or "-", row["Unit"], row["Where"] or "-", row["Status"])
+
+
+def list_table(tables, run):
+    """The same table as an RST list-table, for the datasheet."""
+    out = [f"Figures from {run}. \"Where\" is the corner (or mismatch sample) of the worst value.",
+           "", ".. list-table::", "   :header-rows: 1", ""]
+    for line in [COLUMNS] + [cells(config, row) for config, rows in tables.items() for row in rows]:
+        out.append(f"   * - {line[0]}")
+        out += [f"     - {cell}" if cell else "     -" for cell in line[1:]]
+    return "\n".join(out)
+
+
+def update(document, tables, run):
+    """Put the table between the markers of a README.md or a .rst document."""
+    text = Path(document).read_text()
+    if str(document).endswith(".rst"):
+        begin, end, table_text = RST_BEGIN, RST_END, "\n" + list_table(tables, run) + "\n"
+    else:
+        begin, end, table_text = BEGIN, END, markdown(tables, run)
+    pattern = re.compile(re.escape(begin) + ".*?" + re.escape(end), re.S)
     if not pattern.search(text):
-        raise ValueError(f"{readme} has no results markers")
-    Path(readme).write_text(pattern.sub(lambda _: f"{BEGIN}\n{table_text}\n{END}", text))
+        raise ValueError(f"{document} has no results markers")
+    Path(document).write_text(pattern.sub(lambda _: f"{begin}\n{table_text}\n{end}", text))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--table", action="append", metavar="CONFIG=TABLE",
                         help="a configuration's name and the table its run left (repeatable)")
-    parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--readme", action="append", help="a README.md or .rst document (repeatable)")
     parser.add_argument("--run", default=f"`signoff run` on each configuration, {date.today().isoformat()}")
     args = parser.parse_args(argv)
     pairs = args.table or [f"{name}=build/signoff/{name}/spec/table.md" for name in ("pump_core", "nampulse")]
@@ -59,7 +80,8 @@ def main(argv=None):
         if not sep or not config or not path:
             raise ValueError(f"--table wants CONFIG=TABLE, not {pair}")
         tables[config] = read_table(path)
-    update(args.readme, markdown(tables, args.run))
+    for document in args.readme or ["README.md"]:
+        update(document, tables, args.run)
 
 
 if __name__ == "__main__":

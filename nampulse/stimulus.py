@@ -99,10 +99,20 @@ def mean_stimulus(periods=500, window=(300, 500), seed=11, largest=5):
     return Stimulus("mean", 5e-9, codes[:periods], RESET_PERIODS, window, notes={"seed": seed})
 
 
-def startup_stimulus(periods=400, ramp=100e-9, release_periods=RESET_PERIODS):
-    ramp_periods = int(round(ramp / 5e-9))
-    return Stimulus("startup", 5e-9, idle(periods), ramp_periods + release_periods, (350, 400),
-                    supply_ramp=ramp)
+def startup_stimulus(periods=400, ramp=100e-9, release_periods=20, stages=2, held_periods=64):
+    """Idle codes and RST as the sequencer gives them after power-up.
+
+    The sequencer's own reset is released a quarter period after falling edge release_periods.
+    Its synchroniser passes the release on after stages more falling edges, and until then the
+    sequencer holds code 3 and RST. Idle pairs start on the next edge, and RST falls on the
+    last of held_periods edges.
+    """
+    period = 5e-9
+    held = release_periods + stages + 1
+    codes = [IDLE[0]] * held + idle(periods - held, first=held)
+    release = ramp + (release_periods + 0.25) * period
+    return Stimulus("startup", period, codes, release_periods + stages + held_periods, (350, 400),
+                    supply_ramp=ramp, notes={"sequencer_release": release})
 
 
 def recovery_stimulus(periods=400, rail_periods=20, rail_code=code_of(7)):

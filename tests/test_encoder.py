@@ -65,3 +65,12 @@ def test_burst_case_must_be_whole(tmp_path):
         Burst.load(broken)
     with pytest.raises(FileNotFoundError):
         Burst.load(tmp_path / "absent.toml")
+
+
+def test_sweep_tone_sets_are_seeded_and_spaced():
+    from nampulse.sweep import floors, tone_sets
+    sets = tone_sets(5, seed=3)
+    assert sets == tone_sets(5, seed=3) and sets != tone_sets(5, seed=4)
+    assert all(min(b[1] - b[0], b[2] - b[1]) >= 8 and 100 <= b[0] and b[2] < 500 for b, _ in sets)
+    result = floors(sets[:2], (560, 800), 2.0)
+    assert result.shape == (2,) and np.all(result > 20)

@@ -36,3 +36,18 @@ def test_missing_markers_garbled_table_or_unnamed_table_fail(tmp_path):
     table.write_text(TABLE.replace("| 18.449 | mV |", "| 18.449 |"))
     with pytest.raises(ValueError):
         results.main(["--table", f"top={table}", "--readme", str(readme)])
+
+
+def test_datasheet_gets_a_list_table(tmp_path):
+    table = tmp_path / "table.md"
+    table.write_text(TABLE)
+    sheet = tmp_path / "datasheet.rst"
+    sheet.write_text(f"Results\n-------\n\n{results.RST_BEGIN}\nold\n{results.RST_END}\n\nafter\n")
+    results.main(["--table", f"top={table}", "--readme", str(sheet), "--run", "a run"])
+    text = sheet.read_text()
+    assert "old" not in text and text.endswith("after\n")
+    assert "   * - top\n     - gate error, peak\n     - at most 30\n     - 18.449\n     - mV\n     - tt\n" in text
+    assert "     - loop margin\n     - at least 55\n     - -\n     - deg\n     - -\n     - not measured" in text
+    sheet.write_text("no markers\n")
+    with pytest.raises(ValueError):
+        results.main(["--table", f"top={table}", "--readme", str(sheet)])

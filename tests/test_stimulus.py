@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 
 from nampulse.encoder import slope_of
@@ -65,6 +68,28 @@ def test_startup_holds_reset_through_the_ramp():
     reset = lines[lines.index("vrst rst_drv 0 PWL("):]
     assert reset[1:3] == ["+ 0n 0", "+ 100.0000n {vdd}"]
     assert stimulus.clock_edges()[0] == 100e-9 + 0.5 * stimulus.period
+
+
+def test_startup_codes_and_reset_follow_the_sequencer():
+    stimulus = startup_stimulus()
+    codes = stimulus.codes
+    assert set(codes[:23]) == {IDLE[0]}
+    assert codes[23:] == [IDLE[(k + 23) % 2] for k in range(len(codes) - 23)]
+    assert stimulus.reset_periods == 20 + 2 + 64
+    first, last = stimulus.window
+    assert last == len(codes) == 400 and first - stimulus.reset_periods >= 200
+    assert abs(stimulus.notes["sequencer_release"] - (100e-9 + 20.25 * 5e-9)) < 1e-15
+
+
+def test_startup_deck_releases_the_sequencer_as_the_stimulus_says():
+    deck = (Path(__file__).resolve().parents[1] / "benches/startup.sp").read_text()
+    source = re.search(r"^vreset reset_drv 0 PWL\((.*)\)$", deck, re.MULTILINE)
+    points = source.group(1).split()
+    assert points[:4] == ["0", "0", "100n", "{vdd}"] and points[-1] == "0"
+    release = float(points[4].rstrip("n")) * 1e-9
+    edge = float(points[6].rstrip("n")) * 1e-9 - release
+    assert abs(release - startup_stimulus().notes["sequencer_release"]) < 1e-15
+    assert abs(edge - 100e-12) < 1e-15
 
 
 def test_recovery_starts_past_the_trim_range():
