@@ -351,12 +351,13 @@ pump_core extracted (the CI run named in the results table gave the same figures
      - 24.9, 30.5
 
 The model agrees with the transistor burst within 10 mV RMS at tt and ss but not at ff, where
-its gate sits about 11 mV above the transistor's over the measured periods. At 85 C the burst
-drives the loop's filtered gate more than 80 mV from VBIAS for a quarter of the time, and the
-OTA's response to that swing is not held by its DC table and one mirror pole (design notes,
-section Model). The slew-assist pair of mean_loop is folded into Iota with the main OTA's
-low-pass rather than its own, slower one. The spectral floor is taken at ss, where the model
-agrees within 4 mV.
+its gate sits about 11 mV above the transistor's over the measured periods. The loop's low-pass
+and OTA were replayed on the transistor's own gate and agree, but the transistor's VCTL sits about
+10 mV lower through the burst, so its pump nets about 0.036 unit less on the burst's codes (2 to
+5) than the pair table gives. A step depends on more history than the code before it, which the
+table does not hold (design notes, section Model). The slew-assist pair of mean_loop is folded
+into Iota with the main OTA's low-pass rather than its own, slower one. The spectral floor is
+taken at ss, where the model agrees within 4 mV.
 
 Benches
 -------

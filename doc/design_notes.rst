@@ -388,14 +388,18 @@ OTA mirror pole
 
 Model agreement at ff
    The remaining error at ff is mostly a mean offset. Over the measured periods the transistor's
-   gate sits 18.7 mV below VBIAS and the model's 7.8 mV. The single-pole low-pass of the model
-   follows the transistor's FILT within 3.2 mV RMS (a replay of the transistor gate through it),
-   and FILT lies more than 80 mV from VBIAS for 26% of the burst at ff, where the slew-assist pair
-   conducts. Scaling the assist's share of the OTA table by 0.5 or 1.5 moved the model's mean by
-   under 0.5 mV, and 50 substeps a period in place of 10 moved nothing, but raising the OTA's
-   negative side by 20% moved it by 5 mV. So the offset comes from how the OTA rectifies the
-   burst's swing at 85 C, which its DC table and one mirror pole do not hold. The row stays open at
-   ff with 14.2 mV, after the four attempts above.
+   gate sits 18.7 mV below VBIAS and the model's 7.8 mV. The loop's side was ruled out by replays:
+   the model's single-pole low-pass follows the transistor's FILT within 3.2 mV RMS when fed the
+   transistor's gate, and mean_loop alone at ff, driven by the transistor's burst gate with VCTL
+   held, gives a mean OTA current of -20.4 nA against -23.7 nA from the model's table and mirror
+   pole on the same FILT, 1.5 mV of input offset. 50 substeps a period in place of 10 moved
+   nothing. What differs is VCTL, which sits about 10 mV lower in the transistor through the
+   measured periods (0.700 against 0.710 to 0.713 V from period 300 to 500), so with the trim's
+   73 uS the transistor's pump nets about 0.7 uA (0.036 unit) less on the burst's codes than the
+   pair table gives. The burst uses codes 2 to 5 only, while the pair circuits run every code
+   after every code with swings of up to 7 units, and the pairs of codes 3 and 4 already moved by
+   0.02 to 0.03 unit between circuits at tt. So a step depends on more history than the code
+   before it. The row stays open at ff with 14.2 mV, after the four attempts above.
 
 Encoder setting
    ``make encoder-sweep`` (``nampulse/sweep.py``) takes the ideal encoder's floor over 40 seeded

@@ -6,8 +6,9 @@ below is a fault that was shown with a concrete case, the fix that went into the
 circuit, and the test or signoff run that now covers it. Rows R1 to R12 come from the first review
 of the plan and rows S1 to S4 from a second reading of the revised plan. Rows C1 to C6 come from a
 review of the first transistor circuit, which reran it and probed its nodes; the figures in them
-are from the schematic. Severity is "serious" when a row of the specification would fail, and
-"minor" when only margin is lost.
+are from the schematic. Rows M1 to M3 and L1 to L3 are cases met while the model, the sequencer
+and its flow were built, each with a run that showed it. Severity is "serious" when a row of the
+specification would fail, and "minor" when only margin is lost.
 
 .. list-table::
    :header-rows: 1
@@ -191,3 +192,46 @@ are from the schematic. Severity is "serious" when a row of the specification wo
        3.43 mV sigma (10.3 mV at 3 sigma) over 10 fixed-seed samples at tt, and the rows these
        lines serve (mean hold and its mismatch run, loop margin) are met.
      - ``benches/blocks/mean_loop_ac.sp`` with 10 samples; ``mean_hold_mismatch``.
+   * - M1
+     - The model bench at ff: 14.2 mV RMS against the transistor burst, against 10 mV. The
+       transistor's VCTL sits about 10 mV lower through the burst, so its pump nets about
+       0.036 unit less on the burst's codes than the code-pair table gives.
+     - serious
+     - None yet. Four attempts are recorded in the design notes (section Model), and the row is
+       on the pending list with its figure. It is met at tt (5.0 mV) and ss (3.8 mV).
+     - ``model_agreement`` at tt, ss and ff.
+   * - M2
+     - With the code pairs taken from one circuit, the model floor at tt moved between 26.6, 29.2
+       and 28.8 dB with the circuit's seed, and single pairs between circuits by up to 0.35 unit.
+       The floor row would have passed or failed on the circuit drawn.
+     - serious
+     - Three circuits of different seeds in one run, each pair averaged over them.
+     - ``spectral_floor`` at ss; ``tests/test_model.py`` (every pair in each circuit).
+   * - M3
+     - A model that forced the gate to VBIAS during RST started the burst 30 mV above the
+       transistor at ff, whose gate ends RST on the low point of the idle triangle.
+     - serious
+     - The model pulls the gate through the measured hold conductance towards the reset
+       amplifier's level and steps VCTL by the measured release step.
+     - ``model_agreement``; ``test_reset_parameters_known_answer``.
+   * - L1
+     - The first sequencer reset its code and pair registers from the raw reset input, so a
+       release near a falling edge could leave them out of step for one period.
+     - minor
+     - Every register but the synchroniser is reset from the synchronised reset, which holds
+       code 3 for two more edges.
+     - ``logic_bench`` (idle pairs from the release on) and ``logic_reset``.
+   * - L2
+     - The stock flow mapped the registers that reset to one onto set flip-flops behind a clock
+       inverter, which missed setup at the slow corner by 1.09 ns.
+     - serious
+     - Those cells are kept out (``flow/config.mk``), so reset flip-flops with inverters on D and
+       Q are used.
+     - ``flow_slack``.
+   * - L3
+     - Measured from the sequencer's clock pin, its outputs miss the 1.0 ns setup window of the
+       pump's latches by 0.3 ns at the slow corner, because its clock tree takes 0.52 to 0.65 ns.
+     - serious
+     - The port budgets count from the registers' mean clock arrival, and the datasheet asks
+       for the pump's CLK to come from the same tree. The clock-pin case is not judged.
+     - ``flow_slack`` (from the mean clock arrival); the datasheet's sequencer section.

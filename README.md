@@ -87,13 +87,19 @@ and then the whole sign-off.
     make test
 
 `make block BENCH=slopes CORNER=ss` runs one bench at one corner while designing, and
-`make blockbench BENCH=levels CORNER=ss` one of the block benches. `make layout` draws pump_core
+`make blockbench BENCH=levels CORNER=ss` one of the block benches. `make model CORNER=ss` runs the
+model bench (characterisation, transistor burst and the model's spectrum), `make logic` the
+sequencer's two Icarus benches, `make flow` the sequencer through the sky130hd flow, `make
+sequencer` writes the sequencer's gate-level SPICE for the start-up bench, and `make
+encoder-sweep` takes the ideal encoder's floor over seeded tone sets for each dither setting. `make layout` draws pump_core
 into `build/layout/` (the other targets call it), and `make crossings` runs each block's shortest
 bench at the crossings of the specification's ranges, outside CI (see `doc/crossings.rst`).
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`).
+The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`),
+and the machine's ngspice, Magic, Icarus Verilog, Yosys and OpenROAD-flow-scripts (in
+`$FLOW_HOME`, default `/opt/orfs/flow`) with the sky130A kit in `$PDK_ROOT`.
 `make test` draws pump_core and ends with `signoff run` on each configuration in `signoff/`.
 `signoff/pump_core.toml` checks the drawn core alone (DRC in KLayout and Magic, LVS against
 `circuits/pump_core.sp`, the planted layout fault, and the slope set with the core extracted).
@@ -108,10 +114,13 @@ in `signoff/pending`, which also names the parts that are not built yet.
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, and nampulse_top |
-| benches/ | plain ngspice decks; benches/blocks/ holds the block benches, benches/core/ the deck of the drawn core |
+| benches/ | plain ngspice decks; benches/blocks/ holds the block benches, benches/core/ the deck of the drawn core, benches/logic/ the sequencer's Icarus benches |
 | layout/ | the Magic script that draws pump_core, and the script that pictures it |
 | crossings/ | the configuration of the crossing runs, outside the sign-off |
-| nampulse/ | encoder, stimulus writer, measurements and plots (Python, numpy and scipy) |
+| nampulse/ | encoder, stimulus writer, measurements, the model bench and plots (Python, numpy and scipy) |
+| model/ | the real-number SystemVerilog model and the bench that runs it on a code file |
+| rtl/ | the sequencer (SystemVerilog) and the script that writes its gate-level SPICE |
+| flow/ | the sequencer's sky130hd flow script, its constraints and its figure script |
 | tests/ | product tests; tests/cases/ holds the burst case, tests/faults/ the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, plots |
