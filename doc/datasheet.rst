@@ -143,6 +143,214 @@ Operating conditions
 The corners are tt (1.8 V, 27 C), ss (1.62 V, -10 C, resistors and capacitors high, VTX 4.5 V) and
 ff (1.98 V, 85 C, resistors and capacitors low, VTX 5.5 V). The mismatch runs use fixed seeds at tt.
 
+Results
+-------
+
+Every row of the specification, with its worst value and the corner (or mismatch sample) where it
+occurs. Rows of ``nampulse`` ran with pump_core extracted from its layout and every other block on
+its schematic, which signoff's status column calls "on the schematic". The model rows are judged
+on the model, characterised from those same netlists at each corner.
+
+.. results: written by python3 -m nampulse.results, do not edit
+
+Figures from ``signoff run`` on each configuration in ``.ci/run`` on a clean clone of ee8a61a (2026-12-21); pump_core is extracted from its layout in both configurations, every other block is on its schematic, and the model rows are judged on the model characterised from those netlists. "Where" is the corner (or mismatch sample) of the worst value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Status
+   * - pump_core
+     - each of the 8 slopes against ideal after a two-point endpoint fit, pump_core extracted
+     - at least -0.15, at most 0.15
+     - -0.10282
+     - unit
+     - ff
+     - met
+   * - nampulse
+     - gate voltage at sample instants against the reconstruction, peak
+     - at most 30
+     - 25.391
+     - mV
+     - tt
+     - met on the schematic
+   * - nampulse
+     - gate voltage at sample instants against the reconstruction, peak, every corner
+     - at most 60
+     - 49.294
+     - mV
+     - ff
+     - met on the schematic
+   * - nampulse
+     - each of the 8 slopes against ideal after an endpoint fit
+     - at least -0.15, at most 0.15
+     - -0.10282
+     - unit
+     - ff
+     - met on the schematic
+   * - nampulse
+     - slope set in the fixed-seed mismatch run
+     - at least -0.15, at most 0.15
+     - -0.12434
+     - unit
+     - tt sample 16
+     - met on the schematic
+   * - nampulse
+     - step after a +7/-7 reversal against the held step
+     - at least -0.3, at most 0.3
+     - -0.08419
+     - unit
+     - ss
+     - met on the schematic
+   * - nampulse
+     - mean gate voltage against the bias pin, zero-mean code stream
+     - at least -20, at most 20
+     - -9.783
+     - mV
+     - ff
+     - met on the schematic
+   * - nampulse
+     - mean hold in the fixed-seed mismatch run
+     - at least -20, at most 20
+     - 9.5352
+     - mV
+     - tt sample 7
+     - met on the schematic
+   * - nampulse
+     - mean regulation loop phase margin
+     - at least 55
+     - 62.57
+     - deg
+     - ff
+     - met on the schematic
+   * - nampulse
+     - mean regulation loop crossover frequency
+     - at least 0.5, at most 1.5
+     - 1.1174
+     - MHz
+     - ff
+     - met on the schematic
+   * - nampulse
+     - mean gate voltage against the bias pin after a 400-period settle from power-up
+     - at least -20, at most 20
+     - 10.851
+     - mV
+     - ss
+     - met on the schematic
+   * - nampulse
+     - pump supply power at 200 MS/s during the burst
+     - at most 3
+     - 0.97096
+     - mW
+     - tt
+     - met on the schematic
+   * - nampulse
+     - transmit rail power during the burst, reported
+     - no limit
+     - 0.77934
+     - mW
+     - tt
+     - measured on the schematic (stretch)
+   * - nampulse
+     - RMS difference of the model from the transistor waveform over the burst
+     - at most 10
+     - 13.971
+     - mV
+     - ff
+     - missed on the schematic
+   * - nampulse
+     - highest in-band non-carrier bin below each carrier, on the model
+     - at least 26
+     - 29.336
+     - dB
+     - ss
+     - met on the schematic
+   * - nampulse
+     - spectral floor on the model, stretch
+     - at least 32
+     - 29.336
+     - dB
+     - ss
+     - missed on the schematic (stretch)
+   * - nampulse
+     - slope set at 300 MS/s, stretch
+     - at least -0.15, at most 0.15
+     - -0.081162
+     - unit
+     - ff
+     - met on the schematic (stretch)
+   * - nampulse
+     - self-checking logic bench around the model, failures
+     - at most 0
+     - 0
+     -
+     - tt
+     - met
+   * - nampulse
+     - unknown outputs after reset in Icarus
+     - at most 0
+     - 0
+     -
+     - tt
+     - met
+   * - nampulse
+     - worst setup and hold slack at the slow and fast corners with a 5% derate
+     - at least 0
+     - 0.1256
+     - ns
+     - tt
+     - met
+   * - nampulse
+     - routing and DRC violations after the stock flow
+     - at most 0
+     - 0
+     -
+     - tt
+     - met
+   * - nampulse
+     - trim current with VCTL at 0.35 V, gate at 0.55 V and at 1.25 V
+     - at most 0.1
+     - 0.0084364
+     - unit
+     - ff
+     - met on the schematic
+   * - nampulse
+     - trim current with VCTL at VDD - 0.35 V, gate at 0.55 V and at 1.25 V
+     - at least 1.9
+     - 2.1771
+     - unit
+     - ss
+     - met on the schematic
+   * - nampulse
+     - mean gate against the bias pin after a 60-period RST pulse from the point a static +7 code leaves with RST low, VCTL on a rail
+     - at least -20, at most 20
+     - -9.017
+     - mV
+     - ff
+     - met on the schematic
+
+.. end of results
+
+The typical burst below is the gate against the encoder's reconstruction, with pump_core
+extracted. The slope set and the loop gain are shown at the three corners, and the model's
+spectrum of the whole 4096-sample record at ss carries the floor that the spectral row judges
+and the ideal encoder's floor on the same codes. The loop gain is the one the loop bench
+measures, which is real and positive at the bottom of the sweep because every integrator in the
+loop has a finite gain, so the phase margin is the distance above -180 degrees at the crossover.
+
+.. image:: burst_tt.png
+
+.. image:: slope_set.png
+
+.. image:: loop_gain.png
+
+.. image:: model_spectrum_ss.png
+
 Blocks
 ------
 
@@ -295,8 +503,8 @@ from pump_core and mean_loop as signoff simulates them, with pump_core extracted
   It and Iota from DC sweeps of VCTL and of the loop's gate, and go, Rz and Cz from the admittance
   at VCTL.
 
-Figures of the model bench at each corner, from ``signoff sim`` runs of it on 2026-12-21 with
-pump_core extracted (the CI run named in the results table gave the same figures):
+Figures of the model bench at each corner, from the ``.ci/run`` of ee8a61a named in the results
+table, with pump_core extracted:
 
 .. list-table::
    :header-rows: 1
@@ -316,7 +524,7 @@ pump_core extracted (the CI run named in the results table gave the same figures
    * - OTA gm (uS), offset (mV)
      - 2.17, 0.4
      - 2.09, 4.5
-     - 2.11, -3.7
+     - 2.10, -3.7
    * - OTA output resistance (Mohm)
      - 40
      - 43
@@ -324,30 +532,30 @@ pump_core extracted (the CI run named in the results table gave the same figures
    * - low-pass pole, mirror pole (MHz)
      - 8.3, 3.9
      - 6.5, 3.5
-     - 10.0, 4.1
+     - 10.0, 4.0
    * - Rz (kohm), Cz (pF)
      - 94.7, 7.76
      - 102.5, 8.67
      - 86.2, 6.89
    * - trim gain (uS), trim span over VCTL (uA)
      - 66.0, 83.7
-     - 59.3, 58.3
+     - 59.4, 58.3
      - 72.9, 95.2
    * - hold resistance (kohm), hold offset (mV), release step (mV)
-     - 8.2, 0.1, 2.8
-     - 9.8, 3.4, 7.0
-     - 7.4, -3.2, 3.9
+     - 8.2, 0.9, 3.0
+     - 9.8, 3.3, 6.8
+     - 7.4, -3.0, 3.1
    * - crossover from gm Gt Rz / (2 pi Cg) (MHz)
      - 1.07
      - 0.91
      - 1.13
    * - RMS error against the transistor burst (mV)
-     - 5.0
-     - 3.8
-     - 14.2
+     - 4.9
+     - 3.7
+     - 14.0
    * - floor of the whole record, model and ideal encoder (dB)
      - 28.5, 30.5
-     - 29.4, 30.5
+     - 29.3, 30.5
      - 24.9, 30.5
 
 The model agrees with the transistor burst within 10 mV RMS at tt and ss but not at ff, where
@@ -363,8 +571,9 @@ Benches
 -------
 
 Every bench is a plain ngspice deck under ``benches/`` that includes ``benches/fixture.sp`` (the
-top level with its bench sources and loads) or, for the loop and trim benches, the blocks
-themselves. ``benches/core/slopes.sp`` is the slopes bench for the drawn core alone, with the other
+top level with its bench sources and loads), ``benches/fixture_sequencer.sp`` (the same with the
+sequencer's cells driving CODE and RST) or, for the loop and trim benches, the blocks themselves.
+The model, logic, reset and flow benches are commands. ``benches/core/slopes.sp`` is the slopes bench for the drawn core alone, with the other
 blocks' schematics included. The CPU time of each bench is in the next section.
 
 .. list-table::
@@ -389,7 +598,7 @@ blocks' schematics included. The CPU time of each bench is in the next section.
      - 500
      - offset_mv
    * - startup
-     - 400 after a 100 ns ramp
+     - 400 after a 100 ns ramp, CODE and RST from the synthesised sequencer
      - offset_mv
    * - recovery
      - 400
@@ -400,6 +609,18 @@ blocks' schematics included. The CPU time of each bench is in the next section.
    * - trim
      - DC
      - trim_low_unit, trim_high_unit
+   * - model (command)
+     - 266 (code pairs) and 700 (burst at 200 ps), then the model on 700 and on 8256
+     - rms_error_mv, floor_db, ideal_floor_db and the model's parameters
+   * - logic (command, Icarus)
+     - about 730 of the sequencer and the model
+     - failures, with the codes, idle pairs and idle drift it checked
+   * - reset (command, Icarus)
+     - about 210
+     - unknown_outputs
+   * - flow (command)
+     - the stock sky130hd flow
+     - slack_ns, violations
    * - levels (block bench)
      - 234
      - the local +7 and -7 slopes at 0.6, 0.9 and 1.2 V of gate, and their spreads
@@ -408,11 +629,12 @@ CPU time
 --------
 
 Every bench is a single ngspice run on one thread, and its CPU time grows with the periods
-simulated. The mismatch samples at tt (20 of the slopes bench and 10 of the mean bench) make up
-most of the sign-off. The table gives each bench's time from its deck to its log in the ``.ci/run``
-on a clean clone of 91a8961, with both configurations running side by side on 8 cores (eleven
-runs shared the machine for the first 3 minutes and eight after that), and the sum over the runs
-that CI makes. That ``.ci/run`` took 23.2 minutes and 169 CPU minutes (``times`` at its end).
+simulated and the devices in the netlist. The mismatch samples at tt (20 of the slopes bench and 10
+of the mean bench) make up a third of the sign-off, and the start-up bench, whose sequencer adds
+about 520 transistors to the IP's 314, is now the longest single run. The table gives each run's
+time from its deck or command to its log in the ``.ci/run`` on a clean clone of ee8a61a, with both
+configurations running side by side on 8 cores, and the sum over the runs that CI makes. That
+``.ci/run`` took 19.9 minutes and 115.6 CPU minutes (``times`` at its end).
 
 .. list-table::
    :header-rows: 1
@@ -423,55 +645,58 @@ that CI makes. That ``.ci/run`` took 23.2 minutes and 169 CPU minutes (``times``
      - Sum (min)
    * - burst
      - 3
-     - 8.2 to 9.2
-     - 26
+     - 4.5
+     - 13.5
    * - slopes
      - 23
-     - 1.6 to 3.4
-     - 53
+     - 0.9 to 1.6
+     - 26.5
    * - slopes300
      - 3
-     - 1.9 to 2.0
-     - 6
+     - 0.6 to 0.7
+     - 2.0
    * - edges
      - 1
-     - 4.0
-     - 4
+     - 2.2
+     - 2.2
    * - mean
      - 13
-     - 4.2 to 4.8
-     - 59
+     - 2.0 to 2.4
+     - 29.5
    * - startup
      - 3
-     - 3.4 to 4.0
-     - 11
+     - 6.3 to 6.5
+     - 19.2
    * - recovery
      - 3
-     - 2.8 to 3.2
-     - 9
+     - 1.4 to 1.6
+     - 4.6
+   * - model
+     - 3, and 1 at ss for the sink_weight fault
+     - 3.8 to 4.0
+     - 15.6
    * - loop, trim
-     - 6
-     - 0.1
+     - 6, and 3 of loop for the loop_polarity fault
+     - under 0.1
      - 0.4
+   * - logic, reset
+     - 2, and 1 of logic for the idle_pattern fault
+     - under 0.1
+     - 0.1
+   * - flow
+     - 1, on two cores
+     - 1.2
+     - 1.2
    * - slopes of ``signoff/pump_core.toml``
      - 3
-     - 3.0 to 3.1
-     - 9
+     - 1.4 to 1.8
+     - 4.7
 
-The runs of this machine are not steady. In the ``.ci/run`` of 9f9d092, an hour earlier and with
-the same circuits and every bench but a 600-period mean bench, the burst took 13.5 to 14.2 minutes
-a run, and that run took 32.1 minutes and 221 CPU minutes. Times compare only within one run.
+The runs of this machine are not steady, so times compare only within one run. In the ``.ci/run``
+of 91a8961, before the model, the sequencer and the flow, the burst took 8.2 to 9.2 minutes a run
+and the whole 23.2 minutes and 169 CPU minutes. On two cores the sign-off of ee8a61a would take
+about an hour.
 
-The first ``.ci/run`` with pump_core drawn (f4495e7) took 41.4 minutes and 263 CPU minutes, and
-its burst 10.2 to 11.0 minutes a run. Since then the mean,
-recovery and startup benches run with a 200 ps step limit, the slopes and slopes300 benches
-measure one settled round after two unmeasured ones (164 periods against 212), the mean bench
-measures 200 periods after its 300-period settle (500 against 600), the outer dummy rows of the
-sink array keep only the devices that face the array (140 devices in the extracted core against
-167), and the two configurations run side by side. KLU was already in the decks of f4495e7. Each
-bench change was checked against the figures at tt, ss and ff, and the design notes (section Benches) give what each moved and what was tried
-and left. The slope, edge and burst benches keep a 50 ps step, because the gate is read at the
-kink between two periods. The burst and startup rows name their settles.
-
-The model and the flow are still to come, and the whole of CI should stay near 200 CPU minutes,
-so they have about 30 CPU minutes on a machine as fast as in the run of 91a8961.
+The slope, edge and burst benches keep a 50 ps step, because the gate is read at the kink between
+two periods, while the mean, recovery and startup benches and the model's own burst run at 200 ps
+(design notes, sections Benches and Model).

@@ -356,6 +356,12 @@ Figures in this section are from ``signoff sim`` runs of the model bench on the 
 before it was committed (2026-12-21), with pump_core extracted. Each attempt was run at tt, ss
 and ff unless it says otherwise. The CI figures are in the README.
 
+Step limit of the model's burst
+   The model bench runs its own transistor burst with a 200 ps step limit. Against the 50 ps
+   burst at tt, the gate at the 301 sample instants moved by 0.56 mV RMS and 1.4 mV at most,
+   and the run took 169 s against 304 s (one run of each, side by side). 100 ps moved the samples
+   by 0.69 mV RMS. The burst bench itself keeps 50 ps for its peak error.
+
 One pair circuit is not enough
    The first bench characterised the 64 code pairs from one circuit of 65 codes that holds every
    ordered pair once with the gate inside +-7 units. Its tables gave 6.7, 3.9 and 18.1 mV of RMS
@@ -399,7 +405,11 @@ Model agreement at ff
    pair table gives. The burst uses codes 2 to 5 only, while the pair circuits run every code
    after every code with swings of up to 7 units, and the pairs of codes 3 and 4 already moved by
    0.02 to 0.03 unit between circuits at tt. So a step depends on more history than the code
-   before it. The row stays open at ff with 14.2 mV, after the four attempts above.
+   before it. The row stays open at ff, after the four attempts above, with 14.0 mV in the
+   ``.ci/run`` of ee8a61a (4.9 mV at tt and 3.7 mV at ss). Its reset figures differ from the runs
+   above by up to 0.8 mV (hold offset at tt). In between, the bench parts moved into
+   ``benches/bench_parts.sp`` and ngspice began to run in the bench's folder, and which of the two
+   moved them was not found.
 
 Encoder setting
    ``make encoder-sweep`` (``nampulse/sweep.py``) takes the ideal encoder's floor over 40 seeded

@@ -87,7 +87,7 @@ def loop_gain(spec, out, label):
         phase = np.degrees(np.unwrap(np.angle(loop)))
         phase -= 360.0 * np.round(phase[0] / 360.0)
         top.semilogx(table["frequency"], 20 * np.log10(np.abs(loop)), label=corner)
-        bottom.semilogx(table["frequency"], phase - 180.0, label=corner)
+        bottom.semilogx(table["frequency"], phase, label=corner)
     top.axhline(0, color="0.5", lw=0.6)
     bottom.axhline(-180 + 55, color="0.5", lw=0.6, ls=":")
     top.set_ylabel("gain, dB")
@@ -111,7 +111,7 @@ def main(argv=None):
     out = Path(args.out)
     slope_set(args.spec, out / "slope_set.png", f"extracted core, {args.label}")
     spectrum(args.spec, out / "model_spectrum_ss.png", args.label, args.case)
-    loop_gain(args.spec, out / "loop_gain.png", f"schematic loop, {args.label}")
+    loop_gain(args.spec, out / "loop_gain.png", f"pump_core extracted, {args.label}")
     print(f"wrote plots in {out}")
 
 

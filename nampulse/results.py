@@ -45,7 +45,8 @@ def cells(config, row):
 
 def list_table(tables, run):
     """The same table as an RST list-table, for the datasheet."""
-    out = [f"Figures from {run}. \"Where\" is the corner (or mismatch sample) of the worst value.",
+    literal = re.sub(r"`([^`]+)`", r"``\1``", run)
+    out = [f"Figures from {literal}. \"Where\" is the corner (or mismatch sample) of the worst value.",
            "", ".. list-table::", "   :header-rows: 1", ""]
     for line in [COLUMNS] + [cells(config, row) for config, rows in tables.items() for row in rows]:
         out.append(f"   * - {line[0]}")

@@ -28,7 +28,7 @@ VBIAS -----------------------------^
 ## Results
 
 <!-- results: written by python3 -m nampulse.results, do not edit -->
-Figures from `signoff run` on each configuration in `.ci/run` on a clean clone of 91a8961 (2026-12-21); pump_core is extracted from its layout in both configurations, and every other block is on its schematic. "Where" is the corner (or mismatch sample) of the worst value.
+Figures from `signoff run` on each configuration in `.ci/run` on a clean clone of ee8a61a (2026-12-21); pump_core is extracted from its layout in both configurations, every other block is on its schematic, and the model rows are judged on the model characterised from those netlists. "Where" is the corner (or mismatch sample) of the worst value.
 
 | Configuration | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|---|
@@ -42,17 +42,17 @@ Figures from `signoff run` on each configuration in `.ci/run` on a clean clone o
 | nampulse | mean hold in the fixed-seed mismatch run | at least -20, at most 20 | 9.5352 | mV | tt sample 7 | met on the schematic |
 | nampulse | mean regulation loop phase margin | at least 55 | 62.57 | deg | ff | met on the schematic |
 | nampulse | mean regulation loop crossover frequency | at least 0.5, at most 1.5 | 1.1174 | MHz | ff | met on the schematic |
-| nampulse | mean gate voltage against the bias pin after a 400-period settle from power-up | at least -20, at most 20 | 9.8964 | mV | ss | met on the schematic |
+| nampulse | mean gate voltage against the bias pin after a 400-period settle from power-up | at least -20, at most 20 | 10.851 | mV | ss | met on the schematic |
 | nampulse | pump supply power at 200 MS/s during the burst | at most 3 | 0.97096 | mW | tt | met on the schematic |
 | nampulse | transmit rail power during the burst, reported | no limit | 0.77934 | mW | tt | measured on the schematic (stretch) |
-| nampulse | RMS difference of the model from the transistor waveform over the burst | at most 10 | - | mV | - | not measured |
-| nampulse | highest in-band non-carrier bin below each carrier, on the model | at least 26 | - | dB | - | not measured |
-| nampulse | spectral floor on the model, stretch | at least 32 | - | dB | - | not measured (stretch) |
+| nampulse | RMS difference of the model from the transistor waveform over the burst | at most 10 | 13.971 | mV | ff | missed on the schematic |
+| nampulse | highest in-band non-carrier bin below each carrier, on the model | at least 26 | 29.336 | dB | ss | met on the schematic |
+| nampulse | spectral floor on the model, stretch | at least 32 | 29.336 | dB | ss | missed on the schematic (stretch) |
 | nampulse | slope set at 300 MS/s, stretch | at least -0.15, at most 0.15 | -0.081162 | unit | ff | met on the schematic (stretch) |
-| nampulse | self-checking logic bench around the model, failures | at most 0 | - |  | - | not measured |
-| nampulse | unknown outputs after reset in Icarus | at most 0 | - |  | - | not measured |
-| nampulse | worst setup and hold slack at the slow and fast corners with a 5% derate | at least 0 | - | ns | - | not measured |
-| nampulse | routing and DRC violations after the stock flow | at most 0 | - |  | - | not measured |
+| nampulse | self-checking logic bench around the model, failures | at most 0 | 0 |  | tt | met |
+| nampulse | unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | met |
+| nampulse | worst setup and hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1256 | ns | tt | met |
+| nampulse | routing and DRC violations after the stock flow | at most 0 | 0 |  | tt | met |
 | nampulse | trim current with VCTL at 0.35 V, gate at 0.55 V and at 1.25 V | at most 0.1 | 0.0084364 | unit | ff | met on the schematic |
 | nampulse | trim current with VCTL at VDD - 0.35 V, gate at 0.55 V and at 1.25 V | at least 1.9 | 2.1771 | unit | ss | met on the schematic |
 | nampulse | mean gate against the bias pin after a 60-period RST pulse from the point a static +7 code leaves with RST low, VCTL on a rail | at least -20, at most 20 | -9.017 | mV | ff | met on the schematic |
@@ -61,16 +61,20 @@ Figures from `signoff run` on each configuration in `.ci/run` on a clean clone o
 Every row of `signoff/nampulse.toml` ran with pump_core extracted from its layout (Magic, C only)
 and the other blocks on their schematics: signoff's status column reads "on the schematic" for this
 configuration, while the netlist it simulated for pump_core (`netlists/pump_core.spice` in its run
-folder) is the one Magic extracted from the layout. `signoff/pump_core.toml` ended SIGNOFF PASS (DRC
-clean in KLayout and Magic, LVS matched, the layout fault caught), and `signoff/nampulse.toml`
-SIGNOFF OPEN with every open item on `signoff/pending`: the model, the sequencer and their rows.
-That `.ci/run` took 23.2 minutes and 169 CPU minutes on 8 cores. The
-reset_recovery row starts from the operating point that a static +7 code leaves with RST low, which
-no trim setting absorbs, so VCTL starts on a rail at every corner (0 V at tt and VDD at ss and ff,
-read from the operating point on the schematic). The crossings of the specification's ranges are in
+folder) is the one Magic extracted from the layout. The model rows are judged on the real-number
+model, which the model bench characterises from those same netlists at each corner.
+`signoff/pump_core.toml` ended SIGNOFF PASS (DRC clean in KLayout and Magic, LVS matched, the
+layout fault caught), and `signoff/nampulse.toml` SIGNOFF OPEN with one open item on
+`signoff/pending`: the model's agreement with the transistor burst at ff (14.0 mV RMS against
+10 mV; 4.9 mV at tt and 3.7 mV at ss). The three planted faults of `signoff/nampulse.toml` were
+caught (the spectral floor fell to 7.2 dB at ss with one cell missing from the 8 i0 sink, the logic
+bench counted 185 failures with the broken idle pair, and the swapped OTA read 50.7 degrees). That
+`.ci/run` took 19.9 minutes and 115.6 CPU minutes on 8 cores. The reset_recovery row starts from
+the operating point that a static +7 code leaves with RST low, which no trim setting absorbs, so
+VCTL starts on a rail at every corner. The crossings of the specification's ranges are in
 `doc/crossings.rst`. The plot below is the typical burst (gate against the encoder's
-reconstruction), written by `python3 -m nampulse.plot` from the `burst` run at tt of the CI run
-of 91a8961.
+reconstruction), written by `python3 -m nampulse.plot` from the `burst` run at tt of the CI run of
+ee8a61a, and `doc/datasheet.rst` holds the other plots of that run.
 
 ![Typical burst, pump_core extracted](doc/burst_tt.png)
 
@@ -127,7 +131,8 @@ in `signoff/pending`, which also names the parts that are not built yet.
 
 `signoff/nampulse.limits.toml` and `signoff/pump_core.limits.toml` are copies of the locked limits
 and are never edited here. The results table above is written by `python3 -m nampulse.results` from
-the tables that `signoff run` leaves in `build/signoff/*/spec/table.md`, `doc/burst_tt.png` by
-`python3 -m nampulse.plot`, and `doc/pump_core_layout.png` by `layout/plot_layout.py` (KLayout's
-Python) from the built GDS. The stimulus under `build/stimulus` is written by
+the tables that `signoff run` leaves in `build/signoff/*/spec/table.md` (the datasheet's copy too),
+`doc/burst_tt.png` by `python3 -m nampulse.plot`, the slope-set, loop-gain and model-spectrum
+plots by `python3 -m nampulse.figures` from the same run's folders, and `doc/pump_core_layout.png`
+by `layout/plot_layout.py` (KLayout's Python) from the built GDS. The stimulus under `build/stimulus` is written by
 `python3 -m nampulse.stimulus` from `tests/cases/burst.toml` before any bench runs.
