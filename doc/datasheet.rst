@@ -128,8 +128,14 @@ first, and B and C follow back to back. When the stream stops, the idle pairs re
 
 The sequencer goes through the kit's stock OpenROAD flow for sky130hd from ``flow/run.sh``, with
 the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty of sky130_fd_sc_hd and a 5%
-derate on cells and nets. It maps to 13 flip-flops and 51 other cells, 661 um2 in a 50 by 50 um
-die. The outputs must be stable 1.0 ns before the rising edge and 0.5 ns after it, and their
+derate on cells and nets. The routed block holds 13 flip-flops, 35 other cells (with the clock
+tree and the repair buffers) and 16 taps, 661 um2 in a 50 by 50 um die. The netlist that the
+start-up bench simulates comes from ``rtl/synth_spice.tcl``, which maps the same RTL with the same
+cells kept out (13 flip-flops and 27 other cells, 470 um2) and writes it as a SPICE subcircuit.
+In that bench the sequencer's reset is released 20 periods after the supply ramp, the idle pairs
+begin on the 23rd falling edge, and RST falls 0.67, 1.10 and 0.55 ns after the 86th at tt, ss and
+ff, well before the rising edge that follows (``signoff sim`` runs of the startup bench on
+2026-12-21, read from the CODE and RST pins). The outputs must be stable 1.0 ns before the rising edge and 0.5 ns after it, and their
 budget counts from the mean clock arrival at the sequencer's registers, so the pump's CLK must
 come from the same clock tree. Measured from the sequencer's clock pin instead, the outputs miss
 that window by 0.3 ns at the slow corner, because its tree takes 0.52 to 0.65 ns there. The kit
@@ -560,10 +566,10 @@ table, with pump_core extracted:
 
 The model agrees with the transistor burst within 10 mV RMS at tt and ss but not at ff, where
 its gate sits about 11 mV above the transistor's over the measured periods. The loop's low-pass
-and OTA were replayed on the transistor's own gate and agree, but the transistor's VCTL sits about
-10 mV lower through the burst, so its pump nets about 0.036 unit less on the burst's codes (2 to
-5) than the pair table gives. A step depends on more history than the code before it, which the
-table does not hold (design notes, section Model). The slew-assist pair of mean_loop is folded
+and OTA were replayed on the transistor's own gate and agree, but the burst's own periods carry
+about 0.011 unit less charge than the pair table gives for the same pairs of codes 2 to 5, and the
+transistor's VCTL sits 6 mV lower. A step depends on more history than the code before it, which
+the table does not hold (design notes, section Model). The slew-assist pair of mean_loop is folded
 into Iota with the main OTA's low-pass rather than its own, slower one. The spectral floor is
 taken at ss, where the model agrees within 4 mV.
 

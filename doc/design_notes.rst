@@ -354,7 +354,10 @@ Model
 
 Figures in this section are from ``signoff sim`` runs of the model bench on the working tree
 before it was committed (2026-12-21), with pump_core extracted. Each attempt was run at tt, ss
-and ff unless it says otherwise. The CI figures are in the README.
+and ff unless it says otherwise. The CI figures are in the README. The ``.ci/run`` of ee8a61a
+differs from the last of these runs by up to 0.8 mV in the reset figures (hold offset at tt) and
+0.2 mV in RMS error. In between, the bench parts moved into ``benches/bench_parts.sp`` and ngspice
+began to run in the bench's folder, and which of the two moved them was not found.
 
 Step limit of the model's burst
    The model bench runs its own transistor burst with a 200 ps step limit. Against the 50 ps
@@ -393,23 +396,27 @@ OTA mirror pole
    passes half the OTA current through that pole. RMS error 5.0, 3.8 and 14.2 mV.
 
 Model agreement at ff
-   The remaining error at ff is mostly a mean offset. Over the measured periods the transistor's
-   gate sits 18.7 mV below VBIAS and the model's 7.8 mV. The loop's side was ruled out by replays:
-   the model's single-pole low-pass follows the transistor's FILT within 3.2 mV RMS when fed the
+   The remaining error at ff is mostly in the gate's mean. After RST the burst at ff pulls the
+   gate down, to a mean of 0.76 V over periods 100 to 200 in the transistor (0.78 V in the model),
+   and the loop is still bringing it back through the measured periods, where the transistor's
+   gate sits 18.7 mV below VBIAS and the model's 7.8 mV. The loop's side was ruled out by replays.
+   The model's single-pole low-pass follows the transistor's FILT within 3.2 mV RMS when fed the
    transistor's gate, and mean_loop alone at ff, driven by the transistor's burst gate with VCTL
    held, gives a mean OTA current of -20.4 nA against -23.7 nA from the model's table and mirror
    pole on the same FILT, 1.5 mV of input offset. 50 substeps a period in place of 10 moved
-   nothing. What differs is VCTL, which sits about 10 mV lower in the transistor through the
-   measured periods (0.700 against 0.710 to 0.713 V from period 300 to 500), so with the trim's
-   73 uS the transistor's pump nets about 0.7 uA (0.036 unit) less on the burst's codes than the
-   pair table gives. The burst uses codes 2 to 5 only, while the pair circuits run every code
-   after every code with swings of up to 7 units, and the pairs of codes 3 and 4 already moved by
-   0.02 to 0.03 unit between circuits at tt. So a step depends on more history than the code
-   before it. The row stays open at ff, after the four attempts above, with 14.0 mV in the
-   ``.ci/run`` of ee8a61a (4.9 mV at tt and 3.7 mV at ss). Its reset figures differ from the runs
-   above by up to 0.8 mV (hold offset at tt). In between, the bench parts moved into
-   ``benches/bench_parts.sp`` and ngspice began to run in the bench's folder, and which of the two
-   moved them was not found.
+   nothing. The pump's side was not. The burst's own periods at ff, corrected as the pair table
+   is, carry 0.011 unit less charge on average than the table gives for the same pairs (pairs of
+   codes 2 to 5 met at least three times in periods 70 to 700, single pairs from -0.10 to +0.02
+   unit), and the transistor's VCTL sits 6.2 mV lower than the model's over periods 400 to 700,
+   which is 0.023 unit of trim. The burst uses codes 2 to 5 only, while the pair circuits run
+   every code after every code with swings of up to 7 units, so a step depends on more history
+   than the code before it.
+
+Random pairs in the characterising run
+   A fifth attempt added 200 periods of random codes, each followed by its negation (the mean
+   bench's stream with seed 23), to the characterising run and averaged each pair over all of it.
+   RMS error 5.2, 3.3 and 14.3 mV at tt, ss and ff (against 4.9, 3.7 and 14.0 without), so it
+   was taken out. The row stays open at ff with 14.0 mV in the ``.ci/run`` of ee8a61a.
 
 Encoder setting
    ``make encoder-sweep`` (``nampulse/sweep.py``) takes the ideal encoder's floor over 40 seeded

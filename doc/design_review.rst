@@ -194,10 +194,10 @@ specification would fail, and "minor" when only margin is lost.
      - ``benches/blocks/mean_loop_ac.sp`` with 10 samples; ``mean_hold_mismatch``.
    * - M1
      - The model bench at ff: 14.0 mV RMS against the transistor burst, against 10 mV. The
-       transistor's VCTL sits about 10 mV lower through the burst, so its pump nets about
-       0.036 unit less on the burst's codes than the code-pair table gives.
+       burst's own periods carry about 0.011 unit less charge than the code-pair table gives for
+       the same pairs, and the transistor's VCTL sits 6 mV lower than the model's.
      - serious
-     - None yet. Four attempts are recorded in the design notes (section Model), and the row is
+     - None yet. Five attempts are recorded in the design notes (section Model), and the row is
        on the pending list with its figure. It is met at tt (4.9 mV) and ss (3.7 mV), all three
        in the ``.ci/run`` of ee8a61a.
      - ``model_agreement`` at tt, ss and ff.

@@ -18,7 +18,8 @@ file mkdir $out
 # synthesis and mapping
 read_slang rtl/nampulse_sequencer.sv --top nampulse_sequencer
 synth -top nampulse_sequencer -flatten
-dfflibmap -liberty $liberty
+# The flow keeps the set flip-flops out (flow/config.mk), and so does this netlist.
+dfflibmap -liberty $liberty -dont_use sky130_fd_sc_hd__dfstp_* -dont_use sky130_fd_sc_hd__dfsbp_* -dont_use sky130_fd_sc_hd__dfbb*
 opt
 
 # The lpflow cells are the kit's power-gating set, some with a second supply (KAPWR), and

@@ -10,13 +10,7 @@ module logic_bench;
   localparam real IDLE_TOLERANCE = 5e-3;
   localparam int  IN_RESET = 0, TAKEN = 1, IDLE_FIRST = 2, IDLE_SECOND = 3;
 
-  logic       clock = 1'b0;
-  logic       reset = 1'b0;
-  logic [2:0] code_in = 3'd0;
-  logic       code_valid = 1'b0;
-  wire        code_ready;
-  wire  [2:0] code;
-  wire        pump_reset;
+  `include "sequencer_signals.svh"
   real        gate;
   real        vctl;
 

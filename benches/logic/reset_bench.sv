@@ -3,13 +3,7 @@
 
 module reset_bench;
 
-  logic       clock = 1'b0;
-  logic       reset = 1'b0;
-  logic [2:0] code_in = 3'd0;
-  logic       code_valid = 1'b0;
-  wire        code_ready;
-  wire  [2:0] code;
-  wire        pump_reset;
+  `include "sequencer_signals.svh"
   integer     unknown_outputs = 0;
   integer     checks = 0;
 

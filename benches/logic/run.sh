@@ -14,5 +14,5 @@ case $bench in
 esac
 
 cd "$root"
-iverilog -g2012 -Wall -Wno-timescale -o "$folder/$bench.vvp" -s "$top" $sources
+iverilog -g2012 -Wall -Wno-timescale -I benches/logic -o "$folder/$bench.vvp" -s "$top" $sources
 vvp -n "$folder/$bench.vvp" | tee "$folder/$bench.log"

@@ -66,7 +66,8 @@ model, which the model bench characterises from those same netlists at each corn
 `signoff/pump_core.toml` ended SIGNOFF PASS (DRC clean in KLayout and Magic, LVS matched, the
 layout fault caught), and `signoff/nampulse.toml` SIGNOFF OPEN with one open item on
 `signoff/pending`: the model's agreement with the transistor burst at ff (14.0 mV RMS against
-10 mV; 4.9 mV at tt and 3.7 mV at ss). The three planted faults of `signoff/nampulse.toml` were
+10 mV; 4.9 mV at tt and 3.7 mV at ss), after five recorded attempts (`doc/design_notes.rst`,
+section Model). The three planted faults of `signoff/nampulse.toml` were
 caught (the spectral floor fell to 7.2 dB at ss with one cell missing from the 8 i0 sink, the logic
 bench counted 185 failures with the broken idle pair, and the swapped OTA read 50.7 degrees). That
 `.ci/run` took 19.9 minutes and 115.6 CPU minutes on 8 cores. The reset_recovery row starts from
