@@ -410,7 +410,11 @@ Model agreement at ff
    unit), and the transistor's VCTL sits 6.2 mV lower than the model's over periods 400 to 700,
    which is 0.023 unit of trim. The burst uses codes 2 to 5 only, while the pair circuits run
    every code after every code with swings of up to 7 units, so a step depends on more history
-   than the code before it.
+   than the code before it. The bias lines are not the path: VBN, VBNC, VBP and VBPC have the same
+   means within 0.01 mV over the burst's measured periods and over the pair circuits at ff (their
+   period-to-period ripple is 1 to 2 mV in the pair circuits and half that in the burst), and
+   VCTL's ripple in the burst (5 mV RMS) moves the trim's mean current by under 1 nA through the
+   curvature of its table.
 
 Random pairs in the characterising run
    A fifth attempt added 200 periods of random codes, each followed by its negation (the mean
