@@ -411,8 +411,9 @@ Model agreement at ff
    which is 0.023 unit of trim. The burst uses codes 2 to 5 only, while the pair circuits run
    every code after every code with swings of up to 7 units, so a step depends on more history
    than the code before it. The bias lines are not the path: VBN, VBNC, VBP and VBPC have the same
-   means within 0.01 mV over the burst's measured periods and over the pair circuits at ff (their
-   period-to-period ripple is 1 to 2 mV in the pair circuits and half that in the burst), and
+   means within 0.01 mV over the burst's measured periods and over the pair circuits at ff (the
+   RMS ripple of VBNC and VBPC is 1.2 to 2.1 mV in the pair circuits and 0.7 to 1.0 mV in the
+   burst), and
    VCTL's ripple in the burst (5 mV RMS) moves the trim's mean current by under 1 nA through the
    curvature of its table.
 
