@@ -159,7 +159,7 @@ on the model, characterised from those same netlists at each corner.
 
 .. results: written by python3 -m nampulse.results, do not edit
 
-Figures from ``signoff run`` on each configuration in ``.ci/run`` on a clean clone of ee8a61a (2026-12-21); pump_core is extracted from its layout in both configurations, every other block is on its schematic, and the model rows are judged on the model characterised from those netlists. "Where" is the corner (or mismatch sample) of the worst value.
+Figures from ``signoff run`` on each configuration in ``.ci/run`` on a clean clone of a7fad40 (2026-12-21); pump_core is extracted from its layout in both configurations, every other block is on its schematic, and the model rows are judged on the model characterised from those netlists. "Where" is the corner (or mismatch sample) of the worst value.
 
 .. list-table::
    :header-rows: 1
@@ -244,7 +244,7 @@ Figures from ``signoff run`` on each configuration in ``.ci/run`` on a clean clo
    * - nampulse
      - mean gate voltage against the bias pin after a 400-period settle from power-up
      - at least -20, at most 20
-     - 10.851
+     - 10.698
      - mV
      - ss
      - met on the schematic
@@ -509,8 +509,8 @@ from pump_core and mean_loop as signoff simulates them, with pump_core extracted
   It and Iota from DC sweeps of VCTL and of the loop's gate, and go, Rz and Cz from the admittance
   at VCTL.
 
-Figures of the model bench at each corner, from the ``.ci/run`` of ee8a61a named in the results
-table, with pump_core extracted:
+Figures of the model bench at each corner, from the ``.ci/run`` of a7fad40 named in the results
+table, with pump_core extracted (the ``.ci/run`` of ee8a61a gave the same figures):
 
 .. list-table::
    :header-rows: 1
@@ -636,11 +636,11 @@ CPU time
 
 Every bench is a single ngspice run on one thread, and its CPU time grows with the periods
 simulated and the devices in the netlist. The mismatch samples at tt (20 of the slopes bench and 10
-of the mean bench) make up a third of the sign-off, and the start-up bench, whose sequencer adds
-about 520 transistors to the IP's 314, is now the longest single run. The table gives each run's
-time from its deck or command to its log in the ``.ci/run`` on a clean clone of ee8a61a, with both
-configurations running side by side on 8 cores, and the sum over the runs that CI makes. That
-``.ci/run`` took 19.9 minutes and 115.6 CPU minutes (``times`` at its end).
+of the mean bench) make up almost half of the sign-off, and the start-up bench, whose sequencer
+adds 466 transistors (40 cells) to the IP's 314, is now the longest single run. The table gives each
+run's time from its deck or command to its log in the ``.ci/run`` on a clean clone of a7fad40,
+with both configurations running side by side on 8 cores, and the sum over the runs that CI
+makes. That ``.ci/run`` took 18.3 minutes and 110.7 CPU minutes (``times`` at its end).
 
 .. list-table::
    :header-rows: 1
@@ -651,56 +651,56 @@ configurations running side by side on 8 cores, and the sum over the runs that C
      - Sum (min)
    * - burst
      - 3
-     - 4.5
-     - 13.5
+     - 4.5 to 4.8
+     - 13.8
    * - slopes
      - 23
      - 0.9 to 1.6
-     - 26.5
+     - 25.7
    * - slopes300
      - 3
-     - 0.6 to 0.7
-     - 2.0
+     - 1.0 to 1.1
+     - 3.1
    * - edges
      - 1
-     - 2.2
-     - 2.2
+     - 1.8
+     - 1.8
    * - mean
      - 13
-     - 2.0 to 2.4
-     - 29.5
+     - 1.6 to 2.1
+     - 24.0
    * - startup
      - 3
-     - 6.3 to 6.5
-     - 19.2
+     - 5.9 to 6.3
+     - 18.5
    * - recovery
      - 3
-     - 1.4 to 1.6
-     - 4.6
+     - 1.2 to 1.6
+     - 4.1
    * - model
      - 3, and 1 at ss for the sink_weight fault
-     - 3.8 to 4.0
-     - 15.6
+     - 4.0 to 4.5
+     - 17.2
    * - loop, trim
      - 6, and 3 of loop for the loop_polarity fault
      - under 0.1
-     - 0.4
+     - 0.3
    * - logic, reset
      - 2, and 1 of logic for the idle_pattern fault
      - under 0.1
      - 0.1
    * - flow
      - 1, on two cores
-     - 1.2
-     - 1.2
+     - 1.4
+     - 1.4
    * - slopes of ``signoff/pump_core.toml``
      - 3
-     - 1.4 to 1.8
-     - 4.7
+     - 1.3 to 1.6
+     - 4.4
 
 The runs of this machine are not steady, so times compare only within one run. In the ``.ci/run``
 of 91a8961, before the model, the sequencer and the flow, the burst took 8.2 to 9.2 minutes a run
-and the whole 23.2 minutes and 169 CPU minutes. On two cores the sign-off of ee8a61a would take
+and the whole 23.2 minutes and 169 CPU minutes. On two cores the sign-off of a7fad40 would take
 about an hour.
 
 The slope, edge and burst benches keep a 50 ps step, because the gate is read at the kink between
