@@ -421,7 +421,16 @@ Random pairs in the characterising run
    A fifth attempt added 200 periods of random codes, each followed by its negation (the mean
    bench's stream with seed 23), to the characterising run and averaged each pair over all of it.
    RMS error 5.2, 3.3 and 14.3 mV at tt, ss and ff (against 4.9, 3.7 and 14.0 without), so it
-   was taken out. The row stays open at ff with 14.0 mV in the ``.ci/run`` of ee8a61a.
+   was taken out.
+
+Switching charge against the gate level
+   A fit of each period's charge at ff to a per-pair term plus the gate level times which bits
+   turn on or off (8 coefficients, on a pair run and a burst run with VCTL and FILT saved, and the
+   ff parameters of the ``.ci/run`` of a7fad40) halved the spread within pairs, from 0.049 to
+   0.023 unit RMS, and the burst's error per period from 0.063 to 0.055 unit. It moved the
+   burst's mean charge error from -0.011 to -0.020 unit, which is what sets the gate's offset,
+   so it was not built into the model. The row stays open at ff with 14.0 mV in the ``.ci/run``
+   of ee8a61a and of a7fad40.
 
 Encoder setting
    ``make encoder-sweep`` (``nampulse/sweep.py``) takes the ideal encoder's floor over 40 seeded
