@@ -124,3 +124,12 @@ cascode bias was still settling when RST fell, and the reset loop was ringing. B
 now reads -5.6 mV there. Every other figure of that first run was within its row, and the
 slopes figures of this run are worse by up to 0.01 unit because the slopes bench now measures
 its settled third round.
+
+Startup with the sequencer
+--------------------------
+
+Since these crossings were run, the startup bench takes CODE and RST from the sequencer's
+synthesised netlist on sky130_fd_sc_hd cells instead of PWL sources. It was run again at the four
+crossings on 2026-12-21 with the circuits of commit 2c50402 and reads 8.3, 0.4, 6.2 and -6.0 mV at
+slow_cold, fast_hot_low, slow_rc_low and fast_rc_high, against +-20 mV. The other benches of this
+page do not include the sequencer and were not run again.
