@@ -1,14 +1,9 @@
-nampulse start-up: supplies ramped from 0 V, RST and idle codes from the sequencer
+nampulse start-up: supplies ramped from 0 V, RST and idle codes from the sequencer, whose reset the stimulus releases
 .include benches/fixture_sequencer.sp
 .include $ROOT/build/stimulus/startup.sp
 
 vdd VDD 0 PWL(0 0 100n {vdd})
 vtx VTX 0 PWL(0 0 100n {vtx})
-
-* sequencer reset, rising with the supply and released 20.25 periods after it settles
-vreset reset_drv 0 PWL(0 0 100n {vdd} 201.25n {vdd} 201.35n 0)
-
-* The stimulus also drives code0_drv .. code2_drv and rst_drv, which nothing here connects to.
 
 .options klu
 

@@ -128,20 +128,25 @@ first, and B and C follow back to back. When the stream stops, the idle pairs re
 
 The sequencer goes through the kit's stock OpenROAD flow for sky130hd from ``flow/run.sh``, with
 the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty of sky130_fd_sc_hd and a 5%
-derate on cells and nets. The routed block holds 13 flip-flops, 35 other cells (with the clock
-tree and the repair buffers) and 16 taps, 661 um2 in a 50 by 50 um die. The netlist that the
+derate on cells and nets. In the flow run of the ``.ci/run`` of ec170e7 the routed block holds 13
+flip-flops, 35 other cells (with the clock tree and the repair buffers) and 16 taps, 661 um2 in a
+50 by 50 um die, with 0.241 ns of setup slack and 0.126 ns of hold slack at their worst corners. The netlist that the
 start-up bench simulates comes from ``rtl/synth_spice.tcl``, which maps the same RTL with the same
 cells kept out (13 flip-flops and 27 other cells, 470 um2) and writes it as a SPICE subcircuit.
 In that bench the sequencer's reset is released 20 periods after the supply ramp, the idle pairs
 begin on the 23rd falling edge, and RST falls 0.67, 1.10 and 0.55 ns after the 86th at tt, ss and
 ff, well before the rising edge that follows (``signoff sim`` runs of the startup bench on
-2026-12-21, read from the CODE and RST pins). The outputs must be stable 1.0 ns before the rising edge and 0.5 ns after it, and their
-budget counts from the mean clock arrival at the sequencer's registers, so the pump's CLK must
-come from the same clock tree. Measured from the sequencer's clock pin instead, the outputs miss
-that window by 0.3 ns at the slow corner, because its tree takes 0.52 to 0.65 ns there. The kit
-has no falling-edge flip-flop with a set input alone, and the flow's choice (a set flip-flop
-behind a clock inverter) missed setup by 1.09 ns, so those cells are kept out and the registers
-that reset to one are built from reset flip-flops with inverters.
+2026-12-21, read from the CODE and RST pins).
+
+The outputs must be stable 1.0 ns before the rising edge and 0.5 ns after it, and their budget
+counts from the mean clock arrival at the sequencer's registers, so the pump's CLK must come from
+the same clock tree. Measured from the sequencer's clock pin instead, the outputs miss that window
+by 0.3 ns at the slow corner, because its tree takes 0.52 to 0.65 ns there. The kit has no
+falling-edge flip-flop with a set input alone, and the flow's own choice (a set flip-flop behind a
+clock inverter) missed setup by 1.09 ns at the slow corner, so those cells are kept out and the
+registers that reset to one are built from reset flip-flops with inverters. These three figures
+are from the flow runs made while ``flow/`` was set up on 2026-12-21, outside CI, and the
+clock-pin case is judged by no row.
 
 Operating conditions
 --------------------

@@ -349,6 +349,25 @@ Dummies of the sink array
    keep both devices. Side by side on the same machine a slopes run at tt took 10% less time,
    the slope errors moved by at most 0.0001 unit, and DRC and LVS stay clean.
 
+Sequencer and its flow
+----------------------
+
+Reset release of the sequencer
+   The first sequencer reset its code and pair registers straight from its reset input and only
+   the RST counter through the two-flop synchroniser, as reading the RTL showed. The code
+   registers then left reset on whatever falling edge came first after the release, and a release
+   close to an edge could leave the code and the pair flag out of step for a period. Every
+   register but the synchroniser now takes the synchronised reset, so the sequencer holds code 3
+   for two more edges, and the logic bench expects exactly that.
+
+Set flip-flops at the slow corner
+   The kit's sky130hd cells have no falling-edge flip-flop with a set input alone. In the flow
+   runs made while ``flow/`` was set up (2026-12-21), the stock mapping put the registers that
+   reset to one on a set flip-flop behind a clock inverter, about 1.3 ns from clock to Q at the
+   slow corner, and setup missed by 1.09 ns, which repair_timing did not mend. Those cells are
+   kept out in ``flow/config.mk`` and in ``rtl/synth_spice.tcl``, so such a register is a reset
+   flip-flop with inverters on D and Q, and the flow closes with 0.126 ns of slack.
+
 Model
 -----
 

@@ -224,14 +224,16 @@ specification would fail, and "minor" when only margin is lost.
      - ``logic_bench`` (idle pairs from the release on) and ``logic_reset``.
    * - L2
      - The stock flow mapped the registers that reset to one onto set flip-flops behind a clock
-       inverter, which missed setup at the slow corner by 1.09 ns.
+       inverter, which missed setup at the slow corner by 1.09 ns (a flow run while ``flow/`` was
+       set up, 2026-12-21).
      - serious
      - Those cells are kept out (``flow/config.mk``), so reset flip-flops with inverters on D and
        Q are used.
      - ``flow_slack``.
    * - L3
      - Measured from the sequencer's clock pin, its outputs miss the 1.0 ns setup window of the
-       pump's latches by 0.3 ns at the slow corner, because its clock tree takes 0.52 to 0.65 ns.
+       pump's latches by 0.3 ns at the slow corner, because its clock tree takes 0.52 to 0.65 ns
+       (the same flow runs).
      - serious
      - The port budgets count from the registers' mean clock arrival, and the datasheet asks
        for the pump's CLK to come from the same tree. The clock-pin case is not judged.

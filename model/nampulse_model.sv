@@ -38,15 +38,11 @@ module nampulse_model #(
   real zero_resistance = 96e3;
   real zero_capacitance = 7.7e-12;
   real vctl_reference = 0.9;
-  real trim_voltage[TABLE_SIZE];
-  real trim_current[TABLE_SIZE];
-  int  trim_points = 0;
-  real capacitance_level[TABLE_SIZE];
-  real capacitance[TABLE_SIZE];
-  int  capacitance_points = 0;
-  real ota_input[TABLE_SIZE];
-  real ota_current[TABLE_SIZE];
-  int  ota_points = 0;
+  // piecewise-linear tables against VCTL, the OTA's input and the gate level
+  localparam int TRIM = 0, OTA = 1, CAPACITANCE = 2;
+  real table_x[3][TABLE_SIZE];
+  real table_y[3][TABLE_SIZE];
+  int  table_points[3];
 
   // loop state
   real filtered;
@@ -56,34 +52,36 @@ module nampulse_model #(
   logic [2:0] last_code = 3'd4;
   logic       last_rst = 1'b1;
 
-  // piecewise-linear tables, held flat beyond their ends
-  function automatic real trim_at(input real v);
-    if (v <= trim_voltage[0]) return trim_current[0];
-    for (int k = 1; k < trim_points; k++)
-      if (v <= trim_voltage[k])
-        return trim_current[k-1] + (trim_current[k] - trim_current[k-1]) *
-               (v - trim_voltage[k-1]) / (trim_voltage[k] - trim_voltage[k-1]);
-    return trim_current[trim_points-1];
+  // a table's value, held flat beyond its ends
+  function automatic real lookup(input int which, input real x);
+    int points;
+    points = table_points[which];
+    if (x <= table_x[which][0]) return table_y[which][0];
+    for (int k = 1; k < points; k++)
+      if (x <= table_x[which][k])
+        return table_y[which][k-1] + (table_y[which][k] - table_y[which][k-1]) *
+               (x - table_x[which][k-1]) / (table_x[which][k] - table_x[which][k-1]);
+    return table_y[which][points-1];
   endfunction
 
-  function automatic real capacitance_at(input real v);
-    if (capacitance_points == 0) return gate_capacitance;
-    if (v <= capacitance_level[0]) return capacitance[0];
-    for (int k = 1; k < capacitance_points; k++)
-      if (v <= capacitance_level[k])
-        return capacitance[k-1] + (capacitance[k] - capacitance[k-1]) *
-               (v - capacitance_level[k-1]) / (capacitance_level[k] - capacitance_level[k-1]);
-    return capacitance[capacitance_points-1];
+  function automatic real trim_at(input real v);
+    return lookup(TRIM, v);
   endfunction
 
   function automatic real ota_at(input real v);
-    if (v <= ota_input[0]) return ota_current[0];
-    for (int k = 1; k < ota_points; k++)
-      if (v <= ota_input[k])
-        return ota_current[k-1] + (ota_current[k] - ota_current[k-1]) *
-               (v - ota_input[k-1]) / (ota_input[k] - ota_input[k-1]);
-    return ota_current[ota_points-1];
+    return lookup(OTA, v);
   endfunction
+
+  function automatic real capacitance_at(input real v);
+    return table_points[CAPACITANCE] == 0 ? gate_capacitance : lookup(CAPACITANCE, v);
+  endfunction
+
+  task automatic set_point(input int which, input real x, input real y);
+    if (table_points[which] == TABLE_SIZE) $fatal(1, "model: table %0d is full", which);
+    table_x[which][table_points[which]] = x;
+    table_y[which][table_points[which]] = y;
+    table_points[which]++;
+  endtask
 
   function automatic real clamp(input real x, input real low, input real high);
     return x < low ? low : (x > high ? high : x);
@@ -96,22 +94,15 @@ module nampulse_model #(
 
     // trim of 0 to 2 i0 over the OTA's output range, one unit at vctl_reference
     gt = 60e-6;
-    trim_points = 3;
-    trim_voltage[0] = vctl_reference - unit_current / gt;
-    trim_voltage[1] = vctl_reference;
-    trim_voltage[2] = vctl_reference + unit_current / gt;
-    trim_current[0] = 0.0;
-    trim_current[1] = unit_current;
-    trim_current[2] = 2 * unit_current;
+    table_points = '{0, 0, 0};
+    set_point(TRIM, vctl_reference - unit_current / gt, 0.0);
+    set_point(TRIM, vctl_reference, unit_current);
+    set_point(TRIM, vctl_reference + unit_current / gt, 2 * unit_current);
 
     // OTA of 1.6 uS with a 0.1 uA tail
-    ota_points = 3;
-    ota_input[0] = -0.0625;
-    ota_input[1] = 0.0;
-    ota_input[2] = 0.0625;
-    ota_current[0] = -0.1e-6;
-    ota_current[1] = 0.0;
-    ota_current[2] = 0.1e-6;
+    set_point(OTA, -0.0625, -0.1e-6);
+    set_point(OTA, 0.0, 0.0);
+    set_point(OTA, 0.0625, 0.1e-6);
   endtask
 
   task automatic read_parameters(input string path);
@@ -124,9 +115,7 @@ module nampulse_model #(
     real y;
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "model: cannot open %s", path);
-    trim_points = 0;
-    ota_points = 0;
-    capacitance_points = 0;
+    table_points = '{0, 0, 0};
     while (!$feof(file)) begin
       count = $fscanf(file, "%s", kind);
       if (count != 1) break;
@@ -137,26 +126,10 @@ module nampulse_model #(
           if (count != 3 || a < 0 || a > 7 || b < 0 || b > 7) $fatal(1, "model: bad step line");
           step[a][b] = y;
         end
-        "trim": begin
+        "trim", "ota", "capacitance": begin
           count = $fscanf(file, "%f %f\n", x, y);
-          if (count != 2 || trim_points == TABLE_SIZE) $fatal(1, "model: bad trim line");
-          trim_voltage[trim_points] = x;
-          trim_current[trim_points] = y;
-          trim_points++;
-        end
-        "capacitance": begin
-          count = $fscanf(file, "%f %f\n", x, y);
-          if (count != 2 || capacitance_points == TABLE_SIZE) $fatal(1, "model: bad capacitance line");
-          capacitance_level[capacitance_points] = x;
-          capacitance[capacitance_points] = y;
-          capacitance_points++;
-        end
-        "ota": begin
-          count = $fscanf(file, "%f %f\n", x, y);
-          if (count != 2 || ota_points == TABLE_SIZE) $fatal(1, "model: bad ota line");
-          ota_input[ota_points] = x;
-          ota_current[ota_points] = y;
-          ota_points++;
+          if (count != 2) $fatal(1, "model: bad %0s line", kind);
+          set_point(kind == "trim" ? TRIM : (kind == "ota" ? OTA : CAPACITANCE), x, y);
         end
         default: begin
           count = $fscanf(file, "%f\n", y);
@@ -185,13 +158,13 @@ module nampulse_model #(
       endcase
     end
     $fclose(file);
-    if (trim_points < 2 || ota_points < 2) $fatal(1, "model: trim or OTA table missing");
+    if (table_points[TRIM] < 2 || table_points[OTA] < 2) $fatal(1, "model: trim or OTA table missing");
   endtask
 
   // VCTL at which the trim takes the idle pair's net charge, by bisection on the trim table
   function automatic real balance_point();
-    real low = trim_voltage[0];
-    real high = trim_voltage[trim_points-1];
+    real low = table_x[TRIM][0];
+    real high = table_x[TRIM][table_points[TRIM]-1];
     real wanted = trim_at(vctl_reference) +
                   (step[4][3] + step[3][4]) / 2 * gate_capacitance / period;
     for (int k = 0; k < 60; k++) begin
@@ -233,7 +206,7 @@ module nampulse_model #(
       vctl = zero_node;
     end
     for (int n = 0; n < SUBSTEPS; n++) begin
-      // gate node, held towards vbias while rst is high
+      // gate node, held towards hold_level while rst is high
       trim = trim_at(vctl) - trim_at(vctl_reference);
       leak = gate_conductance * (v - vbias) + lowpass_conductance * (v - filtered);
       if (rst) leak += hold_conductance * (v - hold_level);

@@ -204,11 +204,16 @@ def loop_blocks(folder, vdd, vctl_reference):
     return p
 
 
+def at_frequency(table, vector, frequency):
+    """A complex AC vector, interpolated on a log frequency axis."""
+    axis = np.log(table["frequency"])
+    return (np.interp(np.log(frequency), axis, table[f"real({vector})"])
+            + 1j * np.interp(np.log(frequency), axis, table[f"imag({vector})"]))
+
+
 def admittance(table, source, frequency):
     """Admittance that a unit AC source sees, at one frequency; the source's current enters it."""
-    real = np.interp(np.log(frequency), np.log(table["frequency"]), table[f"real(i({source}))"])
-    imag = np.interp(np.log(frequency), np.log(table["frequency"]), table[f"imag(i({source}))"])
-    return -(real + 1j * imag)
+    return -at_frequency(table, f"i({source})", frequency)
 
 
 def loop_parameters(trim, ota, output, gate_ac, loop_ac, vctl_ac, hold_ac, vctl_reference, vbias=0.9):
@@ -238,17 +243,12 @@ def loop_parameters(trim, ota, output, gate_ac, loop_ac, vctl_ac, hold_ac, vctl_
 
     # low-pass: one pole, read where it dominates
     near = 1e6
-    filt = (np.interp(np.log(near), np.log(loop_ac["frequency"]), loop_ac["real(v(xloop.filt))"])
-            + 1j * np.interp(np.log(near), np.log(loop_ac["frequency"]), loop_ac["imag(v(xloop.filt))"]))
-    p["lowpass_tau"] = (1 / filt).imag / (2 * np.pi * near)
+    p["lowpass_tau"] = (1 / at_frequency(loop_ac, "v(xloop.filt)", near)).imag / (2 * np.pi * near)
 
     # OTA: half its output comes straight from the pair and half through the mirror's pole, so
     # its transconductance over the low-pass output is (1 + 1 / (1 + s tau)) / 2 of its DC value
     def transconductance(frequency):
-        output = -admittance(loop_ac, "vctl_loop", frequency)
-        held = (np.interp(np.log(frequency), np.log(loop_ac["frequency"]), loop_ac["real(v(xloop.filt))"])
-                + 1j * np.interp(np.log(frequency), np.log(loop_ac["frequency"]), loop_ac["imag(v(xloop.filt))"]))
-        return output / held
+        return at_frequency(loop_ac, "i(vctl_loop)", frequency) / at_frequency(loop_ac, "v(xloop.filt)", frequency)
 
     mirror = 2.5e6
     share = transconductance(mirror) / transconductance(1e3)
@@ -306,7 +306,7 @@ def pair_steps(stimulus, waveform, p, period=PERIOD):
     return table, delay
 
 
-def reset_parameters(stimulus, waveform, settled=10, after=(1, 4), period=PERIOD):
+def reset_parameters(stimulus, waveform, settled=10, after=(1, 4)):
     """Gate and VCTL that the reset amplifier holds, and the VCTL step as RST falls.
 
     Means over the last periods of RST and over periods 1 to 3 after it, so the step holds the
@@ -330,8 +330,7 @@ def write_parameters(path, p, step, period=PERIOD, vdd=1.8):
     lines = [f"period {period:.6e}", f"vdd {vdd:.6f}"]
     for name in ("gate_capacitance", "vbias", "gate_conductance", "lowpass_conductance", "hold_conductance",
                  "hold_level", "vctl_reset", "release_step", "lowpass_tau", "mirror_tau", "ota_conductance",
-                 "zero_resistance",
-                 "zero_capacitance", "vctl_reference"):
+                 "zero_resistance", "zero_capacitance", "vctl_reference"):
         lines.append(f"{name} {p[name]:.9e}")
     lines += [f"step {a} {b} {step[a, b]:.9e}" for a in range(8) for b in range(8)]
     lines += [f"trim {v:.6f} {i:.9e}" for v, i in p["trim_table"]]
@@ -378,12 +377,15 @@ def agreement(transistor, model):
     return float(np.sqrt(np.mean((model - transistor) ** 2)))
 
 
+def resets_of(codes, reset_periods=RESET_PERIODS):
+    return [1] * reset_periods + [0] * (len(codes) - reset_periods)
+
+
 def record_codes(burst, settle):
     """Codes and resets of a spectrum run: RST, then the record twice, the second pass measured."""
     record = list(burst.codes())
     codes = idle(settle) + record + record
-    resets = [1] * RESET_PERIODS + [0] * (len(codes) - RESET_PERIODS)
-    return codes, resets, len(codes) - len(record)
+    return codes, resets_of(codes), len(codes) - len(record)
 
 
 def small_signal_figures(p, step):
@@ -439,8 +441,8 @@ def main(argv=None):
         stimulus = burst_stimulus(args.case)
         burst = transient(folder, stimulus, args.burst_step, ("v(gate)",))
         samples, _, _ = window_samples(burst["time"], burst["v(gate)"], stimulus)
-        resets = [1] * stimulus.reset_periods + [0] * (len(stimulus.codes) - stimulus.reset_periods)
-        model_gate, _ = run_model(folder, "burst", stimulus.codes, resets, parameters)
+        model_gate, _ = run_model(folder, "burst", stimulus.codes, resets_of(stimulus.codes, stimulus.reset_periods),
+                                  parameters)
         first, last = stimulus.window
         rms = agreement(samples, model_gate[first:last + 1])
 
@@ -450,7 +452,7 @@ def main(argv=None):
         record_gate, _ = run_model(folder, "record", codes, resets, parameters)
         measured = record_gate[start:start + case.record]
         floor = floor_db(measured, case.bins, BAND_LAST_BIN)
-        ideal = floor_db(reconstruct(case.codes())[:case.record], case.bins, BAND_LAST_BIN)
+        ideal = floor_db(reconstruct(codes[start:])[:case.record], case.bins, BAND_LAST_BIN)
     except (SimulationFailed, Refused, RuntimeError, ValueError, OSError) as error:
         print(f"model: no figure: {error}", file=sys.stderr)
         return 1

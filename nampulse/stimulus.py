@@ -27,6 +27,7 @@ class Stimulus:
     window: tuple
     supply_ramp: float = 0.0
     reset_start: int = 0
+    sequencer_release: float = 0.0
     notes: dict = field(default_factory=dict)
 
     def clock_edges(self):
@@ -112,7 +113,7 @@ def startup_stimulus(periods=400, ramp=100e-9, release_periods=20, stages=2, hel
     codes = [IDLE[0]] * held + idle(periods - held, first=held)
     release = ramp + (release_periods + 0.25) * period
     return Stimulus("startup", period, codes, release_periods + stages + held_periods, (350, 400),
-                    supply_ramp=ramp, notes={"sequencer_release": release})
+                    supply_ramp=ramp, sequencer_release=release)
 
 
 def recovery_stimulus(periods=400, rail_periods=20, rail_code=code_of(7)):
@@ -142,8 +143,17 @@ def pwl_lines(name, node, times, levels, edge=EDGE_TIME):
     return lines
 
 
+def ramped_reset(name, node, ramp, release, edge=EDGE_TIME):
+    """A reset that rises with the supply, so that no input is driven above an unpowered VDD."""
+    return [f"{name} {node} 0 PWL(", "+ 0n 0", f"+ {ramp * 1e9:.4f}n {{vdd}}", f"+ {release * 1e9:.4f}n {{vdd}}",
+            f"+ {(release + edge) * 1e9:.4f}n 0", "+ )"]
+
+
 def source_lines(stimulus):
-    """CLK, CODE[2:0] and RST sources on nodes clk_drv, code0_drv .. code2_drv and rst_drv."""
+    """CLK, CODE[2:0] and RST sources on nodes clk_drv, code0_drv .. code2_drv and rst_drv.
+
+    Where the sequencer drives CODE and RST, CLK and the sequencer's own reset (reset_drv) alone.
+    """
     period = stimulus.period
     count = len(stimulus.codes)
     codes = np.asarray(stimulus.codes)
@@ -156,6 +166,8 @@ def source_lines(stimulus):
     lines = [f"* {stimulus.name}: {count} periods of {period * 1e9:.4g} ns, "
              f"written by nampulse.stimulus, do not edit"]
     lines += pwl_lines("vclk", "clk_drv", clock_times, clock_levels)
+    if stimulus.sequencer_release:
+        return lines + ramped_reset("vreset", "reset_drv", start, stimulus.sequencer_release)
     for bit in range(3):
         first = 0 if start > 0 else (int(codes[0]) >> bit) & 1
         times = [0.0] + [start + k * period for k in range(count)]
@@ -163,9 +175,7 @@ def source_lines(stimulus):
         lines += pwl_lines(f"vcode{bit}", f"code{bit}_drv", times, levels)
     release = start + stimulus.reset_periods * period + 0.25 * period
     if start > 0:
-        # RST rises with the supply so that no input is driven above an unpowered VDD
-        lines += ["vrst rst_drv 0 PWL(", "+ 0n 0", f"+ {start * 1e9:.4f}n {{vdd}}", f"+ {release * 1e9:.4f}n {{vdd}}",
-                  f"+ {(release + EDGE_TIME) * 1e9:.4f}n 0", "+ )"]
+        lines += ramped_reset("vrst", "rst_drv", start, release)
     elif stimulus.reset_start:
         lines += pwl_lines("vrst", "rst_drv", [0.0, stimulus.reset_start * period, release], [0, 1, 0])
     else:

@@ -1,5 +1,3 @@
-import re
-from pathlib import Path
 
 import numpy as np
 
@@ -62,11 +60,12 @@ def test_clock_and_codes_line_up():
     assert edges[0] == 0.5 * stimulus.period and len(edges) == len(stimulus.codes) + 1
 
 
-def test_startup_holds_reset_through_the_ramp():
+def test_startup_drives_the_clock_and_the_sequencer_reset_alone():
     stimulus = startup_stimulus()
     lines = source_lines(stimulus)
-    reset = lines[lines.index("vrst rst_drv 0 PWL("):]
-    assert reset[1:3] == ["+ 0n 0", "+ 100.0000n {vdd}"]
+    assert not any(line.startswith(("vcode", "vrst")) for line in lines)
+    reset = lines[lines.index("vreset reset_drv 0 PWL("):]
+    assert reset[1:5] == ["+ 0n 0", "+ 100.0000n {vdd}", "+ 201.2500n {vdd}", "+ 201.3500n 0"]
     assert stimulus.clock_edges()[0] == 100e-9 + 0.5 * stimulus.period
 
 
@@ -78,18 +77,7 @@ def test_startup_codes_and_reset_follow_the_sequencer():
     assert stimulus.reset_periods == 20 + 2 + 64
     first, last = stimulus.window
     assert last == len(codes) == 400 and first - stimulus.reset_periods >= 200
-    assert abs(stimulus.notes["sequencer_release"] - (100e-9 + 20.25 * 5e-9)) < 1e-15
-
-
-def test_startup_deck_releases_the_sequencer_as_the_stimulus_says():
-    deck = (Path(__file__).resolve().parents[1] / "benches/startup.sp").read_text()
-    source = re.search(r"^vreset reset_drv 0 PWL\((.*)\)$", deck, re.MULTILINE)
-    points = source.group(1).split()
-    assert points[:4] == ["0", "0", "100n", "{vdd}"] and points[-1] == "0"
-    release = float(points[4].rstrip("n")) * 1e-9
-    edge = float(points[6].rstrip("n")) * 1e-9 - release
-    assert abs(release - startup_stimulus().notes["sequencer_release"]) < 1e-15
-    assert abs(edge - 100e-12) < 1e-15
+    assert abs(stimulus.sequencer_release - (100e-9 + 20.25 * 5e-9)) < 1e-15
 
 
 def test_recovery_starts_past_the_trim_range():
