@@ -164,7 +164,7 @@ on the model, characterised from those same netlists at each corner.
 
 .. results: written by python3 -m nampulse.results, do not edit
 
-Figures from ``signoff run`` on each configuration in ``.ci/run`` on a clean clone of a7fad40 (2026-12-21); pump_core is extracted from its layout in both configurations, every other block is on its schematic, and the model rows are judged on the model characterised from those netlists. "Where" is the corner (or mismatch sample) of the worst value.
+Figures from ``signoff run`` on each configuration in ``.ci/run`` on a clean clone of 6cea0d4 (2026-12-21); pump_core is extracted from its layout in both configurations, every other block is on its schematic, and the model rows are judged on the model characterised from those netlists. "Where" is the corner (or mismatch sample) of the worst value.
 
 .. list-table::
    :header-rows: 1
@@ -249,7 +249,7 @@ Figures from ``signoff run`` on each configuration in ``.ci/run`` on a clean clo
    * - nampulse
      - mean gate voltage against the bias pin after a 400-period settle from power-up
      - at least -20, at most 20
-     - 10.698
+     - 10.699
      - mV
      - ss
      - met on the schematic
@@ -514,8 +514,9 @@ from pump_core and mean_loop as signoff simulates them, with pump_core extracted
   It and Iota from DC sweeps of VCTL and of the loop's gate, and go, Rz and Cz from the admittance
   at VCTL.
 
-Figures of the model bench at each corner, from the ``.ci/run`` of a7fad40 named in the results
-table, with pump_core extracted (the ``.ci/run`` of ee8a61a gave the same figures):
+Figures of the model bench at each corner, from the ``.ci/run`` of a7fad40 with pump_core
+extracted (the ``.ci/run`` of ee8a61a, and of 6cea0d4 named in the results table, gave the same
+figures):
 
 .. list-table::
    :header-rows: 1

@@ -28,7 +28,7 @@ VBIAS -----------------------------^
 ## Results
 
 <!-- results: written by python3 -m nampulse.results, do not edit -->
-Figures from `signoff run` on each configuration in `.ci/run` on a clean clone of a7fad40 (2026-12-21); pump_core is extracted from its layout in both configurations, every other block is on its schematic, and the model rows are judged on the model characterised from those netlists. "Where" is the corner (or mismatch sample) of the worst value.
+Figures from `signoff run` on each configuration in `.ci/run` on a clean clone of 6cea0d4 (2026-12-21); pump_core is extracted from its layout in both configurations, every other block is on its schematic, and the model rows are judged on the model characterised from those netlists. "Where" is the corner (or mismatch sample) of the worst value.
 
 | Configuration | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|---|
@@ -42,7 +42,7 @@ Figures from `signoff run` on each configuration in `.ci/run` on a clean clone o
 | nampulse | mean hold in the fixed-seed mismatch run | at least -20, at most 20 | 9.5352 | mV | tt sample 7 | met on the schematic |
 | nampulse | mean regulation loop phase margin | at least 55 | 62.57 | deg | ff | met on the schematic |
 | nampulse | mean regulation loop crossover frequency | at least 0.5, at most 1.5 | 1.1174 | MHz | ff | met on the schematic |
-| nampulse | mean gate voltage against the bias pin after a 400-period settle from power-up | at least -20, at most 20 | 10.698 | mV | ss | met on the schematic |
+| nampulse | mean gate voltage against the bias pin after a 400-period settle from power-up | at least -20, at most 20 | 10.699 | mV | ss | met on the schematic |
 | nampulse | pump supply power at 200 MS/s during the burst | at most 3 | 0.97096 | mW | tt | met on the schematic |
 | nampulse | transmit rail power during the burst, reported | no limit | 0.77934 | mW | tt | measured on the schematic (stretch) |
 | nampulse | RMS difference of the model from the transistor waveform over the burst | at most 10 | 13.971 | mV | ff | missed on the schematic |
@@ -70,12 +70,13 @@ layout fault caught), and `signoff/nampulse.toml` SIGNOFF OPEN with one open ite
 section Model). The three planted faults of `signoff/nampulse.toml` were
 caught (the spectral floor fell to 7.2 dB at ss with one cell missing from the 8 i0 sink, the logic
 bench counted 185 failures with the broken idle pair, and the swapped OTA read 50.7 degrees). That
-`.ci/run` took 18.3 minutes and 110.7 CPU minutes on 8 cores. The reset_recovery row starts from
+`.ci/run` took 17.1 minutes and 103.1 CPU minutes on 8 cores. The reset_recovery row starts from
 the operating point that a static +7 code leaves with RST low, which no trim setting absorbs, so
 VCTL starts on a rail at every corner. The crossings of the specification's ranges are in
 `doc/crossings.rst`. The plot below is the typical burst (gate against the encoder's
 reconstruction), written by `python3 -m nampulse.plot` from the `burst` run at tt of the CI run of
-a7fad40, and `doc/datasheet.rst` holds the other plots of that run.
+a7fad40, whose burst, slopes, loop and model benches are the same as in 6cea0d4, and
+`doc/datasheet.rst` holds the other plots of that run.
 
 ![Typical burst, pump_core extracted](doc/burst_tt.png)
 
