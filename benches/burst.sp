@@ -11,8 +11,8 @@ vtx VTX 0 {vtx}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(gate) v(vbias) i(vdd) i(vtx) v(vdd) v(vtx)
+save v(gate) v(vbias) i(vdd) i(vtx) v(vdd) v(vtx) v(xdut.vswh)
 tran 50p 3.505u 0 50p
-wrdata burst.txt v(gate) v(vbias) i(vdd) i(vtx) v(vdd) v(vtx)
+wrdata burst.txt v(gate) v(vbias) i(vdd) i(vtx) v(vdd) v(vtx) v(xdut.vswh)
 .endc
 .end

@@ -2,6 +2,7 @@ nampulse mean loop: loop gain broken at VCTL, every pair fully steered by static
 .include benches/loop_fixture.sp
 
 vdd VDD 0 {vdd}
+vloop_rst loop_rst 0 0
 
 .control
 set num_threads=1

@@ -1,8 +1,8 @@
 * the blocks of nampulse_top around pump_core and mean_loop, every pair fully steered by static code 3
-xbias iref vbp vbpc vbn vbnc vref itail VDD 0 bias_mirror
-xdriver0 q0 qb0 sw0 swb0 VDD 0 switch_driver scale=1
-xdriver1 q1 qb1 sw1 swb1 VDD 0 switch_driver scale=2
-xdriver2 q2 qb2 sw2 swb2 VDD 0 switch_driver scale=4
+xbias iref vbp vbpc vbn vbnc vref itail vswh vswh VDD 0 bias_mirror
+xdriver0 q0 qb0 sw0 swb0 vswh 0 switch_driver scale=1
+xdriver1 q1 qb1 sw1 swb1 vswh 0 switch_driver scale=2
+xdriver2 q2 qb2 sw2 swb2 vswh 0 switch_driver scale=4
 xtx gate txd VDD 0 tx_stage
 cw_gate gate 0 30f
 

@@ -1,5 +1,5 @@
 nampulse trim range: trim current at the ends of the loop's VCTL range, gate at both ends of its range
-xbias iref vbp vbpc vbn vbnc vref itail VDD 0 bias_mirror
+xbias iref vbp vbpc vbn vbnc vref itail vswh vswh VDD 0 bias_mirror
 xpump gate vctl 0 VDD 0 VDD 0 VDD vbp vbpc vbn vbnc VDD 0 pump_core
 
 vdd VDD 0 {vdd}

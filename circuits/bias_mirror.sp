@@ -1,5 +1,5 @@
-* pump bias: wide-swing cascode mirror, VREF replica and OTA tail
-.subckt bias_mirror IREF VBP VBPC VBN VBNC VREF ITAIL VDD VSS
+* pump bias: wide-swing cascode mirror, VREF replica, OTA tail and switch-high supply
+.subckt bias_mirror IREF VBP VBPC VBN VBNC VREF ITAIL VSWH VSENSE VDD VSS
 
 * nmos master
 xnc0 IREF VBNC nx0 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as the unit cascode
@@ -46,6 +46,34 @@ xrr nrs VSS VSS sky130_fd_pr__res_high_po w=0.69 l=27 $ as the trim degeneration
 xp5 px5 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tenth of the unit source
 xpc5 ITAIL VBPC px5 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tenth of the unit source cascode
 
+* switch-high reference
+* One switch finger at i0, as a diode, above a resistor that sets the D nodes near 0.38 V. The
+* reference follows the switches' threshold over corners, and the resistor is the same kind as the
+* one that sets the sinks' drains under their cascodes. The diode's Vds is about 0.2 V above an on
+* switch's at mid gate, which puts the D nodes under 10 mV lower.
+xp6 swref VBP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16 $ unit source without cascode, 0.4 V of headroom at ss
+xswrep swref swref swrs VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one switch finger at the switches' density
+xrsw swrs VSS VSS sky130_fd_pr__res_high_po w=0.69 l=36 $ about 19 kohm, D node near 0.38 V
+xcswref swref VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ keeps the regulator's kickback off the reference
+
+* switch-high regulator
+* The pass device mirrors the reference side's diode, so a high VSWH lowers the pass current. The
+* cross-coupled halves double the pair's gain without a high-impedance node, so the output keeps
+* the one low pole. The drivers draw 10 to 30 uA, and VSWH moves 0.85 to 1 mV per uA of it.
+xmet etail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ one unit sink, i0
+xme1 pg swref etail VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ W/L = 40 for weak inversion and gm near 0.2 mS
+xme2 pd2 VSENSE etail VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched pair, senses VSWH at the drivers
+xmd1 pg pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, a standard diode left the pair in triode at ss
+xmd2 pd2 pd2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmd1, balances the pair
+xmx1 pg pd2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the diode, gain about 2
+xmx2 pd2 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmx1
+xmpass VSWH pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ six diodes, 22 uA with the drivers still and 52 uA at their 30 uA
+xmbleed VSWH VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ i0, keeps the pass on with the drivers still
+xcsw0 VSS VSWH VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ MOS capacitor, 3.4 pF, four hold a period's gate charge to about 10 mV
+xcsw1 VSS VSWH VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xcsw0
+xcsw2 VSS VSWH VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xcsw0
+xcsw3 VSS VSWH VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xcsw0
+
 * wire estimates
 cwvbn VBN VSS 20f $ wire estimate
 cwvbnc VBNC VSS 20f $ wire estimate
@@ -54,4 +82,7 @@ cwvbpc VBPC VSS 20f $ wire estimate
 cwvref VREF VSS 20f $ wire estimate
 cwdetect detect VSS 5f $ wire estimate
 cwkick kick VSS 5f $ wire estimate
+cwswref swref VSS 5f $ wire estimate
+cwpg pg VSS 5f $ wire estimate
+cwpd2 pd2 VSS 5f $ wire estimate
 .ends

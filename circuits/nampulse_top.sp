@@ -8,12 +8,12 @@ xlatch1 CODE1 clk_buf clkb_buf q1 qb1 VDD VSS retime_latch
 xlatch2 CODE2 clk_buf clkb_buf q2 qb2 VDD VSS retime_latch
 
 * switch drivers, scaled to their pairs
-xdriver0 q0 qb0 sw0 swb0 VDD VSS switch_driver scale=1
-xdriver1 q1 qb1 sw1 swb1 VDD VSS switch_driver scale=2
-xdriver2 q2 qb2 sw2 swb2 VDD VSS switch_driver scale=4
+xdriver0 q0 qb0 sw0 swb0 vswh VSS switch_driver scale=1
+xdriver1 q1 qb1 sw1 swb1 vswh VSS switch_driver scale=2
+xdriver2 q2 qb2 sw2 swb2 vswh VSS switch_driver scale=4
 
 * bias, pump and loop
-xbias IREF vbp vbpc vbn vbnc vref itail VDD VSS bias_mirror
+xbias IREF vbp vbpc vbn vbnc vref itail vswh vswh VDD VSS bias_mirror
 xpump GATE vctl sw0 swb0 sw1 swb1 sw2 swb2 vbp vbpc vbn vbnc VDD VSS pump_core
 xloop GATE VBIAS vctl vref RST itail VDD VSS mean_loop
 
@@ -35,4 +35,5 @@ cw_vbn vbn VSS 20f
 cw_vbnc vbnc VSS 20f
 cw_vbp vbp VSS 20f
 cw_vbpc vbpc VSS 20f
+cw_vswh vswh VSS 30f
 .ends

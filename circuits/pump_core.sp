@@ -50,12 +50,16 @@ xns13 ns13 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 p
 xnc13 D2 VBNC ns13 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ unit cascode, as xnc0
 
 * steering pairs
-xson0 GATE SW0 D0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sized with the driver load
-xsoff0 VDD SWB0 D0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off side, as its on-switch
-xson1 GATE SW1 D1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice bit 0 for twice the current
-xsoff1 VDD SWB1 D1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off side, as its on-switch
-xson2 GATE SW2 D2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times bit 0 for four times the current
-xsoff2 VDD SWB2 D2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off side, as its on-switch
+* Both gates swing between VSS and VSWH, so the conducting switch stays saturated and its source
+* sits at VSWH less one Vgs on either side. The D node then no longer follows GATE, and a bit that
+* turns on finds it where the off side left it. Every pair is built from one finger of 1.5/0.3 at i0,
+* as the VSWH replica in bias_mirror is, and the D node takes the inner diffusions.
+xson0 GATE SW0 D0 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 nf=2 ad=0.87 as=0.435 pd=7.16 ps=3.58 $ lvt so VSWH stays near 1.2 V, L = 0.3 for D within 25 mV over the gate range
+xsoff0 VDD SWB0 D0 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 nf=2 ad=0.87 as=0.435 pd=7.16 ps=3.58 $ as its on switch, so D moves about 15 mV with the side
+xson1 GATE SW1 D1 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 nf=4 ad=1.305 as=0.87 pd=10.74 ps=7.16 $ four unit fingers
+xsoff1 VDD SWB1 D1 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 nf=4 ad=1.305 as=0.87 pd=10.74 ps=7.16 $ four unit fingers
+xson2 GATE SW2 D2 VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.3 nf=8 ad=2.175 as=1.74 pd=17.9 ps=14.32 $ eight unit fingers
+xsoff2 VDD SWB2 D2 VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.3 nf=8 ad=2.175 as=1.74 pd=17.9 ps=14.32 $ eight unit fingers
 
 * trim input, about 50 uS
 xti td VCTL ts VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low Vgs keeps VCTL inside the rails at ss

@@ -6,8 +6,9 @@ set sink_l 2
 set casc_w 10          ;# sink cascode, two fingers with a shared drain keep the D node small
 set casc_nf 2
 set casc_l 0.5         ;# short for less channel charge near the bottom of the gate range
-set switch_l 0.15
-set switch_w {1 2 4}   ;# bit 0, 1, 2 pairs scaled with their current
+set switch_w 1.5       ;# lvt unit finger, one for each i0 of the bit
+set switch_l 0.3
+set switch_nf {2 4 8}  ;# bit 0, 1, 2 pairs scaled with their current
 set decap_w 20         ;# VBNC decoupling, about 1.5 pF each
 set decap_l 9
 set mim_side 28.2      ;# about 1.85 pF of the 2.0 pF gate node
@@ -210,35 +211,47 @@ pin VBN m3 [expr {$vbn_x - 0.2}] [expr {$row_pitch + 0.5}] [expr {$vbn_x + 0.2}]
 pin VBNC m3 [expr {$vbnc_x - 0.2}] 0.3 [expr {$vbnc_x + 0.2}] [expr {$vbnc_y + 0.2}]
 
 # switch pairs, on side to GATE and off side to VDD
-set on_x [expr {$array_right + 8.4}]
-set off_x [expr {$array_right + 10.4}]
+# The generator's w is one finger. D takes the inner stripes, so one strap joins both sides.
 set vdd_x [expr {$array_right + 12.4}]
 set gate_x [expr {$array_right + 14.4}]
-set switch_sx [stripe $switch_l 1 1]
-foreach bit {0 1 2} w $switch_w y {60.0 65.0 71.0} {
-    device switch_on$bit sky130_fd_pr__nfet_01v8 $on_x $y w $w l $switch_l nf 1 guard 0
-    device switch_off$bit sky130_fd_pr__nfet_01v8 $off_x $y w $w l $switch_l nf 1 guard 0
-    set low [expr {$y - 0.3}]
-    set high [expr {$y + 0.3}]
+set switch_pitch [expr {$switch_l + 0.29}]
+foreach bit {0 1 2} nf $switch_nf y {60.0 65.0 71.0} {
+    set first [stripe $switch_l $nf 0]
+    set on_x [expr {$array_right + 6.0 - $first + 0.145}]
+    set off_x [expr {$on_x + ($nf + 1) * $switch_pitch}]
+    device switch_on$bit sky130_fd_pr__nfet_01v8_lvt $on_x $y w $switch_w l $switch_l nf $nf guard 0
+    device switch_off$bit sky130_fd_pr__nfet_01v8_lvt $off_x $y w $switch_w l $switch_l nf $nf guard 0
+
+    # metal2 tracks: D below, VDD in the middle, GATE above
+    set low [expr {$y - 0.52}]
+    set high [expr {$y + 0.52}]
+    for {set j 0} {$j <= $nf} {incr j} {
+        set sx [stripe $switch_l $nf $j]
+        if {$j % 2} {
+            via12 [expr {$on_x + $sx}] $low
+            via12 [expr {$off_x + $sx}] $low
+        } else {
+            via12 [expr {$on_x + $sx}] $high
+            via12 [expr {$off_x + $sx}] $y
+        }
+    }
     set dx [dict get $d_line D$bit]
     dict lappend d_ys D$bit $low
-    via12 [expr {$on_x - $switch_sx}] $low
-    via12 [expr {$off_x - $switch_sx}] $low
-    rect m2 [expr {$dx - 0.2}] [expr {$low - 0.16}] [expr {$off_x - $switch_sx + 0.13}] [expr {$low + 0.16}]
+    rect m2 [expr {$dx - 0.2}] [expr {$low - 0.16}] [expr {$off_x - $first - $switch_pitch + 0.13}] [expr {$low + 0.16}]
     via23 $dx $low
-    via12 [expr {$off_x + $switch_sx}] $low
-    rect m2 [expr {$off_x + $switch_sx - 0.13}] [expr {$low - 0.16}] [expr {$vdd_x + 0.2}] [expr {$low + 0.16}]
-    via23 $vdd_x $low
-    via12 [expr {$on_x + $switch_sx}] $high
-    rect m2 [expr {$on_x + $switch_sx - 0.13}] [expr {$high - 0.16}] [expr {$gate_x + 0.2}] [expr {$high + 0.16}]
+    rect m2 [expr {$off_x + $first - 0.13}] [expr {$y - 0.16}] [expr {max($vdd_x + 0.2, $off_x - $first + 0.13)}] [expr {$y + 0.16}]
+    via23 $vdd_x $y
+    rect m2 [expr {$on_x + $first - 0.13}] [expr {$high - 0.16}] [expr {$gate_x + 0.2}] [expr {$high + 0.16}]
     via23 $gate_x $high
-    # The generator's gate pads are under the metal1 minimum area at this length, so both get more.
-    set pad [expr {$y + $w / 2.0 + 0.16}]
-    pin SW$bit m1 [expr {$on_x - 0.145}] $pad [expr {$on_x + 0.145}] [expr {$pad + 0.35}]
-    pin SWB$bit m1 [expr {$off_x - 0.145}] $pad [expr {$off_x + 0.145}] [expr {$pad + 0.35}]
-    set pad [expr {$y - $w / 2.0 - 0.16}]
-    rect m1 [expr {$on_x - 0.145}] [expr {$pad - 0.35}] [expr {$on_x + 0.145}] $pad
-    rect m1 [expr {$off_x - 0.145}] [expr {$pad - 0.35}] [expr {$off_x + 0.145}] $pad
+
+    # The generator's gate pads are under the metal1 minimum area at this length, so bars join them.
+    set edge [pad_edge $switch_l $nf]
+    set pad [expr {$y + $switch_w / 2.0 + 0.16}]
+    pin SW$bit m1 [expr {$on_x - $edge}] $pad [expr {$on_x + $edge}] [expr {$pad + 0.35}]
+    pin SWB$bit m1 [expr {$off_x - $edge}] $pad [expr {$off_x + $edge}] [expr {$pad + 0.35}]
+    set pad [expr {$y - $switch_w / 2.0 - 0.16}]
+    rect m1 [expr {$on_x - $edge}] [expr {$pad - 0.35}] [expr {$on_x + $edge}] $pad
+    rect m1 [expr {$off_x - $edge}] [expr {$pad - 0.35}] [expr {$off_x + $edge}] $pad
 }
 dict for {net ys} $d_ys {
     set x [dict get $d_line $net]

@@ -101,11 +101,14 @@ def main(argv=None):
         return 1
     print(f"latency_ns = {delay * 1e9:.6g}")
     print(f"unit_v_per_us = {unit * 1e-6:.6g}")
+    spreads = []
     for sign, code in (("plus", code_of(7)), ("minus", code_of(-7))):
         values = [slopes[code, level] for level in LEVELS]
         for level, value in zip(LEVELS, values):
             print(f"{sign}_{int(round(level * 1000))}mv_unit = {value:.6g}")
-        print(f"{sign}_spread_unit = {max(values) - min(values):.6g}")
+        spreads.append(max(values) - min(values))
+        print(f"{sign}_spread_unit = {spreads[-1]:.6g}")
+    print(f"spread_unit = {max(spreads):.6g}")
     return 0
 
 

@@ -16,8 +16,11 @@ from nampulse.encoder import slope_of
 from nampulse.stimulus import Stimulus
 
 GATE_RANGE = (0.55, 1.25)
+EARLY_WINDOW = (100, 400)
+SAG_WINDOW = (100, 200)
 UNIT_TOLERANCE = 0.25
 LATENCY_STEP = 5e-12
+LOOP_BENCHES = ("loop", "reset_loop", "vswh_loop")
 
 
 class Refused(Exception):
@@ -216,12 +219,19 @@ def loop_margin(frequency, loop, polarity_tolerance=30.0):
 def run_bench(name, folder, stimulus_folder):
     """Figures of one bench run, as (name, value) pairs."""
     folder = Path(folder)
-    if name == "loop":
-        gate = read_table(folder / "gate.txt", ["frequency", "gate_mohm"])["gate_mohm"]
-        if gate.min() < 1.0:
-            raise Refused(f"gate output resistance {gate.min():.2f} Mohm, under 1 Mohm")
-        table = read_table(folder / "loop.txt", ["frequency", "loop_re", "loop_im"])
-        margin, crossover = loop_margin(table["frequency"], table["loop_re"] + 1j * table["loop_im"])
+    if name in LOOP_BENCHES:
+        if name == "loop":
+            gate = read_table(folder / "gate.txt", ["frequency", "gate_mohm"])["gate_mohm"]
+            if gate.min() < 1.0:
+                raise Refused(f"gate output resistance {gate.min():.2f} Mohm, under 1 Mohm")
+
+        # the regulator's loop with the drivers idle and loaded, and the worse of the two
+        cases = [name, f"{name}_loaded"] if name == "vswh_loop" else [name]
+        margins = []
+        for case in cases:
+            table = read_table(folder / f"{case}.txt", ["frequency", "loop_re", "loop_im"])
+            margins.append(loop_margin(table["frequency"], table["loop_re"] + 1j * table["loop_im"]))
+        margin, crossover = min(margins)
         return [("phase_margin_deg", margin), ("crossover_mhz", crossover / 1e6)]
     stimulus = Stimulus.from_json((Path(stimulus_folder) / f"{name}.json").read_text())
     table = read_table(folder / f"{name}.txt",
@@ -240,6 +250,22 @@ def run_bench(name, folder, stimulus_folder):
             figures += [("unit_mv", unit * 1e3), ("wave_error_mv", peak * 1e3),
                         ("pump_mw", 1e3 * average_power(time, table["i(vdd)"], table["v(vdd)"], start, stop)),
                         ("tx_mw", 1e3 * average_power(time, table["i(vtx)"], table["v(vtx)"], start, stop))]
+
+            # the first periods after RST, where a burst that follows idle shows its sag
+            early, late = EARLY_WINDOW
+            if not stimulus.reset_periods < early < late <= first:
+                raise Refused("early window does not lie between RST and the measured window")
+            early_samples = sample_gate(time, gate, edges[early:late + 1], delay)
+            early_peak, early_unit = waveform_error(early_samples, np.asarray(stimulus.codes[early:late]), nominal)
+            sag_start, sag_stop = (edges[k] + delay for k in SAG_WINDOW)
+            figures += [("early_unit_mv", early_unit * 1e3), ("early_error_mv", early_peak * 1e3),
+                        ("sag_mv", 1e3 * mean_offset(time, gate, table["v(vbias)"], sag_start, sag_stop))]
+
+            # switch-high supply over the measured periods
+            supply = read_table(folder / f"{name}.txt", ["time", "v(xdut.vswh)"])["v(xdut.vswh)"]
+            inside = (time >= start) & (time <= stop)
+            figures += [("vswh_v", float(supply[inside].mean())),
+                        ("vswh_ripple_mv", 1e3 * float(np.ptp(supply[inside])))]
         elif name == "edges":
             errors, unit = reversal_errors(samples, codes, nominal)
             figures.append(("unit_mv", unit * 1e3))

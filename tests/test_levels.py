@@ -52,3 +52,13 @@ def test_flat_gate_or_missing_column_gives_no_figure(tmp_path, capsys):
     write_table(tmp_path / "levels.txt", {"time": time, "v(vdd)": np.full_like(time, 1.8)})
     assert main(["--folder", str(tmp_path)]) == 1
     assert "no figure" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("bend_plus, bend_minus, worst", [(0.2, -0.1, 0.84), (0.05, 0.3, 1.26)])
+def test_spread_figure_is_the_larger_of_both_signs(tmp_path, capsys, bend_plus, bend_minus, worst):
+    stimulus = levels_stimulus()
+    time, gate = bent_gate(stimulus, bend_plus, bend_minus, points=100)
+    write_table(tmp_path / "levels.txt", {"time": time, "v(gate)": gate})
+    assert main(["--folder", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["spread_unit"]) == pytest.approx(worst, abs=0.05)

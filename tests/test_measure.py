@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from nampulse import measure
+from nampulse.encoder import slope_of
 from nampulse.measure import Refused
 from nampulse.stimulus import Stimulus, idle
 from synthetic import gate_waveform, write_table
@@ -219,20 +220,38 @@ def bench_folder(tmp_path, name, codes, window, **wave):
     ones = np.ones_like(time)
     write_table(tmp_path / f"{name}.txt", {"time": time, "v(gate)": gate, "v(vbias)": 0.9 * ones,
                                             "i(vdd)": -5e-4 * ones, "i(vtx)": -1e-3 * ones,
-                                            "v(vdd)": 1.8 * ones, "v(vtx)": 5.0 * ones})
+                                            "v(vdd)": 1.8 * ones, "v(vtx)": 5.0 * ones,
+                                            "v(xdut.vswh)": 1.2 + 0.01 * np.sin(2e8 * np.pi * time)})
     return tmp_path
 
 
 def test_command_line_prints_figures(tmp_path, capsys):
-    codes = np.array(idle(20) + list(random_pairs(80)))
-    folder = bench_folder(tmp_path, "burst", codes, (20, 100), delay=0.7e-9)
+    codes = np.array(idle(20) + [2 + c % 4 for c in random_pairs(680)])
+    bump = np.zeros(codes.size)
+    bump[250], bump[251] = 0.015, -0.015
+    sag = np.zeros(codes.size)
+    sag[90], sag[210] = -0.03, 0.03
+    folder = bench_folder(tmp_path, "burst", codes, (400, 700), delay=0.7e-9, extra_steps=bump + sag)
     assert measure.main(["burst", "--folder", str(folder), "--stimulus", str(folder)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["wave_error_mv"]) < 0.5
+    assert float(printed["early_error_mv"]) == pytest.approx(15 + 30 * 90 / 300, abs=2.5)
+    levels = np.concatenate(([0.0], np.cumsum(0.05 * slope_of(codes) + bump + sag)))
+    expected_sag = np.mean((levels[100:200] + levels[101:201]) / 2)
+    assert expected_sag < -0.025
+    assert float(printed["sag_mv"]) == pytest.approx(1e3 * expected_sag, abs=0.2)
+    assert float(printed["vswh_v"]) == pytest.approx(1.2, abs=1e-3)
+    assert float(printed["vswh_ripple_mv"]) == pytest.approx(20, abs=0.5)
     assert float(printed["unit_mv"]) == pytest.approx(50, rel=1e-3)
     assert float(printed["pump_mw"]) == pytest.approx(0.9, rel=1e-3)
     assert float(printed["tx_mw"]) == pytest.approx(5.0, rel=1e-3)
     assert float(printed["latency_ns"]) == pytest.approx(0.7, abs=0.01)
+
+
+def test_burst_without_room_for_the_early_window_gives_no_figure(tmp_path):
+    codes = np.array(idle(20) + list(random_pairs(80)))
+    folder = bench_folder(tmp_path, "burst", codes, (20, 100))
+    assert measure.main(["burst", "--folder", str(folder), "--stimulus", str(folder)]) == 1
 
 
 def test_command_line_fails_without_data(tmp_path, capsys):
@@ -259,3 +278,81 @@ def test_loop_bench_figures_and_refusals(tmp_path, capsys):
     assert float(printed["crossover_mhz"]) == pytest.approx(1.04, rel=0.05)
     assert measure.main(["loop", "--folder", str(loop_folder(tmp_path, 0.07))]) == 1
     assert measure.main(["loop", "--folder", str(loop_folder(tmp_path, 5.0, sign=-1.0))]) == 1
+
+
+def two_pole_loop(frequency, gain=63.0, first=80e3, second=10e6):
+    s = 2j * np.pi * np.asarray(frequency)
+    return gain / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+
+
+def two_pole_answer(gain=63.0, first=80e3, second=10e6):
+    # |T| = 1 is a quadratic in f^2
+    a, b, c = 1 / (first * second) ** 2, 1 / first ** 2 + 1 / second ** 2, 1 - gain ** 2
+    crossover = np.sqrt((-b + np.sqrt(b * b - 4 * a * c)) / (2 * a))
+    margin = 180 - np.degrees(np.arctan(crossover / first) + np.arctan(crossover / second))
+    return margin, crossover
+
+
+def reset_loop_folder(tmp_path, sign=1.0):
+    frequency = np.logspace(-1, 9, 201)
+    loop = sign * two_pole_loop(frequency)
+    write_table(tmp_path / "reset_loop.txt", {"frequency": frequency, "loop_re": loop.real, "loop_im": loop.imag})
+    return tmp_path
+
+
+def test_reset_loop_bench_known_margin(tmp_path, capsys):
+    margin, crossover = two_pole_answer()
+    assert measure.main(["reset_loop", "--folder", str(reset_loop_folder(tmp_path))]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["phase_margin_deg"]) == pytest.approx(margin, abs=0.5)
+    assert float(printed["crossover_mhz"]) == pytest.approx(crossover / 1e6, rel=0.01)
+    assert 60 < margin < 70
+
+
+def test_inverted_reset_loop_gives_no_figure(tmp_path, capsys):
+    assert measure.main(["reset_loop", "--folder", str(reset_loop_folder(tmp_path, sign=-1.0))]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_reset_loop_fails_without_data(tmp_path, capsys):
+    assert measure.main(["reset_loop", "--folder", str(tmp_path)]) == 1
+    (tmp_path / "reset_loop.txt").write_text("frequency loop_re loop_im\n0.1 60 0\n1 oops 0\n")
+    assert measure.main(["reset_loop", "--folder", str(tmp_path)]) == 1
+    (tmp_path / "reset_loop.txt").write_text("frequency loop_re\n0.1 60\n1 60\n")
+    assert measure.main(["reset_loop", "--folder", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+AMPLE_POLES = (63.0, 80e3, 10e6)
+TIGHT_POLES = (200.0, 40e3, 10e6)
+
+
+def vswh_loop_folder(tmp_path, idle, loaded, loaded_sign=1.0):
+    frequency = np.logspace(-1, 9, 201)
+    for case, poles, sign in (("vswh_loop", idle, 1.0), ("vswh_loop_loaded", loaded, loaded_sign)):
+        loop = sign * two_pole_loop(frequency, *poles)
+        write_table(tmp_path / f"{case}.txt", {"frequency": frequency, "loop_re": loop.real, "loop_im": loop.imag})
+    return tmp_path
+
+
+@pytest.mark.parametrize("idle,loaded", [(TIGHT_POLES, AMPLE_POLES), (AMPLE_POLES, TIGHT_POLES)])
+def test_vswh_loop_gives_the_worse_load_case(tmp_path, capsys, idle, loaded):
+    worse, better = sorted([two_pole_answer(*idle), two_pole_answer(*loaded)])
+    assert better[0] - worse[0] > 5
+    assert measure.main(["vswh_loop", "--folder", str(vswh_loop_folder(tmp_path, idle, loaded))]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["phase_margin_deg"]) == pytest.approx(worse[0], abs=0.5)
+    assert float(printed["crossover_mhz"]) == pytest.approx(worse[1] / 1e6, rel=0.01)
+
+
+def test_inverted_vswh_loop_gives_no_figure(tmp_path, capsys):
+    folder = vswh_loop_folder(tmp_path, AMPLE_POLES, TIGHT_POLES, loaded_sign=-1.0)
+    assert measure.main(["vswh_loop", "--folder", str(folder)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_vswh_loop_fails_without_the_loaded_case(tmp_path, capsys):
+    folder = vswh_loop_folder(tmp_path, AMPLE_POLES, TIGHT_POLES)
+    (folder / "vswh_loop_loaded.txt").unlink()
+    assert measure.main(["vswh_loop", "--folder", str(folder)]) == 1
+    assert capsys.readouterr().out == ""

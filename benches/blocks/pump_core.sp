@@ -10,7 +10,7 @@ vtail ITAIL 0 0.9
 ectl VCTL ctlx VREF 0 1
 vdel ctlx 0 0
 
-xbias IREF VBP VBPC VBN VBNC VREF ITAIL VDDB 0 bias_mirror
+xbias IREF VBP VBPC VBN VBNC VREF ITAIL VSWH VSWH VDDB 0 bias_mirror
 xpump GATE VCTL SW0 SWB0 SW1 SWB1 SW2 SWB2 VBP VBPC VBN VBNC VDD 0 pump_core
 
 * gate load and hold

@@ -3,6 +3,7 @@ timing bench: clock buffer, retime latches and switch drivers
 
 * supplies
 vdd VDD 0 {vdd}
+vddb VDDB 0 {vdd}
 vrail RAIL 0 {vdd}
 vgate0 GATE0 0 0.9
 vgate1 GATE1 0 0.9
@@ -38,24 +39,31 @@ rcode0 code_source0 code0 50
 rcode1 code_source1 code1 50
 rcode2 code_source2 code2 50
 
-* blocks
+* blocks, with the switch-high supply from the bias block
+bref_src 0 iref I = 20e-6 * min(1, max(0, (v(vddb) - v(iref)) / 0.1))
+rref_src iref 0 10meg
+vitail itail 0 0.9
+* The bias block runs from its own supply, and the drivers' share of VSWH is metered.
+xbias iref vbp vbpc vbn vbnc vref itail vswh vswh VDDB 0 bias_mirror
+cw_vswh vswh 0 30f
+vswh_meter vswh vswh_drv 0
 xclock CLKIN clk clkb VDD 0 clock_buffer
 xlatch0 code0 clk clkb q0 qb0 VDD 0 retime_latch
 xlatch1 code1 clk clkb q1 qb1 VDD 0 retime_latch
 xlatch2 code2 clk clkb q2 qb2 VDD 0 retime_latch
-xdriver0 q0 qb0 sw0 swb0 VDD 0 switch_driver scale=1
-xdriver1 q1 qb1 sw1 swb1 VDD 0 switch_driver scale=2
-xdriver2 q2 qb2 sw2 swb2 VDD 0 switch_driver scale=4
+xdriver0 q0 qb0 sw0 swb0 vswh_drv 0 switch_driver scale=1
+xdriver1 q1 qb1 sw1 swb1 vswh_drv 0 switch_driver scale=2
+xdriver2 q2 qb2 sw2 swb2 vswh_drv 0 switch_driver scale=4
 
 * Switch pairs as in the pump core. The on side drains to its own copy of the gate node, so
 * each bit's charge can be read, the other to the rail. A bench current stands in for the
 * cascode sink of 2, 4 and 8 i0.
-xon0 GATE0 sw0 tail0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoff0 RAIL swb0 tail0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xon1 GATE1 sw1 tail1 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xoff1 RAIL swb1 tail1 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xon2 GATE2 sw2 tail2 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xoff2 RAIL swb2 tail2 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xon0 GATE0 sw0 tail0 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 nf=2 ad=0.87 as=0.435 pd=7.16 ps=3.58
+xoff0 RAIL swb0 tail0 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 nf=2 ad=0.87 as=0.435 pd=7.16 ps=3.58
+xon1 GATE1 sw1 tail1 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 nf=4 ad=1.305 as=0.87 pd=10.74 ps=7.16
+xoff1 RAIL swb1 tail1 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 nf=4 ad=1.305 as=0.87 pd=10.74 ps=7.16
+xon2 GATE2 sw2 tail2 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.3 nf=8 ad=2.175 as=1.74 pd=17.9 ps=14.32
+xoff2 RAIL swb2 tail2 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.3 nf=8 ad=2.175 as=1.74 pd=17.9 ps=14.32
 itail0 tail0 0 40u
 itail1 tail1 0 80u
 itail2 tail2 0 160u
@@ -74,7 +82,7 @@ cswb2 swb2 0 5f
 
 .control
 set num_threads=1
-save v(VDD) v(CLKIN) v(clk) v(clkb) i(vdd) i(vgate0) i(vgate1) i(vgate2)
+save v(VDD) v(CLKIN) v(clk) v(clkb) i(vdd) i(vgate0) i(vgate1) i(vgate2) v(vswh) i(vswh_meter)
 save v(q0) v(qb0) v(sw0) v(swb0) v(tail0)
 save v(q1) v(qb1) v(sw1) v(swb1) v(tail1)
 save v(q2) v(qb2) v(sw2) v(swb2) v(tail2)
@@ -87,6 +95,13 @@ let vsup = v(vdd)[0]
 let half = vsup/2
 let lowlevel = 0.1*vsup
 let highlevel = 0.9*vsup
+* switch gates swing to VSWH, so their levels are taken from it
+let vswing = 0
+let tend = 20*per
+meas tran vswing avg v(vswh) from=$&per to=$&tend
+let swhalf = vswing/2
+let swlow = 0.1*vswing
+let swhigh = 0.9*vswing
 let missing = 0
 
 * clock edges at the latch pins
@@ -149,8 +164,8 @@ foreach edge 8 9 18 19
     let vx = -1
     meas tran tq when v(q$bit)=$&half cross=1 td=$&tstart
     meas tran tqb when v(qb$bit)=$&half cross=1 td=$&tstart
-    meas tran tsw when v(sw$bit)=$&half cross=1 td=$&tstart
-    meas tran tswb when v(swb$bit)=$&half cross=1 td=$&tstart
+    meas tran tsw when v(sw$bit)=$&swhalf cross=1 td=$&tstart
+    meas tran tswb when v(swb$bit)=$&swhalf cross=1 td=$&tstart
     meas tran tx when v(sw$bit)=v(swb$bit) cross=1 td=$&tstart
     meas tran vx find v(sw$bit) when v(sw$bit)=v(swb$bit) cross=1 td=$&tstart
     let missing = missing + (tq le 0) + (tqb le 0) + (tsw le 0) + (tswb le 0) + (tx le 0) + (vx le 0)
@@ -163,8 +178,8 @@ foreach edge 8 9 18 19
     end
     let trise = -1
     let tfall = -1
-    meas tran trise trig v($up) val=$&lowlevel rise=1 td=$&tstart targ v($up) val=$&highlevel rise=1 td=$&tstart
-    meas tran tfall trig v($down) val=$&highlevel fall=1 td=$&tstart targ v($down) val=$&lowlevel fall=1 td=$&tstart
+    meas tran trise trig v($up) val=$&swlow rise=1 td=$&tstart targ v($up) val=$&swhigh rise=1 td=$&tstart
+    meas tran tfall trig v($down) val=$&swhigh fall=1 td=$&tstart targ v($down) val=$&swlow fall=1 td=$&tstart
     let missing = missing + (trise le 0) + (tfall le 0)
 
     let out_rise = value*(tq - tclk) + (1 - value)*(tqb - tclk)
@@ -209,7 +224,10 @@ end
 let tfrom = per
 let tto = 7*per
 let ivdd = 0
+let iswh = 0
 meas tran ivdd avg i(vdd) from=$&tfrom to=$&tto
+meas tran iswh avg i(vswh_meter) from=$&tfrom to=$&tto
+let ivdd = ivdd - iswh
 let missing = missing + (ivdd eq 0)
 
 * lowest sink node, a starved pair would pull it down
@@ -255,7 +273,7 @@ while k lt 20
     meas tran vsw find v(sw$bit) at=$&tsample
     meas tran vswb find v(swb$bit) at=$&tsample
     let missing = missing + (vsw lt -50) + (vswb lt -50)
-    let wrong = value*((vsw lt highlevel) + (vswb gt lowlevel)) + (1 - value)*((vsw gt lowlevel) + (vswb lt highlevel))
+    let wrong = value*((vsw lt swhigh) + (vswb gt swlow)) + (1 - value)*((vsw gt swlow) + (vswb lt swhigh))
     let errors = errors + (wrong gt 0)
   end
   let k = k + 1
@@ -288,8 +306,9 @@ if missing eq 0
   echo "timing.skew_fall_ps = $&figure"
   echo "timing.cross_low_v = $&cross_low"
   echo "timing.cross_high_v = $&cross_high"
-  let figure = cross_low/vsup
+  let figure = cross_low/vswing
   echo "timing.cross_low_fraction = $&figure"
+  echo "timing.vswh_v = $&vswing"
   let figure = edge_fast*1e12
   echo "timing.switch_edge_min_ps = $&figure"
   let figure = edge_slow*1e12
@@ -315,6 +334,13 @@ let vsup = v(vdd)[0]
 let half = vsup/2
 let lowlevel = 0.1*vsup
 let highlevel = 0.9*vsup
+* switch gates swing to VSWH, so their levels are taken from it
+let vswing = 0
+let tend = 20*per
+meas tran vswing avg v(vswh) from=$&per to=$&tend
+let swhalf = vswing/2
+let swlow = 0.1*vswing
+let swhigh = 0.9*vswing
 let missing = 0
 let errors = 0
 let k = 0
@@ -328,7 +354,7 @@ while k lt 20
     meas tran vsw find v(sw$bit) at=$&tsample
     meas tran vswb find v(swb$bit) at=$&tsample
     let missing = missing + (vsw lt -50) + (vswb lt -50)
-    let wrong = value*((vsw lt highlevel) + (vswb gt lowlevel)) + (1 - value)*((vsw gt lowlevel) + (vswb lt highlevel))
+    let wrong = value*((vsw lt swhigh) + (vswb gt swlow)) + (1 - value)*((vsw gt swlow) + (vswb lt swhigh))
     let errors = errors + (wrong gt 0)
   end
   let k = k + 1
