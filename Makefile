@@ -15,10 +15,10 @@ stimulus:
 	$(PYTHON) -m nampulse.stimulus --out build/stimulus --case tests/cases/burst.toml
 	$(PYTHON) -m nampulse.levels --write build/stimulus
 
-# typical burst on the schematic, its figures and a PNG of gate against reconstruction
+# typical burst with pump_core extracted, its figures and a PNG of gate against reconstruction
 burst: deps stimulus layout
 	signoff sim $(CONFIG) burst --corner $(CORNER)
-	$(PYTHON) -m nampulse.plot $(call RUN,burst) --out build/burst_$(CORNER).png --label "schematic, $(CORNER)"
+	$(PYTHON) -m nampulse.plot $(call RUN,burst) --out build/burst_$(CORNER).png --label "pump_core extracted, $(CORNER)"
 
 # product tests, then the whole sign-off
 test: deps unit stimulus signoff
@@ -81,7 +81,7 @@ layout-plot:
 # each block's shortest bench at the crossings of the specification's ranges, outside CI;
 # every log is kept in build/crossings/ and a failed run fails the target after the others ran
 CROSSINGS := slow_cold fast_hot_low slow_rc_low fast_rc_high
-CROSSING_BENCHES := trim loop slopes edges startup timing_block tx_block
+CROSSING_BENCHES := trim loop reset_loop vswh_loop slopes edges startup timing_block tx_block
 JOBS ?= 4
 
 crossings: stimulus layout sequencer

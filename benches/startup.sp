@@ -13,9 +13,9 @@ vtx VTX 0 PWL(0 0 100n {vtx})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(gate) v(vbias) i(vdd) i(vtx) v(vdd) v(vtx) v(clk) v(reset) v(rst) v(code0) v(code1) v(code2)
+save v(gate) v(vbias) i(vdd) i(vtx) v(vdd) v(vtx) v(xdut.vswh) v(clk) v(reset) v(rst) v(code0) v(code1) v(code2)
 tran 200p 2.11u 0 200p
-wrdata startup.txt v(gate) v(vbias) i(vdd) i(vtx) v(vdd) v(vtx)
+wrdata startup.txt v(gate) v(vbias) i(vdd) i(vtx) v(vdd) v(vtx) v(xdut.vswh)
 wrdata sequencer.txt v(clk) v(reset) v(rst) v(code0) v(code1) v(code2)
 .endc
 .end

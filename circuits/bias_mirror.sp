@@ -10,7 +10,7 @@ xrv IREF VBN VSS sky130_fd_pr__res_high_po w=1.41 l=1.41 $ short strap, gate cur
 
 * nmos cascode bias, 2 i0
 xp3 px3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ two unit sources, so VBNC and its decoupling settle within RST
-xpc3 VBNC VBPC px3 VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ two unit source cascodes
+xpc3 VBNC VBPC px3 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ two unit source cascodes
 xnd VBNC VBNC nr VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit cascode density at 2 i0
 xrn nr VSS VSS sky130_fd_pr__res_high_po w=0.69 l=12.5 $ 0.23 V across the unit sink at ff, clear of its Vdsat when hot
 
@@ -27,24 +27,24 @@ xpull VBPC kick VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 * pmos master
 xn1 nx1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as the unit sink
 xnc1 VBP VBNC nx1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as the unit cascode
-xpc1 VBP VBPC px1 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ as the unit cascode
+xpc1 VBP VBPC px1 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ as the unit cascode
 xp1 px1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16 $ as the unit source
 
 * pmos cascode bias, 2 i0
 xn2 nx2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ two unit sinks, so VBPC and its 6.8 pF settle within RST
 xnc2 VBPC VBNC nx2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ two unit cascodes
-xpd VBPC VBPC pr VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ unit cascode density at 2 i0
+xpd VBPC VBPC pr VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ unit cascode density at 2 i0, so the source keeps its 0.17 V
 xrp VDD pr VSS sky130_fd_pr__res_high_po w=0.69 l=7.5 $ 0.18 to 0.15 V across the unit source, above 4 kT/q at ff and 85 C
 
 * trim replica
 xp4 px4 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16 $ unit source
-xpc4 VREF VBPC px4 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ as the unit source cascode
+xpc4 VREF VBPC px4 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ as the unit source cascode
 xnref VREF VREF nrs VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as the trim input
 xrr nrs VSS VSS sky130_fd_pr__res_high_po w=0.69 l=27 $ as the trim degeneration
 
 * OTA tail, i0/10
 xp5 px5 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tenth of the unit source
-xpc5 ITAIL VBPC px5 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tenth of the unit source cascode
+xpc5 ITAIL VBPC px5 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tenth of the unit source cascode
 
 * switch-high reference
 * One switch finger at i0, as a diode, above a resistor that sets the D nodes near 0.38 V. The
@@ -69,7 +69,7 @@ xmx1 pg pd2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 xmx2 pd2 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmx1
 xmpass VSWH pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ six diodes, 22 uA with the drivers still and 52 uA at their 30 uA
 xmbleed VSWH VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ i0, keeps the pass on with the drivers still
-xcsw0 VSS VSWH VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ MOS capacitor, 3.4 pF, four hold a period's gate charge to about 10 mV
+xcsw0 VSS VSWH VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ MOS capacitor, 3.4 pF, four keep the ripple near 25 mV peak to peak in a burst at ff
 xcsw1 VSS VSWH VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xcsw0
 xcsw2 VSS VSWH VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xcsw0
 xcsw3 VSS VSWH VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xcsw0

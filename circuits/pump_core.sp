@@ -3,21 +3,21 @@
 
 * source cells, 8 i0
 xps0 ps0 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16 $ weak inversion, saturated within 0.13 V, so the cascode keeps 0.2 V at ss and 1.25 V of gate
-xpc0 GATE VBPC ps0 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ Vdsat near 0.1 V, two fingers halve the drain on GATE
+xpc0 GATE VBPC ps0 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 20 um halves the drain junction on GATE, still weak inversion with Vdsat near 0.1 V
 xps1 ps1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16 $ unit source, as xps0
-xpc1 GATE VBPC ps1 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ unit source cascode, as xpc0
+xpc1 GATE VBPC ps1 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ unit source cascode, as xpc0
 xps2 ps2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16 $ unit source, as xps0
-xpc2 GATE VBPC ps2 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ unit source cascode, as xpc0
+xpc2 GATE VBPC ps2 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ unit source cascode, as xpc0
 xps3 ps3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16 $ unit source, as xps0
-xpc3 GATE VBPC ps3 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ unit source cascode, as xpc0
+xpc3 GATE VBPC ps3 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ unit source cascode, as xpc0
 xps4 ps4 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16 $ unit source, as xps0
-xpc4 GATE VBPC ps4 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ unit source cascode, as xpc0
+xpc4 GATE VBPC ps4 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ unit source cascode, as xpc0
 xps5 ps5 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16 $ unit source, as xps0
-xpc5 GATE VBPC ps5 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ unit source cascode, as xpc0
+xpc5 GATE VBPC ps5 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ unit source cascode, as xpc0
 xps6 ps6 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16 $ unit source, as xps0
-xpc6 GATE VBPC ps6 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ unit source cascode, as xpc0
+xpc6 GATE VBPC ps6 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ unit source cascode, as xpc0
 xps7 ps7 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16 $ unit source, as xps0
-xpc7 GATE VBPC ps7 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ unit source cascode, as xpc0
+xpc7 GATE VBPC ps7 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ unit source cascode, as xpc0
 
 * sink cells, 2 + 4 + 8 i0
 xns0 ns0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched unit, 40 um2 for 1% sigma
@@ -90,6 +90,6 @@ xdcp0 VDD VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 
 xdcp1 VDD VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xdcp0
 
 * gate capacitor
-xcg GATE VSS sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2 $ 2.0 pF node with the cascode drains, transmit gate and wiring
+xcg GATE VSS sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6 $ 2.0 pF node with the cascode drains, transmit gate and wiring
 
 .ends

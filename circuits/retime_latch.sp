@@ -36,10 +36,12 @@ xkbna slave_b CLKB keepb_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as
 xkbnb keepb_n slave VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ mirror of the slave keeper
 
 * outputs
-xqn Q slave_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ drives the switch driver input and its route
-xqp Q slave_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 2x the nmos
-xqbn QB slave VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ as the Q inverter
-xqbp QB slave VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ as the Q inverter
+* The switch drivers grow with their bit, so the output stage is twice the first one's, to keep
+* the bits' CLK to Q in step under the unequal loads.
+xqn Q slave_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ drives the switch driver input and its route
+xqp Q slave_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ 2x the nmos
+xqbn QB slave VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ as the Q inverter
+xqbp QB slave VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ as the Q inverter
 cq Q VSS 3f    $ wire estimate
 cqb QB VSS 3f  $ wire estimate
 

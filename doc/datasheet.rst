@@ -13,6 +13,14 @@ VBIAS pin, and the OTA charges Cz through Rz to give VCTL, which a degenerated V
 into the trim current. Untrimmed, the source and the sinks never balance exactly, so the loop holds
 the mean gate voltage at VBIAS. All slope errors are stated without trim.
 
+The switch pairs are kept in saturation. Both gates of a pair swing between VSS and VSWH, which
+sits one switch finger's Vgs above about 0.38 V, so the conducting switch holds the node between
+its sink and the pair (the D node) at the same level whichever side it steers to and wherever the
+gate is. A bit that turns on finds its D node where it left it, so the charge of a period does
+not depend on which bits toggle, and a burst that follows the idle pattern starts on its
+baseline. bias_mirror makes VSWH from one switch finger at i0 and a small regulator, so it follows
+the switches over process and temperature.
+
 Pins
 ----
 
@@ -373,20 +381,25 @@ Blocks
    * - bias_mirror
      - wide-swing cascode mirror from IREF, VBN/VBNC and VBP/VBPC for the unit cells (the
        cascode-bias branches at 2 i0, so their decoupled nodes settle within RST), VREF from a
-       replica of the trim input at i0, ITAIL (2 uA) for the loop, and a start-up that injects into
-       VBNC only while VBP shows no current
+       replica of the trim input at i0, ITAIL (2 uA) for the loop, VSWH for the switch drivers,
+       and a start-up that injects into VBNC only while VBP shows no current. VSWH is one switch
+       finger's Vgs at i0 above a 19 kohm resistor drop of about 0.38 V, copied by a regulator
+       (lvt diode-loaded pair with cross-coupled halves, lvt PMOS pass device, a bleed of i0 and
+       13.6 pF of MOS decoupling)
    * - pump_core
-     - 8 source cells (pfet 80/0.5 in weak inversion under 40/0.5), 14 sink cells (nfet 20/2,
-       40 um2, under 10/0.5), three NMOS switch pairs (1, 2 and 4 um), V-to-I trim with an lvt
+     - 8 source cells (pfet 80/0.5 in weak inversion under 20/0.5), 14 sink cells (nfet 20/2,
+       40 um2, under 10/0.5), three saturated switch pairs of lvt 1.5/0.3 fingers (2, 4 and 8 to a
+       side, one finger for each i0), V-to-I trim with an lvt
        input, a 1.2 gain mirror less a 0.2 i0 offset and a cascoded output sink, 3 pF of MOS
-       decoupling on VBNC and 6.8 pF on VBPC, and a 28.2 um square MIM
+       decoupling on VBNC and 6.8 pF on VBPC, and a 28.6 um square MIM
    * - retime_latch
      - static master-slave flip-flop with matched Q and QB
    * - clock_buffer
      - CLK input buffer and true and complement fan-out to the three latches
    * - switch_driver
-     - cross-coupled NAND pair, so the falling output waits for the rising one and both switches
-       conduct through a transition; scaled by bit
+     - cross-coupled NAND pair on VSWH, so an on switch is saturated and the falling output waits
+       for the rising one, and both switches conduct through a transition; lvt pull-ups, scaled
+       by bit
    * - mean_loop
      - 550 kohm low-pass, lvt 5T OTA on a 0.1 uA tail, Rz 96 kohm and Cz 7.7 pF, a degenerated
        slew-assist pair behind its own 1.1 Mohm that is silent within about 100 mV of balance, and
@@ -399,12 +412,12 @@ Layout of pump_core
 -------------------
 
 pump_core is drawn by ``layout/pump_core.tcl`` in Magic from the kit's device generators and
-measures 89.0 by 184.1 um (16380 um2 in the signoff run of ``signoff/pump_core.toml``). The 14
+measures 89.0 by 174.1 um (15490 um2 in the signoff run of ``signoff/pump_core.toml``). The 14
 unit sinks sit in two rows of seven, in the order below, so the 2, 4 and 8 i0 groups share one
 centroid. A dummy column stands at each side, a row of dummy cascodes below the array and a row of
 dummy sinks above it, so every working device has a dummy as its outer neighbour. Each unit
-carries its cascode above it, and the D tracks are short
-and spread apart, because every femtofarad on a D node weakens the -7 slope low in the gate range.
+carries its cascode above it, and the D tracks are short and spread apart to keep the D nodes
+small.
 
 ::
 
@@ -412,9 +425,11 @@ and spread apart, because every femtofarad on a D node weakens the -7 slope low 
     D1 D2 D2 D0 D2 D2 D1
 
 The eight source cells sit in one row with a dummy at each end, and the switch pairs, the trim
-branch, the decoupling capacitors and the MIM are placed around them. Magic's extraction gives
-142 fF of wiring on GATE, of which about 70 fF appears between the MIM's own plates, and 14 to
-26 fF on each D node (extraction in the CI run of 91a8961). DRC is clean in KLayout and in Magic's full rules and LVS matches
+branch, the decoupling capacitors and the MIM are placed around them. The on and off switch of a
+pair stand side by side as identical multi-finger devices, with the D node on their inner
+stripes and one strap joining both. Magic's extraction gives 127 fF of wiring on GATE and 14.4,
+20.6 and 29.8 fF on D0, D1 and D2 (``signoff extract`` of the layout at the commit of the
+results table). DRC is clean in KLayout and in Magic's full rules and LVS matches
 ``circuits/pump_core.sp`` (same run).
 
 .. image:: pump_core_layout.png
@@ -438,15 +453,28 @@ blocks.
      - Bench
      - Stand-ins in the bench
    * - CLK to switch-gate crossing
-     - 0.36 ns
-     - 0.54 ns
-     - 0.29 ns
+     - 0.44 ns
+     - 0.59 ns
+     - 0.37 ns
      - benches/blocks/timing.sp
-     - bench current sources for the cascode sinks, DC sources for the gate node
+     - bench current sources for the cascode sinks, DC sources for the gate node; the real
+       bias_mirror for VSWH
    * - skew between bits at the switch gates
-     - 1.1 ps
-     - 4.8 ps
-     - 3.7 ps
+     - 12 ps
+     - 19 ps
+     - 9 ps
+     - benches/blocks/timing.sp
+     - as above
+   * - switch-gate rise and fall, 10 to 90% of VSWH
+     - 111 to 130 ps
+     - 113 to 143 ps
+     - 112 to 127 ps
+     - benches/blocks/timing.sp
+     - as above
+   * - VSWH with idle codes
+     - 1.159 V
+     - 1.222 V
+     - 1.088 V
      - benches/blocks/timing.sp
      - as above
    * - transmit gate capacitance over 0.55 to 1.25 V
@@ -475,8 +503,9 @@ blocks.
      - static code 3 at the switch gates in place of the drivers, a 20 uA bench source for the
        surplus unit; the real bias_mirror, pump_core, mean_loop and tx_stage
 
-The timing and transmit-gate figures are from the first circuit, whose clock, latch, driver and
-transmit blocks are unchanged. The trim and loop figures are from the CI run of 91a8961, with
+The timing figures are from ``signoff sim`` runs of the timing bench on the circuits of the
+results table, and the transmit-gate figures from the first circuit, whose transmit block is
+unchanged. The trim and loop figures are from the CI run of 91a8961, with
 pump_core extracted.
 
 Behavioural model

@@ -102,7 +102,7 @@ D-node charge in the waveform
 
 Slopes that follow the gate level
    The edges bench at ss read -0.25 and +0.38 unit. The block bench ``levels``
-   (``benches/blocks/levels.sp``, the whole chain, local slope where the gate crosses 0.6, 0.9
+   (``benches/levels.sp``, the whole chain, local slope where the gate crosses 0.6, 0.9
    and 1.2 V inside a +-7 period) showed why: on the first-cut schematic at tt the +7 slope read
    7.37, 7.01 and 6.62 units at the three levels and the -7 slope -6.48, -6.99 and -7.33, so the
    net current fell with the gate level at both codes. Four causes were measured, each with the
@@ -234,6 +234,140 @@ Loop retuning
    margin to 42 deg. The slew assist now has its own resistor from GATE, Rz is 96 kohm for the
    1.2 gain of the trim, and Cz is 7.7 pF. The loop bench reads 62.6 to 63.2 deg and 0.92 to
    1.16 MHz at tt, ss and ff.
+
+Still D nodes
+-------------
+
+Figures in this section are from ``signoff sim`` runs on the working tree (2026-12-21), with
+pump_core extracted from its layout and the other blocks on their schematics, unless an entry says
+schematic. The sign-off figures are in the README.
+
+D-node capacitance of the drawn core
+   Before the change below, the D nodes of the drawn core were split by part on the netlist that
+   Magic extracted from the layout script of c80f7e8 (capacitance only). Device parts are the kit's
+   models at tt for the extracted sizes, with VBNC at its operating point (0.985 V) and the D node
+   at 0.9 V with its bit on and 1.1 V with it off; junctions come from the extracted ad and pd, and
+   the gate parts from AC runs in which only the D node is driven. Wiring is Magic's coupling
+   capacitance of each D net, with the substrate counted as VSS.
+
+   =====================================  ===========  ===========  ===========
+   Part (fF, bit on / bit off)            D0           D1           D2
+   =====================================  ===========  ===========  ===========
+   Cascode drain junctions                5.6 / 5.2    11.2 / 10.5  22.4 / 20.9
+   Cascode gate-drain overlap             4.9 / 4.9    9.7 / 9.7    19.5 / 19.4
+   Switch source junctions                1.0 / 0.9    1.9 / 1.8    3.7 / 3.5
+   Switch gate-source                     0.8 / 0.7    1.7 / 1.5    3.4 / 3.2
+   Wiring to VSS and substrate            4.2          3.8          5.5
+   Wiring to VBNC                         1.6          2.3          4.5
+   Wiring to GATE                         0.5          0.7          1.2
+   Wiring to other nets                   7.7          12.2         14.7
+   Total                                  26.2 / 25.7  43.6 / 42.5  74.8 / 72.9
+   =====================================  ===========  ===========  ===========
+
+   The three nodes hold about 145 fF, against the 100 fF or so of the schematic. The cascodes carry
+   half of it, in nearly equal parts of junction and overlap, the switches under a tenth and the
+   wiring about 40%, most of it coupling to the sink drains under each D track and to the
+   neighbouring D nodes. A smaller D node would therefore have helped only in proportion, so we
+   made the nodes still instead.
+
+D nodes that followed the switches and the gate
+   With both switches of a pair driven between VSS and VDD, an off switch held its D node at VDD
+   less one Vgs and an on switch, in triode over most of the gate range, held it near GATE. Every
+   bit that turned on dumped its D node's charge into the gate, so a period's charge depended on
+   the bits that toggled, and while a bit was on its D node added to the gate node. A burst after
+   RST sagged by up to 142 mV at ff, the -7 slope spread over the gate range by 0.44 unit at tt
+   and 0.58 at ff (levels bench on c80f7e8), and the model missed at ff.
+
+   The pairs are now saturated. Both gates of a pair swing between VSS and VSWH, so the conducting
+   switch sits with its source one Vgs below VSWH on either side, and the D node moves by only its
+   DIBL as the bit turns or the gate moves. The switches are lvt fingers of 1.5/0.3 at i0 each, 2,
+   4 and 8 to a bit. At L = 0.15 um a finger's source moved 54 mV over 0.55 to 1.25 V of drain and
+   a further 30 mV to a drain at VDD (single-device DC runs at tt, ss and ff); at 1.5/0.3 it moves
+   24 mV and 10 mV. VSWH comes from bias_mirror: one such finger at i0 as a diode above a
+   19 kohm res_high_po sets a reference near 0.38 V plus one finger's Vgs, and a regulator copies
+   it onto VSWH (see below). A diagnostic run with an ideal VSWH per corner (schematic) took the -7
+   spread to 0.10, 0.15 and 0.19 unit at tt, ff and ss before the regulator was built.
+
+   Measured on the pair table of the model bench, the charge of a period against the idle pair,
+   weighted by how often each pair of codes 2 to 5 occurs in the burst, is +0.003, +0.011 and
+   +0.001 unit at tt, ss and ff, against about 0.1 unit less at ff for a period that toggles
+   nothing before. Single pairs read from -0.018 to +0.034 unit, which is the table's own scatter
+   of about 0.01 to 0.02 unit between readings of one code after different codes. The -7 spread is
+   now 0.12, 0.06 and 0.18 unit at tt, ss and ff (levels bench, after the guard below), the burst's
+   peak error over periods 100 to 400 fell from 87.1 to 31.0 mV at ff and from 26.0 to 14.0 mV at
+   tt, and model_agreement at ff from 14.0 to 5.0 mV.
+
+First VSWH regulator
+   The first regulator loaded its pair with plain PMOS diodes and mirrored one of them onto the
+   pass device. At ss and -10 C the diode's Vsg put the pair's drain at 0.41 V over a 0.38 V tail,
+   so the pair sat in triode, VSWH stood 106 mV below its reference with the drivers still and
+   241 mV below at 20 uA of load (DC runs of bias_mirror alone), and the D nodes fell to 0.28 V
+   under the cascodes' headroom, which put the -7 spread at ss back to 0.27 unit (levels bench,
+   schematic). The diodes and the pass device are now lvt, the pair is 20/0.5 for weak inversion,
+   and cross-coupled halves beside the diodes double the gain without a high-impedance node. VSWH
+   moves 0.85 to 1 mV per uA of load and stays within 20 mV of its reference from no load to
+   30 uA. Its 13.6 pF of decoupling leaves about 25 mV of ripple in a burst at ff, and twice as
+   much took the ripple to 15.7 mV but moved the burst's peak errors by under 0.5 mV, so it was not
+   kept.
+
+Switch drivers on VSWH
+   With their pull-ups moved from VDD to VSWH, the standard PMOS had 1.2 V of gate drive against
+   a threshold near 1 V at ss, and the switch gates rose in 255 to 267 ps (timing block bench, ss).
+   The pull-ups are now lvt, which the kit offers from L = 0.35 um only, so they are 2.4 size by
+   0.35 and rise in 113 to 143 ps at ss. The larger driver inputs then spread the latches' CLK to
+   Q, and the bits crossed up to 31 ps apart at ss, against a few picoseconds before. Sizing the
+   drivers by 2 scale + 1, scale + 3 or scale + 1 moved it only between 31 and 36 ps, and a latch
+   output stage scaled with its own driver made it 52 ps, because the larger inverter loads the
+   slave node. Every latch now has an output stage twice the first one's, which brings the skew to
+   12, 19 and 9 ps at tt, ss and ff (three times gave 24 ps at ss). The skew matters to the
+   spectrum even though it does not build up: a bit that hands over late puts a charge on the gate
+   that depends on the bits of the present code, and at ss the model's floor rose from 27.5 to
+   29.4 dB when each code's pair steps were replaced by their mean over the code before.
+
+Levels bench reading the bend
+   The levels bench took a crossing as late as 0.3 ns before the next switching instant and fitted
+   the slope over 0.25 ns on either side of it, so a fit could reach into the bend that begins
+   about 0.35 ns before the instant. At ss one -7 period crossed 0.6 V 0.33 ns before the end and
+   read -75.4 V/us against -62.6 for the others, which put the -7 spread at 0.245 unit where the
+   other crossings give 0.055. A crossing must now lie 0.6 ns before the next instant, as it must
+   after the last one. Every levels figure in this section is from the corrected bench.
+
+The +7 slope against the gate level
+   With the D nodes still, the +7 slope (every sink steered off) still fell over the gate range,
+   0.21 unit at tt and 0.25 at ss. AC runs of the gate node at ss with static codes, and a levels
+   transient with the currents into GATE split by zero-volt sources (schematic), showed the node
+   growing by 57 fF from 0.6 to 1.2 V. The source cascodes' drains gave 42 fF of it (19 fF of
+   junction as their reverse bias falls to 0.42 V, and 23 fF of channel as the cascode, with 0.245 V
+   across it, comes closer to the edge of saturation), and the transmit gate 21 fF. The mean
+   loop's two input resistors pull about 1.3 uA more at 1.2 V than at 0.6 V, which costs a further
+   0.06 unit. VBPC moves only 4.7 mV peak to peak and the source's DC current is flat within
+   0.4 uA. The source cascodes are now 20/0.5 in two fingers, which halves their drain on GATE and
+   keeps them in weak inversion, with their replicas in bias_mirror halved alike and the MIM
+   28.6 um square to keep the gate node. The +7 spread is now 0.19, 0.22 and 0.13 unit at tt, ss
+   and ff.
+
+Sag that remains after RST
+   A burst after RST still sags, less than before. Over periods 100 to 200 the mean gate sits
+   55 mV below the bias pin at ff and 22 mV at tt (``sag_mv`` of the burst bench), against 142
+   and 38 mV on the former circuit. The pair table gives the burst's periods the idle pair's charge within 0.001 unit at
+   ff, so toggling no longer explains it. The model, which takes the same table, reproduces the
+   sag within a few millivolts. Model runs on the ff parameters of the model bench narrowed it
+   down: every code's step set to its mean over the codes before it still sagged 47 mV, while the
+   whole table shifted by one constant, so that the idle pair sits on the midpoint of the +7 and
+   -7 steps, sagged 22 mV, as an ideal table did (20 mV). A constant charge is what the trim
+   balances, so the sag at ff is mostly the balance that the reset loop leaves at release. The
+   transistor's gate ends RST 5.0 mV below the bias pin at ff, which through the 7.4 kohm hold
+   path is 0.67 uA (0.034 unit) that vanishes at release. At tt that term is 0.002 unit, and the
+   tt sag was not explained. The early-burst rows are met, and this was not pursued further.
+
+Gate's level spread, third attempt
+   Lowering the unit source's Vds by 13% (bias resistor 7.5 to 6.5 um) to give the source cascodes
+   more room at ss moved the +7 spread at ss only from 0.219 to 0.215 unit, raised the -7 spread at
+   ff from 0.177 to 0.192 and lowered the gate's output resistance at ff from 1.66 to 1.23 Mohm
+   (loop bench), so it was not kept. The +7 spread at ss stays on the pending list with its best
+   figure. What remains is the transmit gate's C(V) and the loop's input resistors (about 0.06 unit
+   each) and the cascodes' remaining drain (design notes above), none of which a change inside the
+   pump removes.
 
 Clock, latches and drivers
 --------------------------
@@ -441,6 +575,14 @@ Random pairs in the characterising run
    bench's stream with seed 23), to the characterising run and averaged each pair over all of it.
    RMS error 5.2, 3.3 and 14.3 mV at tt, ss and ff (against 4.9, 3.7 and 14.0 without), so it
    was taken out.
+
+Model bench's ngspice settings
+   The model bench ran ngspice in its run folder with a .spiceinit of its own that held only the
+   sourcepath, which shadowed the run's own settings (the kit's compatibility mode and ten digits
+   in written data). At ss the transistor burst then wrote the same time twice at 1.375 us and
+   the bench gave no figure, and without the compatibility mode the nf devices of the schematic
+   blocks were read differently from the benches. The bench now copies the run's .spiceinit and
+   adds its sourcepath, and fails when the run gives none.
 
 Switching charge against the gate level
    A fit of each period's charge at ff to a per-pair term plus the gate level times which bits

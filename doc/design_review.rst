@@ -7,7 +7,9 @@ circuit, and the test or signoff run that now covers it. Rows R1 to R12 come fro
 of the plan and rows S1 to S4 from a second reading of the revised plan. Rows C1 to C6 come from a
 review of the first transistor circuit, which reran it and probed its nodes; the figures in them
 are from the schematic. Rows M1 to M3 and L1 to L3 are cases met while the model, the sequencer
-and its flow were built, each with a run that showed it. Severity is "serious" when a row of the
+and its flow were built, each with a run that showed it. Rows D1 to D7 come from a review of the
+drawn core and the model, which reran the landed project and probed the D nodes, and rows V1 to V7
+from a review of the revision that holds the D nodes still. Severity is "serious" when a row of the
 specification would fail, and "minor" when only margin is lost.
 
 .. list-table::
@@ -238,3 +240,94 @@ specification would fail, and "minor" when only margin is lost.
      - The port budgets count from the registers' mean clock arrival, and the datasheet asks
        for the pump's CLK to come from the same tree. The clock-pin case is not judged.
      - ``flow_slack`` (from the mean clock arrival); the datasheet's sequencer section.
+   * - D1
+     - A burst that follows RST sagged 142 mV below VBIAS at ff (38 mV at tt) over periods 100 to
+       200 and took about 400 periods to recover (model bench's transistor burst on 6cea0d4). The
+       D node of a bit that turned on dumped C_D (V_Doff - V_GATE) into the gate, and the idle pair
+       toggles more bits than a burst.
+     - serious
+     - Saturated steering pairs on a tracked VSWH (design notes, "D nodes that followed the
+       switches and the gate"). The burst's code pairs now carry +0.001 unit against the idle pair
+       at ff (pair table of the model bench).
+     - ``burst_early_typical`` and ``burst_early_corners`` on the burst run, with ``sag_mv``
+       printed beside them.
+   * - D2
+     - The -7 slope spread 0.45 unit at tt and 0.58 at ff over 0.6 to 1.2 V of gate (levels bench,
+       core extracted), because the on switch in triode let its D node follow GATE.
+     - serious
+     - As D1. The -7 spread is 0.12, 0.06 and 0.18 unit at tt, ss and ff. The +7 slope, which no D
+       node touches, still spreads 0.22 unit at ss from the source cascodes' drains, the transmit
+       gate and the loop's input resistors, after narrower source cascodes (design notes, "The +7
+       slope against the gate level").
+     - ``level_spread`` at every corner, on the pending list at ss.
+   * - D3
+     - model_agreement missed at ff (14.0 mV RMS) because of D1.
+     - serious
+     - D1's cure. The model bench also copies the run's ngspice settings now, which it had
+       shadowed with its own (design notes, "Model bench's ngspice settings").
+     - ``model_agreement`` at tt, ss and ff.
+   * - D4
+     - The same commit's CI took 39 minutes and 231 CPU minutes on another machine.
+     - minor
+     - New rows use the burst run that CI already makes, the levels bench (3 runs), the edges bench
+       at two more corners and short AC benches. The wall and CPU time of the CI run are recorded
+       in the README.
+     - The times that ``.ci/run`` prints.
+   * - D5
+     - No bench shows a short pulse after idle, an apodized pulse or a pulse and its inverse.
+     - minor
+     - None yet. Pulse inversion and apodization are later work, now that D1 is cured.
+     - Not covered.
+   * - D6
+     - ``make burst`` labelled its plot "schematic" although pump_core runs extracted.
+     - minor
+     - The Makefile labels it "pump_core extracted", and ``nampulse.plot`` requires a label.
+     - Reading the PNG of ``make burst``.
+   * - D7
+     - The reset loop's stability was not shown.
+     - serious
+     - An AC bench with RST high, broken at VCTL, with the trim input's load on the returned side.
+     - ``reset_loop_phase_margin`` at every corner.
+   * - V1
+     - A replica with its drain at VDD leaves the on-side D node 39 to 61 mV away from it at
+       L = 0.15 um.
+     - serious
+     - The switches are 1.5/0.3, so a finger's source moves 24 mV over the gate range and 10 mV
+       more with its drain at VDD. The replica is a diode, whose Vds sits about 0.2 V above an on
+       switch's at mid gate. No common-gate device was added, because the off side's D level is
+       within 15 mV of the on side's.
+     - ``level_spread``, ``burst_early_corners``; pair table of the model bench.
+   * - V2
+     - A replica finger of another width bin does not track the bits.
+     - serious
+     - Every switch is built from the replica's own 1.5/0.3 lvt finger.
+     - ``level_spread`` at every corner.
+   * - V3
+     - Standard-Vt switches need VSWH up to 1.5 V at ss.
+     - serious
+     - lvt switches, VSWH 1.10 to 1.24 V, from a PMOS pass regulator with its own bench.
+     - ``vswh_loop_phase_margin`` at every corner.
+   * - V4
+     - RST could end before VSWH settles.
+     - serious
+     - None needed. In the start-up bench VSWH is within 20 mV of its final level 338 ns (ff) and
+       353 ns (ss) after the supply ramp begins, 36 periods before RST falls at 531 ns
+       (``signoff sim`` runs with VSWH saved).
+     - ``startup`` at every corner.
+   * - V5
+     - The VSWH load was undercounted.
+     - minor
+     - The regulator carries 22 to 52 uA over the drivers' range and its decoupling holds the
+       ripple near 24 mV peak to peak at ff. The burst bench prints ``vswh_v`` and
+       ``vswh_ripple_mv``.
+     - The burst run's printed figures.
+   * - V6
+     - A common-gate device at the wrong level swaps the sag for a rise.
+     - serious
+     - Not built, because saturated switches leave no dump to move.
+     - ``burst_early_corners``.
+   * - V7
+     - The dump level alone trades the reversal error at ff.
+     - serious
+     - The D nodes no longer move, and the reversal is held at every corner.
+     - ``edge_fidelity_corners`` at tt, ss and ff.

@@ -11,13 +11,13 @@ set switch_l 0.3
 set switch_nf {2 4 8}  ;# bit 0, 1, 2 pairs scaled with their current
 set decap_w 20         ;# VBNC decoupling, about 1.5 pF each
 set decap_l 9
-set mim_side 28.2      ;# about 1.85 pF of the 2.0 pF gate node
+set mim_side 28.6      ;# about 1.86 pF of the 2.0 pF gate node
 
 # source row and trim branch, as in circuits/pump_core.sp
 set source_w 80        ;# unit source in two fingers, weak inversion, saturated within 0.13 V
 set source_nf 2
 set source_l 0.5
-set source_casc_w 40   ;# source cascode, Vdsat near 0.1 V, two fingers halve its drain on GATE
+set source_casc_w 20   ;# source cascode, half the drain junction on GATE, Vdsat near 0.1 V
 set source_casc_nf 2
 set source_casc_l 0.5
 set vbpc_cap_w 20      ;# VBPC decoupling against the cascodes' overlap to GATE

@@ -101,17 +101,42 @@ def loop_gain(spec, out, label):
     figure.savefig(out, dpi=90)
 
 
+def level_slopes(spec, out, label, before=None):
+    """The +7 and -7 slopes at each gate level and corner, and those of a former circuit."""
+    levels = (600, 900, 1200)
+    plt = pyplot()
+    figure, axes = plt.subplots(1, 2, figsize=(7.5, 3.2), sharex=True)
+    runs = [(spec, "-", label)] + ([(before, ":", "former circuit")] if before else [])
+    for folder, style, name in runs:
+        for index, corner in enumerate(CORNERS):
+            run = Path(folder) / "levels" / corner
+            for axis, sign in zip(axes, ("plus", "minus")):
+                values = [printed(run, f"{sign}_{level}mv_unit")[0] for level in levels]
+                axis.plot([v / 1000 for v in levels], np.abs(values), style, marker="o", ms=3, color=f"C{index}",
+                          label=f"{corner}, {name}")
+    for axis, title in zip(axes, ("+7 slope", "-7 slope, magnitude")):
+        axis.set_title(title)
+        axis.set_xlabel("gate, V")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("local slope, unit")
+    axes[1].legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", help="the spec folder of a run of signoff/nampulse.toml")
     parser.add_argument("--label", required=True, help="the run, for the titles")
     parser.add_argument("--case", default="tests/cases/burst.toml")
     parser.add_argument("--out", default="doc")
+    parser.add_argument("--levels-before", help="spec folder of a levels run of the former circuit")
     args = parser.parse_args(argv)
     out = Path(args.out)
     slope_set(args.spec, out / "slope_set.png", f"extracted core, {args.label}")
     spectrum(args.spec, out / "model_spectrum_ss.png", args.label, args.case)
     loop_gain(args.spec, out / "loop_gain.png", f"pump_core extracted, {args.label}")
+    level_slopes(args.spec, out / "level_slopes.png", "pump_core extracted", args.levels_before)
     print(f"wrote plots in {out}")
 
 

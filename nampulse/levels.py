@@ -12,9 +12,12 @@ from nampulse.measure import Refused, read_table, switching_latency
 from nampulse.stimulus import RESET_PERIODS, Stimulus, idle, source_lines
 
 LEVELS = (0.6, 0.9, 1.2)
-SETTLED = 0.6e-9
-BEFORE_NEXT = 0.3e-9
 HALF_WIDTH = 0.25e-9
+
+# The gate bends up to 0.35 ns ahead of the next switching instant, so a crossing must lie that
+# far plus the fit's half width before it, as far as after the last one.
+SETTLED = 0.6e-9
+BEFORE_NEXT = 0.6e-9
 
 
 def levels_stimulus(settle=150, rounds=5):

@@ -89,8 +89,11 @@ def run_ngspice(folder, name, body, outputs):
     """Write a deck from the run's header, netlist and body, run it and return its log."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
+    settings = Path(os.environ.get("SPICE_USERINIT_DIR", "/nonexistent")) / ".spiceinit"
     if not header or not netlist:
         raise SimulationFailed("SIGNOFF_HEADER or SIGNOFF_NETLIST is unset")
+    if not settings.is_file():
+        raise SimulationFailed("no .spiceinit in SPICE_USERINIT_DIR, so the kit's ngspice settings are unknown")
     lines = [f"nampulse model bench: {name}", f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT}/circuits/{cell}.sp" for cell in SCHEMATICS]
     deck = folder / f"{name}.sp"
@@ -98,9 +101,11 @@ def run_ngspice(folder, name, body, outputs):
     log = folder / f"{name}.log"
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
-    # ngspice runs in the run folder, where it leaves its own files, and finds the project's
-    # relative includes through sourcepath
-    (folder / ".spiceinit").write_text(f"set sourcepath = ( {ROOT} )\n")
+    # ngspice runs in the run folder, where it leaves its own files. A .spiceinit there would
+    # shadow the run's own settings (the kit's compatibility mode, numdgt and the project's
+    # sourcepath), so the run's file is copied in. Without it the nf devices were read wrongly
+    # and the time column lost digits.
+    (folder / ".spiceinit").write_text(settings.read_text() + f"setcs sourcepath = ( $sourcepath {ROOT} )\n")
     with log.open("w") as stream:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream,
                                 stderr=subprocess.STDOUT)

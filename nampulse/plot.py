@@ -16,7 +16,7 @@ def main(argv=None):
     parser.add_argument("run", help="run folder holding burst.txt")
     parser.add_argument("--stimulus", default="build/stimulus")
     parser.add_argument("--out", default="doc/burst_tt.png")
-    parser.add_argument("--label", default="schematic, tt")
+    parser.add_argument("--label", required=True, help="netlist kind and corner of the run, for the title")
     args = parser.parse_args(argv)
 
     os.environ.setdefault("MPLCONFIGDIR", "/tmp/nampulse-matplotlib")

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from nampulse.encoder import code_of, slope_of
-from nampulse.levels import level_slopes, levels_stimulus, main
+from nampulse.levels import level_slopes, levels_stimulus, local_slopes, main
 from nampulse.measure import Refused
 from tests.synthetic import write_table
 
@@ -62,3 +62,21 @@ def test_spread_figure_is_the_larger_of_both_signs(tmp_path, capsys, bend_plus, 
     assert main(["--folder", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["spread_unit"]) == pytest.approx(worst, abs=0.05)
+
+
+def test_a_crossing_near_the_next_switching_instant_is_not_read():
+    """A +7 period whose gate crosses 1.2 V 0.45 ns before the next switching instant, where the
+    gate has already begun to turn into the next code's slope. The fit would reach into the turn,
+    so the crossing must be passed over."""
+    period, delay = 5e-9, 0.5e-9
+    edges = np.array([0.5, 1.5, 2.5]) * period
+    codes = [code_of(7), code_of(-7)]
+    kink = edges[1] + delay
+    time = np.linspace(0.0, 3 * period, 3001)
+    rate = np.where(time < kink - 0.35e-9, 70e6, -70e6)
+    rate = np.where((time >= kink - 0.35e-9) & (time < kink + 0.35e-9),
+                    70e6 - 140e6 * (time - kink + 0.35e-9) / 0.7e-9, rate)
+    gate = np.concatenate(([0.0], np.cumsum(rate[:-1] * np.diff(time))))
+    gate += 1.2 - np.interp(kink - 0.45e-9, time, gate)
+    found = local_slopes(time, gate, edges, delay, codes, 1.2)
+    assert found[code_of(7)] == []

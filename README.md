@@ -5,14 +5,17 @@ piecewise-linear waveform. It is a Riemann pump: every 5 ns (200 MS/s) a 3-bit s
 binary current sinks of 2, 4 and 8 i0 against a PMOS cascode source of 8 i0, so the 2 pF gate node
 integrates a slope of +-1, 3, 5 or 7 units (i0 = 20 uA, one unit is 10 V/us or 50 mV a sample).
 A Python encoder picks each code greedily to follow the wanted waveform, and a slow loop trims one
-unit of sink current so that the mean gate voltage sits on the VBIAS pin. Unlike a level-shifted
-pulser, the gate can follow any band-limited waveform up to 25 MHz, so harmonics can be kept out
+unit of sink current so that the mean gate voltage sits on the VBIAS pin. The switch pairs swing
+between VSS and VSWH, a supply that tracks the switches, so they stay saturated and the node
+above each sink moves by under 30 mV, whichever bits toggle and wherever the gate is. Unlike a
+level-shifted pulser, the gate can follow any band-limited waveform up to 25 MHz, so harmonics can be kept out
 of the band and the amplitude can be apodized.
 
 ```
 RST -------------------------------------------------------+------------------+
 CODE[2:0] --> retime_latch x3 --> switch_driver x3 --SW,SWB--+                  |
-CLK ------> clock_buffer ---^                                |                  |
+CLK ------> clock_buffer ---^             ^ VSWH             |                  |
+               bias_mirror ---------------+                  |                  |
                                             +----------------v--------------+   |
 IREF --> bias_mirror --VBP,VBPC----------> | pump_core                      |   |
              |   \-----VBN,VBNC----------> |  PMOS cascode source, 8 i0     |   |
@@ -93,7 +96,7 @@ and then the whole sign-off.
     make test
 
 `make block BENCH=slopes CORNER=ss` runs one bench at one corner while designing, and
-`make blockbench BENCH=levels CORNER=ss` one of the block benches. `make model CORNER=ss` runs the
+`make blockbench BENCH=timing_block CORNER=ss` one of the block benches. `make model CORNER=ss` runs the
 model bench (characterisation, transistor burst and the model's spectrum), `make logic` the
 sequencer's two Icarus benches, `make flow` the sequencer through the sky130hd flow, `make
 sequencer` writes the sequencer's gate-level SPICE for the start-up bench, and `make
