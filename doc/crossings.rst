@@ -4,9 +4,9 @@ Crossings
 The sign-off corners put slow devices with slow passives at the low supply and cold, and fast
 devices with fast passives at the high supply and hot. The specification's ranges also allow the
 crossings below, so each block's shortest bench was run once at each of them, outside CI, with
-``make crossings`` (configuration ``crossings/crossings.toml``). Every figure on this page is from
-that run, made on 2026-12-21 with the circuits of commit cc002bc, with pump_core extracted from its
-layout and every other block on its schematic.
+``make crossings`` (configuration ``crossings/crossings.toml``). Every figure in the table is from
+its last run, made on 2026-12-21 with the circuits of commit 34dbd22 (saturated switch pairs on
+VSWH), with pump_core extracted from its layout and every other block on its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -41,8 +41,8 @@ Figures
 -------
 
 The limit column is the specification's row that the figure serves, or the plan's budget line
-for the block benches. The edges row is specified at ss alone, so its figures here are for
-information.
+for the block benches. The edges figures are held to the specification's 0.3 unit, as the project's own
+edge_fidelity_corners row holds them at every sign-off corner.
 
 .. list-table::
    :header-rows: 1
@@ -67,40 +67,64 @@ information.
      - 3.59
    * - loop, phase_margin_deg
      - at least 55
-     - 61.7
+     - 60.4
+     - 60.6
+     - 58.8
      - 62.0
-     - 59.9
-     - 64.4
    * - loop, crossover_mhz
      - 0.5 to 1.5
-     - 0.97
+     - 0.96
      - 1.09
      - 1.04
-     - 0.97
+     - 0.98
+   * - reset_loop, phase_margin_deg
+     - at least 45
+     - 83.0
+     - 67.1
+     - 85.1
+     - 59.5
+   * - vswh_loop, phase_margin_deg
+     - at least 45
+     - 76.9
+     - 77.0
+     - 76.3
+     - 76.8
    * - slopes, slope_error_unit (worst)
      - +-0.15
-     - -0.072
-     - -0.111
-     - -0.080
-     - -0.098
+     - -0.057
+     - -0.071
+     - -0.051
+     - -0.067
    * - edges, reversal_error_unit (worst)
-     - +-0.3 (at ss)
-     - -0.112
-     - -0.261
-     - -0.155
-     - -0.245
+     - +-0.3
+     - 0.038
+     - -0.081
+     - 0.074
+     - -0.104
    * - startup, offset_mv
      - +-20
-     - 7.5
-     - 0.2
      - 6.0
-     - -5.6
+     - 0.2
+     - 5.5
+     - -10.7
    * - timing_block, latency_cross_ns
      - 0.85 (CLK to switch, at ss)
-     - 0.52
-     - 0.37
-     - 0.52
-     - 0.28
+     - 0.61
+     - 0.46
+     - 0.62
+     - 0.35
+   * - timing_block, skew_cross_ps
+     - 20 (between bits)
+     - 17.4
+     - 14.4
+     - 16.2
+     - 10.3
+   * - timing_block, vswh_v
+     - D node near 0.38 V below it
+     - 1.17
+     - 1.06
+     - 1.12
+     - 1.19
    * - timing_block, capture_errors and missing_events
      - 0
      - 0, 0
@@ -128,8 +152,17 @@ its settled third round.
 Startup with the sequencer
 --------------------------
 
-Since these crossings were run, the startup bench takes CODE and RST from the sequencer's
-synthesised netlist on sky130_fd_sc_hd cells instead of PWL sources. It was run again at the four
-crossings on 2026-12-21 with the circuits of commit 2c50402 and reads 8.3, 0.4, 6.2 and -6.0 mV at
-slow_cold, fast_hot_low, slow_rc_low and fast_rc_high, against +-20 mV. The other benches of this
-page do not include the sequencer and were not run again.
+The startup bench takes CODE and RST from the sequencer's synthesised netlist on sky130_fd_sc_hd
+cells. Before the table above it was run at the four crossings on 2026-12-21 with the circuits of
+commit 2c50402 and read 8.3, 0.4, 6.2 and -6.0 mV at slow_cold, fast_hot_low, slow_rc_low and
+fast_rc_high.
+
+Saturated switch pairs
+----------------------
+
+The last run followed the change to saturated switch pairs on VSWH, which touched pump_core,
+bias_mirror, switch_driver and retime_latch, so every bench of the page was run again, with the
+reset loop's and the VSWH regulator's stability benches added. VSWH follows the resistor corner,
+because the D target is i0 across a res_high_po: 1.12 V at slow_rc_low and 1.19 V at fast_rc_high,
+against 1.22 and 1.09 V at the sign-off ss and ff corners. Every figure is within its row. The
+startup figure at fast_rc_high moved from -6.0 to -10.7 mV.

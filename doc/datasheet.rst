@@ -172,7 +172,7 @@ on the model, characterised from those same netlists at each corner.
 
 .. results: written by python3 -m nampulse.results, do not edit
 
-Figures from ``signoff run`` on each configuration in ``.ci/run`` on a clean clone of 6cea0d4 (2026-12-21); pump_core is extracted from its layout in both configurations, every other block is on its schematic, and the model rows are judged on the model characterised from those netlists. "Where" is the corner (or mismatch sample) of the worst value.
+Figures from ``signoff run`` on each configuration in ``.ci/run`` on a clean clone of 34dbd22 (2026-12-21); pump_core is extracted from its layout in both configurations, every other block is on its schematic, and the model rows are judged on the model characterised from those netlists. "Where" is the corner (or mismatch sample) of the worst value.
 
 .. list-table::
    :header-rows: 1
@@ -187,119 +187,119 @@ Figures from ``signoff run`` on each configuration in ``.ci/run`` on a clean clo
    * - pump_core
      - each of the 8 slopes against ideal after a two-point endpoint fit, pump_core extracted
      - at least -0.15, at most 0.15
-     - -0.10282
+     - -0.076672
      - unit
-     - ff
+     - tt
      - met
    * - nampulse
      - gate voltage at sample instants against the reconstruction, peak
      - at most 30
-     - 25.391
+     - 11.009
      - mV
      - tt
      - met on the schematic
    * - nampulse
      - gate voltage at sample instants against the reconstruction, peak, every corner
      - at most 60
-     - 49.294
+     - 15.533
      - mV
      - ff
      - met on the schematic
    * - nampulse
      - each of the 8 slopes against ideal after an endpoint fit
      - at least -0.15, at most 0.15
-     - -0.10282
+     - -0.076672
      - unit
-     - ff
+     - tt
      - met on the schematic
    * - nampulse
      - slope set in the fixed-seed mismatch run
      - at least -0.15, at most 0.15
-     - -0.12434
+     - -0.10968
      - unit
-     - tt sample 16
+     - tt sample 5
      - met on the schematic
    * - nampulse
      - step after a +7/-7 reversal against the held step
      - at least -0.3, at most 0.3
-     - -0.08419
+     - -0.033083
      - unit
      - ss
      - met on the schematic
    * - nampulse
      - mean gate voltage against the bias pin, zero-mean code stream
      - at least -20, at most 20
-     - -9.783
+     - 9.0678
      - mV
-     - ff
+     - ss
      - met on the schematic
    * - nampulse
      - mean hold in the fixed-seed mismatch run
      - at least -20, at most 20
-     - 9.5352
+     - 8.4268
      - mV
-     - tt sample 7
+     - tt sample 4
      - met on the schematic
    * - nampulse
      - mean regulation loop phase margin
      - at least 55
-     - 62.57
+     - 59.861
      - deg
      - ff
      - met on the schematic
    * - nampulse
      - mean regulation loop crossover frequency
      - at least 0.5, at most 1.5
-     - 1.1174
+     - 1.1378
      - MHz
      - ff
      - met on the schematic
    * - nampulse
      - mean gate voltage against the bias pin after a 400-period settle from power-up
      - at least -20, at most 20
-     - 10.699
+     - -6.7489
      - mV
-     - ss
+     - ff
      - met on the schematic
    * - nampulse
      - pump supply power at 200 MS/s during the burst
      - at most 3
-     - 0.97096
+     - 1.0994
      - mW
      - tt
      - met on the schematic
    * - nampulse
      - transmit rail power during the burst, reported
      - no limit
-     - 0.77934
+     - 0.80884
      - mW
      - tt
      - measured on the schematic (stretch)
    * - nampulse
      - RMS difference of the model from the transistor waveform over the burst
      - at most 10
-     - 13.971
+     - 4.7316
      - mV
-     - ff
-     - missed on the schematic
+     - ss
+     - met on the schematic
    * - nampulse
      - highest in-band non-carrier bin below each carrier, on the model
      - at least 26
-     - 29.336
+     - 27.723
      - dB
      - ss
      - met on the schematic
    * - nampulse
      - spectral floor on the model, stretch
      - at least 32
-     - 29.336
+     - 27.723
      - dB
      - ss
      - missed on the schematic (stretch)
    * - nampulse
      - slope set at 300 MS/s, stretch
      - at least -0.15, at most 0.15
-     - -0.081162
+     - -0.037358
      - unit
      - ff
      - met on the schematic (stretch)
@@ -332,25 +332,67 @@ Figures from ``signoff run`` on each configuration in ``.ci/run`` on a clean clo
      - tt
      - met
    * - nampulse
+     - gate against the reconstruction over periods 100 to 400 of the burst, peak, offset and unit fitted there
+     - at most 30
+     - 11.627
+     - mV
+     - tt
+     - met on the schematic
+   * - nampulse
+     - gate against the reconstruction over periods 100 to 400 of the burst, peak, every corner
+     - at most 60
+     - 32.819
+     - mV
+     - ff
+     - met on the schematic
+   * - nampulse
+     - larger of the +7 and -7 slope spreads over 0.6, 0.9 and 1.2 V of gate
+     - at most 0.2
+     - 0.23156
+     - unit
+     - ss
+     - missed on the schematic
+   * - nampulse
+     - step after a +7/-7 reversal against the held step, every corner
+     - at least -0.3, at most 0.3
+     - -0.11054
+     - unit
+     - ff
+     - met on the schematic
+   * - nampulse
+     - reset loop phase margin with RST high, broken at the reset amplifier's output
+     - at least 45
+     - 63.018
+     - deg
+     - ff
+     - met on the schematic
+   * - nampulse
+     - VSWH regulator phase margin, broken at its sense pin, drivers idle and at 30 uA
+     - at least 45
+     - 74.619
+     - deg
+     - tt
+     - met on the schematic
+   * - nampulse
      - trim current with VCTL at 0.35 V, gate at 0.55 V and at 1.25 V
      - at most 0.1
-     - 0.0084364
+     - 0.0084231
      - unit
      - ff
      - met on the schematic
    * - nampulse
      - trim current with VCTL at VDD - 0.35 V, gate at 0.55 V and at 1.25 V
      - at least 1.9
-     - 2.1771
+     - 2.177
      - unit
      - ss
      - met on the schematic
    * - nampulse
      - mean gate against the bias pin after a 60-period RST pulse from the point a static +7 code leaves with RST low, VCTL on a rail
      - at least -20, at most 20
-     - -9.017
+     - 8.5241
      - mV
-     - ff
+     - ss
      - met on the schematic
 
 .. end of results
@@ -361,6 +403,10 @@ spectrum of the whole 4096-sample record at ss carries the floor that the spectr
 and the ideal encoder's floor on the same codes. The loop gain is the one the loop bench
 measures, which is real and positive at the bottom of the sweep because every integrator in the
 loop has a finite gain, so the phase margin is the distance above -180 degrees at the crossover.
+Every plot is from the ``.ci/run`` of 34dbd22 named in the results table. The last plot gives the
+local +7 and -7 slopes at three gate levels, from its levels runs (solid) and from levels runs of
+the circuit of c80f7e8 before the switch pairs were saturated (dotted, block bench runs on the
+same machine, read by the present measurement), both with pump_core extracted.
 
 .. image:: burst_tt.png
 
@@ -369,6 +415,8 @@ loop has a finite gain, so the phase margin is the distance above -180 degrees a
 .. image:: loop_gain.png
 
 .. image:: model_spectrum_ss.png
+
+.. image:: level_slopes.png
 
 Blocks
 ------
@@ -496,16 +544,30 @@ blocks.
      - benches/trim.sp
      - as above
    * - loop gain, phase margin and crossover
-     - 62.7 deg, 1.05 MHz
-     - 63.2 deg, 0.89 MHz
-     - 62.6 deg, 1.12 MHz
+     - 61.0 deg, 1.05 MHz
+     - 61.9 deg, 0.89 MHz
+     - 59.9 deg, 1.14 MHz
      - benches/loop.sp
-     - static code 3 at the switch gates in place of the drivers, a 20 uA bench source for the
-       surplus unit; the real bias_mirror, pump_core, mean_loop and tx_stage
+     - static code 3 at the switch gates, a 20 uA bench source for the surplus unit, a second
+       pump_core as the trim input's load on the returned side; the real bias_mirror, drivers,
+       pump_core, mean_loop and tx_stage
+   * - reset loop with RST high, phase margin and crossover
+     - 65.4 deg, 5.1 MHz
+     - 84.5 deg, 9.9 MHz
+     - 63.0 deg, 5.3 MHz
+     - benches/reset_loop.sp
+     - as the loop above
+   * - VSWH regulator, worse of drivers idle and at 30 uA
+     - 74.6 deg, 13.3 MHz
+     - 77.3 deg, 13.0 MHz
+     - 76.2 deg, 13.2 MHz
+     - benches/vswh_loop.sp
+     - static code 3, a 30 uA bench sink from VSWH for the drivers' average draw; the real
+       blocks of nampulse_top otherwise
 
 The timing figures are from ``signoff sim`` runs of the timing bench on the circuits of the
 results table, and the transmit-gate figures from the first circuit, whose transmit block is
-unchanged. The trim and loop figures are from the CI run of 91a8961, with
+unchanged. The trim and loop figures are from the ``.ci/run`` of 34dbd22, with
 pump_core extracted.
 
 Behavioural model
@@ -543,9 +605,8 @@ from pump_core and mean_loop as signoff simulates them, with pump_core extracted
   It and Iota from DC sweeps of VCTL and of the loop's gate, and go, Rz and Cz from the admittance
   at VCTL.
 
-Figures of the model bench at each corner, from the ``.ci/run`` of a7fad40 with pump_core
-extracted (the ``.ci/run`` of ee8a61a, and of 6cea0d4 named in the results table, gave the same
-figures):
+Figures of the model bench at each corner, from the ``.ci/run`` of 34dbd22 named in the results
+table, with pump_core extracted:
 
 .. list-table::
    :header-rows: 1
@@ -555,65 +616,65 @@ figures):
      - ss
      - ff
    * - unit step from Q (mV)
-     - 49.3
-     - 44.9
-     - 53.7
+     - 50.0
+     - 45.1
+     - 55.5
    * - gate capacitance at VBIAS (pF)
-     - 2.02
+     - 2.00
      - 2.22
-     - 1.86
+     - 1.80
    * - OTA gm (uS), offset (mV)
-     - 2.17, 0.4
+     - 2.18, 0.2
      - 2.09, 4.5
-     - 2.10, -3.7
+     - 2.11, -4.1
    * - OTA output resistance (Mohm)
      - 40
      - 43
-     - 36
+     - 31
    * - low-pass pole, mirror pole (MHz)
      - 8.3, 3.9
      - 6.5, 3.5
-     - 10.0, 4.0
+     - 10.0, 4.1
    * - Rz (kohm), Cz (pF)
      - 94.7, 7.76
      - 102.5, 8.67
      - 86.2, 6.89
    * - trim gain (uS), trim span over VCTL (uA)
-     - 66.0, 83.7
-     - 59.4, 58.3
-     - 72.9, 95.2
+     - 65.7, 83.7
+     - 59.3, 58.3
+     - 72.3, 95.1
    * - hold resistance (kohm), hold offset (mV), release step (mV)
-     - 8.2, 0.9, 3.0
-     - 9.8, 3.3, 6.8
-     - 7.4, -3.0, 3.1
+     - 8.2, -0.2, 1.6
+     - 9.8, 2.7, 7.0
+     - 7.4, -4.8, 1.0
    * - crossover from gm Gt Rz / (2 pi Cg) (MHz)
-     - 1.07
+     - 1.08
      - 0.91
-     - 1.13
+     - 1.16
    * - RMS error against the transistor burst (mV)
-     - 4.9
-     - 3.7
-     - 14.0
+     - 3.9
+     - 4.7
+     - 4.7
    * - floor of the whole record, model and ideal encoder (dB)
-     - 28.5, 30.5
-     - 29.3, 30.5
-     - 24.9, 30.5
+     - 28.8, 30.5
+     - 27.7, 30.5
+     - 29.5, 30.5
 
-The model agrees with the transistor burst within 10 mV RMS at tt and ss but not at ff, where
-its gate sits about 11 mV above the transistor's over the measured periods. The loop's low-pass
-and OTA were replayed on the transistor's own gate and agree, but the burst's own periods carry
-about 0.011 unit less charge than the pair table gives for the same pairs of codes 2 to 5, and the
-transistor's VCTL sits 6 mV lower. A step depends on more history than the code before it, which
-the table does not hold (design notes, section Model). The slew-assist pair of mean_loop is folded
-into Iota with the main OTA's low-pass rather than its own, slower one. The spectral floor is
-taken at ss, where the model agrees within 4 mV.
+The model agrees with the transistor burst within 5 mV RMS at every corner, now that the period
+charge no longer depends on which bits toggle. The slew-assist pair of mean_loop is folded into
+Iota with the main OTA's low-pass rather than its own, slower one. The spectral floor is taken at
+ss, where it reads 27.7 dB against 29.3 dB on the former circuit. Model runs on the ss parameters
+gave 29.4 dB with each code's pair steps replaced by their mean over the code before, so the loss
+is in how a step depends on the code before it. Bringing the skew between bits from 31 to 19 ps at
+ss raised the floor only from 27.5 to 27.7 dB (design notes, "Switch drivers on VSWH").
 
 Benches
 -------
 
 Every bench is a plain ngspice deck under ``benches/`` that includes ``benches/fixture.sp`` (the
 top level with its bench sources and loads), ``benches/fixture_sequencer.sp`` (the same with the
-sequencer's cells driving CODE and RST) or, for the loop and trim benches, the blocks themselves.
+sequencer's cells driving CODE and RST) or, for the loop, reset_loop, vswh_loop and trim benches,
+the blocks themselves.
 The model, logic, reset and flow benches are commands. ``benches/core/slopes.sp`` is the slopes bench for the drawn core alone, with the other
 blocks' schematics included. The CPU time of each bench is in the next section.
 
@@ -625,7 +686,9 @@ blocks' schematics included. The CPU time of each bench is in the next section.
      - What it prints
    * - burst
      - 700
-     - wave_error_mv, unit_mv, latency_ns, pump_mw, tx_mw
+     - wave_error_mv, unit_mv, latency_ns, pump_mw, tx_mw over periods 400 to 700, early_error_mv
+       and early_unit_mv over periods 100 to 400, sag_mv over periods 100 to 200, vswh_v and
+       vswh_ripple_mv
    * - slopes
      - 164
      - slope_error_unit for each code
@@ -647,6 +710,13 @@ blocks' schematics included. The CPU time of each bench is in the next section.
    * - loop
      - AC
      - phase_margin_deg, crossover_mhz (and the gate resistance in its run folder)
+   * - reset_loop
+     - AC, RST high
+     - phase_margin_deg, crossover_mhz of the reset loop, broken at VCTL
+   * - vswh_loop
+     - AC, drivers idle and at 30 uA
+     - phase_margin_deg, crossover_mhz of the VSWH regulator, broken at its sense pin, the worse
+       case of the two
    * - trim
      - DC
      - trim_low_unit, trim_high_unit
@@ -662,9 +732,10 @@ blocks' schematics included. The CPU time of each bench is in the next section.
    * - flow (command)
      - the stock sky130hd flow
      - slack_ns, violations
-   * - levels (block bench)
+   * - levels
      - 234
-     - the local +7 and -7 slopes at 0.6, 0.9 and 1.2 V of gate, and their spreads
+     - the local +7 and -7 slopes at 0.6, 0.9 and 1.2 V of gate, their spreads and spread_unit,
+       the larger of the two
 
 CPU time
 --------
@@ -672,10 +743,10 @@ CPU time
 Every bench is a single ngspice run on one thread, and its CPU time grows with the periods
 simulated and the devices in the netlist. The mismatch samples at tt (20 of the slopes bench and 10
 of the mean bench) make up almost half of the sign-off, and the start-up bench, whose sequencer
-adds 466 transistors (40 cells) to the IP's 314, is now the longest single run. The table gives each
-run's time from its deck or command to its log in the ``.ci/run`` on a clean clone of a7fad40,
-with both configurations running side by side on 8 cores, and the sum over the runs that CI
-makes. That ``.ci/run`` took 18.3 minutes and 110.7 CPU minutes (``times`` at its end).
+adds 466 transistors (40 cells) to the IP, and the model bench are the longest single runs. The
+table gives each run's time from its deck or command to its last log in the ``.ci/run`` on a clean
+clone of 34dbd22, with both configurations running side by side on 8 cores, and the sum over the
+runs that CI makes. That ``.ci/run`` took 44.5 minutes and 272 CPU minutes (``times`` at its end).
 
 .. list-table::
    :header-rows: 1
@@ -686,57 +757,63 @@ makes. That ``.ci/run`` took 18.3 minutes and 110.7 CPU minutes (``times`` at it
      - Sum (min)
    * - burst
      - 3
-     - 4.5 to 4.8
-     - 13.8
+     - 9.7 to 9.8
+     - 29.2
    * - slopes
      - 23
-     - 0.9 to 1.6
-     - 25.7
+     - 2.0 to 3.5
+     - 58.7
    * - slopes300
      - 3
-     - 1.0 to 1.1
-     - 3.1
+     - 2.1 to 2.2
+     - 6.4
    * - edges
-     - 1
-     - 1.8
-     - 1.8
+     - 3
+     - 4.1 to 4.4
+     - 12.6
+   * - levels
+     - 3
+     - 2.8 to 3.1
+     - 8.9
    * - mean
      - 13
-     - 1.6 to 2.1
-     - 24.0
+     - 4.5 to 5.2
+     - 62.5
    * - startup
      - 3
-     - 5.9 to 6.3
-     - 18.5
+     - 11.7 to 12.0
+     - 35.7
    * - recovery
      - 3
-     - 1.2 to 1.6
-     - 4.1
+     - 3.0 to 3.5
+     - 9.8
    * - model
      - 3, and 1 at ss for the sink_weight fault
-     - 4.0 to 4.5
-     - 17.2
-   * - loop, trim
-     - 6, and 3 of loop for the loop_polarity fault
-     - under 0.1
-     - 0.3
+     - 10.1 to 12.1
+     - 44.4
+   * - loop, reset_loop, vswh_loop, trim
+     - 12, and 3 of loop for the loop_polarity fault
+     - under 0.15
+     - 1.4
    * - logic, reset
      - 2, and 1 of logic for the idle_pattern fault
      - under 0.1
      - 0.1
    * - flow
      - 1, on two cores
-     - 1.4
-     - 1.4
+     - 1.9
+     - 1.9
    * - slopes of ``signoff/pump_core.toml``
      - 3
-     - 1.3 to 1.6
-     - 4.4
+     - 3.6 to 3.7
+     - 11.0
 
-The runs of this machine are not steady, so times compare only within one run. In the ``.ci/run``
-of 91a8961, before the model, the sequencer and the flow, the burst took 8.2 to 9.2 minutes a run
-and the whole 23.2 minutes and 169 CPU minutes. On two cores the sign-off of a7fad40 would take
-about an hour.
+The runs of this machine are not steady, so times compare only within one run. Side by side on
+an idle machine after that CI run, a slopes run at tt took 2.1 minutes on the circuit of c80f7e8
+and 2.3 minutes on this one, against 0.9 to 1.6 minutes a run in the ``.ci/run`` of a7fad40
+(18.3 minutes and 110.7 CPU minutes in all), so this machine ran about half as fast that day and
+the circuit costs about 9% more a run. On two cores the sign-off would take about 2.3 hours, over
+the 120 minutes that a CI run may take.
 
 The slope, edge and burst benches keep a 50 ps step, because the gate is read at the kink between
 two periods, while the mean, recovery and startup benches and the model's own burst run at 200 ps

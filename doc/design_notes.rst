@@ -286,16 +286,18 @@ D nodes that followed the switches and the gate
    24 mV and 10 mV. VSWH comes from bias_mirror: one such finger at i0 as a diode above a
    19 kohm res_high_po sets a reference near 0.38 V plus one finger's Vgs, and a regulator copies
    it onto VSWH (see below). A diagnostic run with an ideal VSWH per corner (schematic) took the -7
-   spread to 0.10, 0.15 and 0.19 unit at tt, ff and ss before the regulator was built.
+   spread to 0.10, 0.15 and 0.19 unit at tt, ff and ss before the regulator was built (read with
+   the former guard of the levels bench, below).
 
    Measured on the pair table of the model bench, the charge of a period against the idle pair,
    weighted by how often each pair of codes 2 to 5 occurs in the burst, is +0.003, +0.011 and
    +0.001 unit at tt, ss and ff, against about 0.1 unit less at ff for a period that toggles
    nothing before. Single pairs read from -0.018 to +0.034 unit, which is the table's own scatter
-   of about 0.01 to 0.02 unit between readings of one code after different codes. The -7 spread is
-   now 0.12, 0.06 and 0.18 unit at tt, ss and ff (levels bench, after the guard below), the burst's
-   peak error over periods 100 to 400 fell from 87.1 to 31.0 mV at ff and from 26.0 to 14.0 mV at
-   tt, and model_agreement at ff from 14.0 to 5.0 mV.
+   of about 0.01 to 0.02 unit between readings of one code after different codes. In the
+   ``.ci/run`` of 34dbd22 the -7 spread reads 0.11, 0.07 and 0.17 unit at tt, ss and ff (levels
+   bench, after the guard below), the burst's peak error over periods 100 to 400 reads 11.6, 9.3
+   and 32.8 mV against 26.0, 8.1 and 87.1 mV in the ``.ci/run`` of 6cea0d4, and model_agreement
+   at ff reads 4.7 mV against 14.0 mV.
 
 First VSWH regulator
    The first regulator loaded its pair with plain PMOS diodes and mirrored one of them onto the
@@ -319,10 +321,13 @@ Switch drivers on VSWH
    drivers by 2 scale + 1, scale + 3 or scale + 1 moved it only between 31 and 36 ps, and a latch
    output stage scaled with its own driver made it 52 ps, because the larger inverter loads the
    slave node. Every latch now has an output stage twice the first one's, which brings the skew to
-   12, 19 and 9 ps at tt, ss and ff (three times gave 24 ps at ss). The skew matters to the
-   spectrum even though it does not build up: a bit that hands over late puts a charge on the gate
-   that depends on the bits of the present code, and at ss the model's floor rose from 27.5 to
-   29.4 dB when each code's pair steps were replaced by their mean over the code before.
+   12, 19 and 9 ps at tt, ss and ff (three times gave 24 ps at ss). The skew does not build
+   up, because each pair hands its current over at its own crossing in both directions, but a bit
+   that hands over late puts a charge on the gate that depends on the code before, and that costs
+   floor. At ss the model's floor reads 29.4 dB with each code's pair steps replaced by their mean
+   over the code before, against 27.5 dB with the 31 ps skew and 27.7 dB with the doubled output
+   stage (model bench runs at ss), so the skew is a small part of the loss, and the rest was not
+   traced.
 
 Levels bench reading the bend
    The levels bench took a crossing as late as 0.3 ns before the next switching instant and fitted
@@ -343,8 +348,9 @@ The +7 slope against the gate level
    0.06 unit. VBPC moves only 4.7 mV peak to peak and the source's DC current is flat within
    0.4 uA. The source cascodes are now 20/0.5 in two fingers, which halves their drain on GATE and
    keeps them in weak inversion, with their replicas in bias_mirror halved alike and the MIM
-   28.6 um square to keep the gate node. The +7 spread is now 0.19, 0.22 and 0.13 unit at tt, ss
-   and ff.
+   28.6 um square to keep the gate node. The +7 spread at ss went from 0.245 to 0.219 unit in
+   single runs, and reads 0.19, 0.23 and 0.13 unit at tt, ss and ff in the ``.ci/run`` of 34dbd22,
+   after the latch change of "Switch drivers on VSWH".
 
 Sag that remains after RST
    A burst after RST still sags, less than before. Over periods 100 to 200 the mean gate sits
@@ -362,7 +368,8 @@ Sag that remains after RST
 
 Gate's level spread, third attempt
    Lowering the unit source's Vds by 13% (bias resistor 7.5 to 6.5 um) to give the source cascodes
-   more room at ss moved the +7 spread at ss only from 0.219 to 0.215 unit, raised the -7 spread at
+   more room at ss moved the +7 spread at ss only from 0.219 to 0.215 unit (single runs before the
+   latch change), raised the -7 spread at
    ff from 0.177 to 0.192 and lowered the gate's output resistance at ff from 1.66 to 1.23 Mohm
    (loop bench), so it was not kept. The +7 spread at ss stays on the pending list with its best
    figure. What remains is the transmit gate's C(V) and the loop's input resistors (about 0.06 unit

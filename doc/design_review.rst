@@ -247,31 +247,35 @@ specification would fail, and "minor" when only margin is lost.
        toggles more bits than a burst.
      - serious
      - Saturated steering pairs on a tracked VSWH (design notes, "D nodes that followed the
-       switches and the gate"). The burst's code pairs now carry +0.001 unit against the idle pair
-       at ff (pair table of the model bench).
+       switches and the gate"). Weighted over the burst, its code pairs now carry +0.003, +0.011
+       and +0.001 unit against the idle pair at tt, ss and ff (pair tables of the model bench), and
+       the early window reads 11.6, 9.3 and 32.8 mV in the ``.ci/run`` of 34dbd22.
      - ``burst_early_typical`` and ``burst_early_corners`` on the burst run, with ``sag_mv``
        printed beside them.
    * - D2
      - The -7 slope spread 0.45 unit at tt and 0.58 at ff over 0.6 to 1.2 V of gate (levels bench,
        core extracted), because the on switch in triode let its D node follow GATE.
      - serious
-     - As D1. The -7 spread is 0.12, 0.06 and 0.18 unit at tt, ss and ff. The +7 slope, which no D
-       node touches, still spreads 0.22 unit at ss from the source cascodes' drains, the transmit
-       gate and the loop's input resistors, after narrower source cascodes (design notes, "The +7
-       slope against the gate level").
+     - As D1. The -7 spread is 0.11, 0.07 and 0.17 unit at tt, ss and ff in the ``.ci/run`` of
+       34dbd22. The +7 slope, which no D node touches, still spreads 0.23 unit at ss from the
+       source cascodes' drains, the transmit gate and the loop's input resistors, after narrower
+       source cascodes (design notes, "The +7 slope against the gate level").
      - ``level_spread`` at every corner, on the pending list at ss.
    * - D3
      - model_agreement missed at ff (14.0 mV RMS) because of D1.
      - serious
-     - D1's cure. The model bench also copies the run's ngspice settings now, which it had
-       shadowed with its own (design notes, "Model bench's ngspice settings").
+     - D1's cure, which brings it to 3.9, 4.7 and 4.7 mV at tt, ss and ff in the ``.ci/run`` of
+       34dbd22. The model bench also copies the run's ngspice settings now, which it had shadowed
+       with its own (design notes, "Model bench's ngspice settings").
      - ``model_agreement`` at tt, ss and ff.
    * - D4
      - The same commit's CI took 39 minutes and 231 CPU minutes on another machine.
      - minor
      - New rows use the burst run that CI already makes, the levels bench (3 runs), the edges bench
-       at two more corners and short AC benches. The wall and CPU time of the CI run are recorded
-       in the README.
+       at two more corners and short AC benches, about 18 CPU minutes in all. The ``.ci/run`` of
+       34dbd22 took 44.5 minutes and 272 CPU minutes on 8 cores, on a machine that ran the former
+       circuit's slopes bench at half the speed of its own record. Not mended: the 30 minutes
+       that CI aims at were missed on this machine.
      - The times that ``.ci/run`` prints.
    * - D5
      - No bench shows a short pulse after idle, an apodized pulse or a pulse and its inverse.
@@ -317,8 +321,8 @@ specification would fail, and "minor" when only margin is lost.
    * - V5
      - The VSWH load was undercounted.
      - minor
-     - The regulator carries 22 to 52 uA over the drivers' range and its decoupling holds the
-       ripple near 24 mV peak to peak at ff. The burst bench prints ``vswh_v`` and
+     - The regulator carries 22 to 52 uA over the drivers' range, and its decoupling holds the
+       ripple to 22.6, 23.0 and 24.5 mV peak to peak at tt, ss and ff in the burst. The burst bench prints ``vswh_v`` and
        ``vswh_ripple_mv``.
      - The burst run's printed figures.
    * - V6

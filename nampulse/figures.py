@@ -106,7 +106,7 @@ def level_slopes(spec, out, label, before=None):
     levels = (600, 900, 1200)
     plt = pyplot()
     figure, axes = plt.subplots(1, 2, figsize=(7.5, 3.2), sharex=True)
-    runs = [(spec, "-", label)] + ([(before, ":", "former circuit")] if before else [])
+    runs = [(spec, "-", label)] + ([(before, ":", "former circuit, extracted")] if before else [])
     for folder, style, name in runs:
         for index, corner in enumerate(CORNERS):
             run = Path(folder) / "levels" / corner

@@ -31,34 +31,40 @@ VBIAS -----------------------------^
 ## Results
 
 <!-- results: written by python3 -m nampulse.results, do not edit -->
-Figures from `signoff run` on each configuration in `.ci/run` on a clean clone of 6cea0d4 (2026-12-21); pump_core is extracted from its layout in both configurations, every other block is on its schematic, and the model rows are judged on the model characterised from those netlists. "Where" is the corner (or mismatch sample) of the worst value.
+Figures from `signoff run` on each configuration in `.ci/run` on a clean clone of 34dbd22 (2026-12-21); pump_core is extracted from its layout in both configurations, every other block is on its schematic, and the model rows are judged on the model characterised from those netlists. "Where" is the corner (or mismatch sample) of the worst value.
 
 | Configuration | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|---|
-| pump_core | each of the 8 slopes against ideal after a two-point endpoint fit, pump_core extracted | at least -0.15, at most 0.15 | -0.10282 | unit | ff | met |
-| nampulse | gate voltage at sample instants against the reconstruction, peak | at most 30 | 25.391 | mV | tt | met on the schematic |
-| nampulse | gate voltage at sample instants against the reconstruction, peak, every corner | at most 60 | 49.294 | mV | ff | met on the schematic |
-| nampulse | each of the 8 slopes against ideal after an endpoint fit | at least -0.15, at most 0.15 | -0.10282 | unit | ff | met on the schematic |
-| nampulse | slope set in the fixed-seed mismatch run | at least -0.15, at most 0.15 | -0.12434 | unit | tt sample 16 | met on the schematic |
-| nampulse | step after a +7/-7 reversal against the held step | at least -0.3, at most 0.3 | -0.08419 | unit | ss | met on the schematic |
-| nampulse | mean gate voltage against the bias pin, zero-mean code stream | at least -20, at most 20 | -9.783 | mV | ff | met on the schematic |
-| nampulse | mean hold in the fixed-seed mismatch run | at least -20, at most 20 | 9.5352 | mV | tt sample 7 | met on the schematic |
-| nampulse | mean regulation loop phase margin | at least 55 | 62.57 | deg | ff | met on the schematic |
-| nampulse | mean regulation loop crossover frequency | at least 0.5, at most 1.5 | 1.1174 | MHz | ff | met on the schematic |
-| nampulse | mean gate voltage against the bias pin after a 400-period settle from power-up | at least -20, at most 20 | 10.699 | mV | ss | met on the schematic |
-| nampulse | pump supply power at 200 MS/s during the burst | at most 3 | 0.97096 | mW | tt | met on the schematic |
-| nampulse | transmit rail power during the burst, reported | no limit | 0.77934 | mW | tt | measured on the schematic (stretch) |
-| nampulse | RMS difference of the model from the transistor waveform over the burst | at most 10 | 13.971 | mV | ff | missed on the schematic |
-| nampulse | highest in-band non-carrier bin below each carrier, on the model | at least 26 | 29.336 | dB | ss | met on the schematic |
-| nampulse | spectral floor on the model, stretch | at least 32 | 29.336 | dB | ss | missed on the schematic (stretch) |
-| nampulse | slope set at 300 MS/s, stretch | at least -0.15, at most 0.15 | -0.081162 | unit | ff | met on the schematic (stretch) |
+| pump_core | each of the 8 slopes against ideal after a two-point endpoint fit, pump_core extracted | at least -0.15, at most 0.15 | -0.076672 | unit | tt | met |
+| nampulse | gate voltage at sample instants against the reconstruction, peak | at most 30 | 11.009 | mV | tt | met on the schematic |
+| nampulse | gate voltage at sample instants against the reconstruction, peak, every corner | at most 60 | 15.533 | mV | ff | met on the schematic |
+| nampulse | each of the 8 slopes against ideal after an endpoint fit | at least -0.15, at most 0.15 | -0.076672 | unit | tt | met on the schematic |
+| nampulse | slope set in the fixed-seed mismatch run | at least -0.15, at most 0.15 | -0.10968 | unit | tt sample 5 | met on the schematic |
+| nampulse | step after a +7/-7 reversal against the held step | at least -0.3, at most 0.3 | -0.033083 | unit | ss | met on the schematic |
+| nampulse | mean gate voltage against the bias pin, zero-mean code stream | at least -20, at most 20 | 9.0678 | mV | ss | met on the schematic |
+| nampulse | mean hold in the fixed-seed mismatch run | at least -20, at most 20 | 8.4268 | mV | tt sample 4 | met on the schematic |
+| nampulse | mean regulation loop phase margin | at least 55 | 59.861 | deg | ff | met on the schematic |
+| nampulse | mean regulation loop crossover frequency | at least 0.5, at most 1.5 | 1.1378 | MHz | ff | met on the schematic |
+| nampulse | mean gate voltage against the bias pin after a 400-period settle from power-up | at least -20, at most 20 | -6.7489 | mV | ff | met on the schematic |
+| nampulse | pump supply power at 200 MS/s during the burst | at most 3 | 1.0994 | mW | tt | met on the schematic |
+| nampulse | transmit rail power during the burst, reported | no limit | 0.80884 | mW | tt | measured on the schematic (stretch) |
+| nampulse | RMS difference of the model from the transistor waveform over the burst | at most 10 | 4.7316 | mV | ss | met on the schematic |
+| nampulse | highest in-band non-carrier bin below each carrier, on the model | at least 26 | 27.723 | dB | ss | met on the schematic |
+| nampulse | spectral floor on the model, stretch | at least 32 | 27.723 | dB | ss | missed on the schematic (stretch) |
+| nampulse | slope set at 300 MS/s, stretch | at least -0.15, at most 0.15 | -0.037358 | unit | ff | met on the schematic (stretch) |
 | nampulse | self-checking logic bench around the model, failures | at most 0 | 0 |  | tt | met |
 | nampulse | unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | met |
 | nampulse | worst setup and hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1256 | ns | tt | met |
 | nampulse | routing and DRC violations after the stock flow | at most 0 | 0 |  | tt | met |
-| nampulse | trim current with VCTL at 0.35 V, gate at 0.55 V and at 1.25 V | at most 0.1 | 0.0084364 | unit | ff | met on the schematic |
-| nampulse | trim current with VCTL at VDD - 0.35 V, gate at 0.55 V and at 1.25 V | at least 1.9 | 2.1771 | unit | ss | met on the schematic |
-| nampulse | mean gate against the bias pin after a 60-period RST pulse from the point a static +7 code leaves with RST low, VCTL on a rail | at least -20, at most 20 | -9.017 | mV | ff | met on the schematic |
+| nampulse | gate against the reconstruction over periods 100 to 400 of the burst, peak, offset and unit fitted there | at most 30 | 11.627 | mV | tt | met on the schematic |
+| nampulse | gate against the reconstruction over periods 100 to 400 of the burst, peak, every corner | at most 60 | 32.819 | mV | ff | met on the schematic |
+| nampulse | larger of the +7 and -7 slope spreads over 0.6, 0.9 and 1.2 V of gate | at most 0.2 | 0.23156 | unit | ss | missed on the schematic |
+| nampulse | step after a +7/-7 reversal against the held step, every corner | at least -0.3, at most 0.3 | -0.11054 | unit | ff | met on the schematic |
+| nampulse | reset loop phase margin with RST high, broken at the reset amplifier's output | at least 45 | 63.018 | deg | ff | met on the schematic |
+| nampulse | VSWH regulator phase margin, broken at its sense pin, drivers idle and at 30 uA | at least 45 | 74.619 | deg | tt | met on the schematic |
+| nampulse | trim current with VCTL at 0.35 V, gate at 0.55 V and at 1.25 V | at most 0.1 | 0.0084231 | unit | ff | met on the schematic |
+| nampulse | trim current with VCTL at VDD - 0.35 V, gate at 0.55 V and at 1.25 V | at least 1.9 | 2.177 | unit | ss | met on the schematic |
+| nampulse | mean gate against the bias pin after a 60-period RST pulse from the point a static +7 code leaves with RST low, VCTL on a rail | at least -20, at most 20 | 8.5241 | mV | ss | met on the schematic |
 <!-- end of results -->
 
 Every row of `signoff/nampulse.toml` ran with pump_core extracted from its layout (Magic, C only)
@@ -68,18 +74,27 @@ folder) is the one Magic extracted from the layout. The model rows are judged on
 model, which the model bench characterises from those same netlists at each corner.
 `signoff/pump_core.toml` ended SIGNOFF PASS (DRC clean in KLayout and Magic, LVS matched, the
 layout fault caught), and `signoff/nampulse.toml` SIGNOFF OPEN with one open item on
-`signoff/pending`: the model's agreement with the transistor burst at ff (14.0 mV RMS against
-10 mV; 4.9 mV at tt and 3.7 mV at ss), after five recorded attempts (`doc/design_notes.rst`,
-section Model). The three planted faults of `signoff/nampulse.toml` were
-caught (the spectral floor fell to 7.2 dB at ss with one cell missing from the 8 i0 sink, the logic
-bench counted 185 failures with the broken idle pair, and the swapped OTA read 50.7 degrees). That
-`.ci/run` took 17.1 minutes and 103.1 CPU minutes on 8 cores. The reset_recovery row starts from
-the operating point that a static +7 code leaves with RST low, which no trim setting absorbs, so
-VCTL starts on a rail at every corner. The crossings of the specification's ranges are in
-`doc/crossings.rst`. The plot below is the typical burst (gate against the encoder's
-reconstruction), written by `python3 -m nampulse.plot` from the `burst` run at tt of the CI run of
-a7fad40, whose burst, slopes, loop and model benches are the same as in 6cea0d4, and
-`doc/datasheet.rst` holds the other plots of that run.
+`signoff/pending`: level_spread, a row of the project's own, at ss, where the +7 slope (every sink
+steered off) spreads 0.232 unit over the gate range against 0.2. The -7 slope, which the D nodes
+set, spreads 0.07 unit there. Three attempts are recorded in `doc/design_notes.rst` (section
+Still D nodes). Every row of the specification is met. The three planted faults of
+`signoff/nampulse.toml` were caught (the spectral floor fell to 7.7 dB at ss with one cell missing
+from the 8 i0 sink, the logic bench counted 185 failures with the broken idle pair, and the
+swapped OTA read 49.2 to 51.6 degrees).
+
+That `.ci/run` took 44.5 minutes and 272 CPU minutes on 8 cores, over the 30 minutes that CI aims
+at. The machine ran about half as fast as on the day of the former record (17.1 minutes for
+6cea0d4): run side by side on this machine after the CI run, a slopes run at tt took 2.1 minutes
+on the former circuit and 2.3 on this one, against 0.9 to 1.6 minutes in the former record. The
+rows added with this circuit (levels at three corners, edges at two more, three short AC benches)
+cost about 18 CPU minutes of the 272. On a machine with 2 cores this sign-off would take about
+2.3 hours, over CI's 120 minutes, so the CPU time per bench is in `doc/datasheet.rst`.
+
+The reset_recovery row starts from the operating point that a static +7 code leaves with RST low,
+which no trim setting absorbs, so VCTL starts on a rail at every corner. The crossings of the
+specification's ranges are in `doc/crossings.rst`. The plot below is the typical burst (gate
+against the encoder's reconstruction), written by `python3 -m nampulse.plot` from the `burst` run
+at tt of that CI run, and `doc/datasheet.rst` holds the other plots of the same run.
 
 ![Typical burst, pump_core extracted](doc/burst_tt.png)
 
@@ -135,9 +150,11 @@ in `signoff/pending`, which also names the parts that are not built yet.
 | doc/ | datasheet, design review, design notes, plots |
 
 `signoff/nampulse.limits.toml` and `signoff/pump_core.limits.toml` are copies of the locked limits
-and are never edited here. The results table above is written by `python3 -m nampulse.results` from
+and are never edited here, and so are `signoff/mean_loop.limits.toml` and
+`signoff/bias_mirror.limits.toml`, which no configuration includes until those blocks are drawn. The results table above is written by `python3 -m nampulse.results` from
 the tables that `signoff run` leaves in `build/signoff/*/spec/table.md` (the datasheet's copy too),
-`doc/burst_tt.png` by `python3 -m nampulse.plot`, the slope-set, loop-gain and model-spectrum
-plots by `python3 -m nampulse.figures` from the same run's folders, and `doc/pump_core_layout.png`
+`doc/burst_tt.png` by `python3 -m nampulse.plot`, the slope-set, loop-gain, model-spectrum and
+level plots by `python3 -m nampulse.figures` from the same run's folders (the level plot's dotted
+curves from levels runs of the former circuit, given with `--levels-before`), and `doc/pump_core_layout.png`
 by `layout/plot_layout.py` (KLayout's Python) from the built GDS. The stimulus under `build/stimulus` is written by
 `python3 -m nampulse.stimulus` from `tests/cases/burst.toml` before any bench runs.
