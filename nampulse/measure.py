@@ -234,8 +234,8 @@ def run_bench(name, folder, stimulus_folder):
         margin, crossover = min(margins)
         return [("phase_margin_deg", margin), ("crossover_mhz", crossover / 1e6)]
     stimulus = Stimulus.from_json((Path(stimulus_folder) / f"{name}.json").read_text())
-    table = read_table(folder / f"{name}.txt",
-                       ["time", "v(gate)", "v(vbias)", "i(vdd)", "i(vtx)", "v(vdd)", "v(vtx)"])
+    columns = ["time", "v(gate)", "v(vbias)", "i(vdd)", "i(vtx)", "v(vdd)", "v(vtx)"]
+    table = read_table(folder / f"{name}.txt", columns + (["v(xdut.vswh)"] if name == "burst" else []))
     time, gate = table["time"], table["v(gate)"]
     edges = stimulus.clock_edges()
     first, last = stimulus.window
@@ -262,7 +262,7 @@ def run_bench(name, folder, stimulus_folder):
                         ("sag_mv", 1e3 * mean_offset(time, gate, table["v(vbias)"], sag_start, sag_stop))]
 
             # switch-high supply over the measured periods
-            supply = read_table(folder / f"{name}.txt", ["time", "v(xdut.vswh)"])["v(xdut.vswh)"]
+            supply = table["v(xdut.vswh)"]
             inside = (time >= start) & (time <= stop)
             figures += [("vswh_v", float(supply[inside].mean())),
                         ("vswh_ripple_mv", 1e3 * float(np.ptp(supply[inside])))]
