@@ -746,7 +746,8 @@ of the mean bench) make up almost half of the sign-off, and the start-up bench, 
 adds 466 transistors (40 cells) to the IP, and the model bench are the longest single runs. The
 table gives each run's time from its deck or command to its last log in the ``.ci/run`` on a clean
 clone of 34dbd22, with both configurations running side by side on 8 cores, and the sum over the
-runs that CI makes. That ``.ci/run`` took 44.5 minutes and 272 CPU minutes (``times`` at its end).
+runs that CI makes. That ``.ci/run`` took 44.5 minutes and 272 CPU minutes (``times`` at its end),
+and a second one on d6e6ef0, with the same circuits and benches, 48.2 minutes and 298 CPU minutes.
 
 .. list-table::
    :header-rows: 1

@@ -273,7 +273,7 @@ specification would fail, and "minor" when only margin is lost.
      - minor
      - New rows use the burst run that CI already makes, the levels bench (3 runs), the edges bench
        at two more corners and short AC benches, about 18 CPU minutes in all. The ``.ci/run`` of
-       34dbd22 took 44.5 minutes and 272 CPU minutes on 8 cores, on a machine that ran the former
+       34dbd22 took 44.5 minutes and 272 CPU minutes on 8 cores (that of d6e6ef0 48.2 and 298), on a machine that ran the former
        circuit's slopes bench at half the speed of its own record. Not mended: the 30 minutes
        that CI aims at were missed on this machine.
      - The times that ``.ci/run`` prints.

@@ -83,7 +83,8 @@ from the 8 i0 sink, the logic bench counted 185 failures with the broken idle pa
 swapped OTA read 49.2 to 51.6 degrees).
 
 That `.ci/run` took 44.5 minutes and 272 CPU minutes on 8 cores, over the 30 minutes that CI aims
-at. The machine ran about half as fast as on the day of the former record (17.1 minutes for
+at. A second `.ci/run` on a clean clone of d6e6ef0, whose circuits and benches are those of
+34dbd22, gave the same table in 48.2 minutes and 298 CPU minutes. The machine ran about half as fast as on the day of the former record (17.1 minutes for
 6cea0d4): run side by side on this machine after the CI run, a slopes run at tt took 2.1 minutes
 on the former circuit and 2.3 on this one, against 0.9 to 1.6 minutes in the former record. The
 rows added with this circuit (levels at three corners, edges at two more, three short AC benches)
