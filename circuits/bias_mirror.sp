@@ -49,8 +49,9 @@ xpc5 ITAIL VBPC px5 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 * switch-high reference
 * One switch finger at i0, as a diode, above a resistor that sets the D nodes near 0.38 V. The
 * reference follows the switches' threshold over corners, and the resistor is the same kind as the
-* one that sets the sinks' drains under their cascodes. The diode's Vds is about 0.2 V above an on
-* switch's at mid gate, which puts the D nodes under 10 mV lower.
+* one that sets the sinks' drains under their cascodes. With the regulator's own offset the on
+* D nodes sit 6 to 23 mV above the resistor drop with the drivers still and 2 to 16 mV below it
+* at their 30 uA (operating points of the VSWH loop bench).
 xp6 swref VBP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16 $ unit source without cascode, 0.4 V of headroom at ss
 xswrep swref swref swrs VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one switch finger at the switches' density
 xrsw swrs VSS VSS sky130_fd_pr__res_high_po w=0.69 l=36 $ about 19 kohm, D node near 0.38 V

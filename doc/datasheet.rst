@@ -566,7 +566,7 @@ blocks.
        blocks of nampulse_top otherwise
 
 The timing figures are from ``signoff sim`` runs of the timing bench on the circuits of the
-results table, and the transmit-gate figures from the first circuit, whose transmit block is
+results table, all on the schematic (the bench holds no pump_core), and the transmit-gate figures from the first circuit, whose transmit block is
 unchanged. The trim and loop figures are from the ``.ci/run`` of 34dbd22, with
 pump_core extracted.
 
