@@ -26,16 +26,21 @@ test: deps unit stimulus signoff
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# the drawn core alone and the whole IP with the core extracted, side by side; each log is
-# printed once both have finished, and either one failing fails the target
-CONFIGS := signoff/pump_core.toml $(CONFIG)
+# The whole IP first, then the drawn blocks alone. The IP's planted faults run after its rows, and
+# one of them (the model bench at ss) leaves the other cores idle for minutes, so the drawn blocks
+# start once that phase has begun, or once the IP has finished. Each log is printed when all have
+# finished, and any one failing fails the target.
+BLOCK_CONFIGS := signoff/pump_core.toml
+IP := $(basename $(notdir $(CONFIG)))
 
 signoff: layout sequencer
-	mkdir -p build/signoff && rm -f build/signoff/*.status
-	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	mkdir -p build/signoff && rm -rf build/signoff/*.status build/signoff/$(IP)
+	(signoff run $(CONFIG) > build/signoff/$(IP).log 2>&1; echo $$? > build/signoff/$(IP).status) & \
+	while [ ! -d build/signoff/$(IP)/faults ] && [ ! -f build/signoff/$(IP).status ]; do sleep 5; done; \
+	for config in $(BLOCK_CONFIGS); do name=$$(basename $$config .toml); \
 		(signoff run $$config > build/signoff/$$name.log 2>&1; echo $$? > build/signoff/$$name.status) & \
 	done; wait
-	status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); cat build/signoff/$$name.log; \
+	status=0; for config in $(BLOCK_CONFIGS) $(CONFIG); do name=$$(basename $$config .toml); cat build/signoff/$$name.log; \
 		test "$$(cat build/signoff/$$name.status)" = 0 || status=1; done; exit $$status
 
 # one bench at one corner while designing, for example make block BENCH=slopes CORNER=ss

@@ -490,6 +490,29 @@ Dummies of the sink array
    keep both devices. Side by side on the same machine a slopes run at tt took 10% less time,
    the slope errors moved by at most 0.0001 unit, and DRC and LVS stay clean.
 
+Sign-off time after the still D nodes
+   The ``.ci/run`` of 34dbd22 took 44.5 minutes, over the 30 that CI aims at. Its run folders
+   show the sign-off as two phases. The rows ran for 37.3 minutes with eight runs at a time, and
+   then the sink_weight fault ran the model bench at ss alone for 10.2 minutes on an otherwise
+   idle machine. Eight ngspice runs side by side each took 1.5 to 1.9 times as long as one run
+   alone (a 100 ns slopes deck, 13 s alone against 19 to 25 s), so CPU minutes in CI run high.
+
+   We tried three cheaper settings on the decks of that CI run, all with the core extracted.
+   Device bypass (``.options bypass=1``) took 18 to 24% off the mean, startup and recovery
+   benches, but at ff the mean bench's operating point failed its gmin stepping and the gate
+   ran at 0.1 to 0.45 V, the recovery figure at ss moved from 8.52 to 6.42 mV, and the slope
+   errors at tt moved by up to 0.03 unit, so no bench uses it. A slopes run at tt read against a
+   20 ps run differs by up to 0.0085 unit at 50 ps, 0.0144 at 100 ps and 0.0126 at 200 ps, for
+   128, 86 and 68 s of a 4-run batch, so the step stays at 50 ps. Reading each sample from a
+   line fitted to the end of the period before it, in place of interpolating at the kink, moved
+   the slope errors by up to 0.04 unit at 20 ps and still varied by 0.01 unit with the step, so
+   the kink reading stays.
+
+   Two changes were kept. The model bench runs its transistor burst beside the
+   characterisation, each in its own single-threaded ngspice, so the bench and the fault that
+   reruns it take as long as the burst alone. The rows of the project's own are written longest
+   first (edges, recovery, levels), because the rows run in the order written.
+
 Sequencer and its flow
 ----------------------
 

@@ -10,6 +10,7 @@ import functools
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -85,15 +86,28 @@ def pairs_stimulus(settle=RESET_PERIODS + 4, seeds=PAIR_SEEDS):
 
 # ngspice
 
+def copy_settings(folder):
+    """Copy the run's ngspice settings into the folder where the bench's decks run.
+
+    ngspice runs in the run folder, where it leaves its own files. A .spiceinit there would
+    shadow the run's own settings (the kit's compatibility mode, numdgt and the project's
+    sourcepath), so the run's file is copied in once, before any deck starts. Without it the nf
+    devices were read wrongly and the time column lost digits.
+    """
+    settings = Path(os.environ.get("SPICE_USERINIT_DIR", "/nonexistent")) / ".spiceinit"
+    if not settings.is_file():
+        raise SimulationFailed("no .spiceinit in SPICE_USERINIT_DIR, so the kit's ngspice settings are unknown")
+    (folder / ".spiceinit").write_text(settings.read_text() + f"setcs sourcepath = ( $sourcepath {ROOT} )\n")
+
+
 def run_ngspice(folder, name, body, outputs):
     """Write a deck from the run's header, netlist and body, run it and return its log."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    settings = Path(os.environ.get("SPICE_USERINIT_DIR", "/nonexistent")) / ".spiceinit"
     if not header or not netlist:
         raise SimulationFailed("SIGNOFF_HEADER or SIGNOFF_NETLIST is unset")
-    if not settings.is_file():
-        raise SimulationFailed("no .spiceinit in SPICE_USERINIT_DIR, so the kit's ngspice settings are unknown")
+    if not (folder / ".spiceinit").is_file():
+        raise SimulationFailed(f"no .spiceinit in {folder}")
     lines = [f"nampulse model bench: {name}", f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT}/circuits/{cell}.sp" for cell in SCHEMATICS]
     deck = folder / f"{name}.sp"
@@ -101,11 +115,6 @@ def run_ngspice(folder, name, body, outputs):
     log = folder / f"{name}.log"
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
-    # ngspice runs in the run folder, where it leaves its own files. A .spiceinit there would
-    # shadow the run's own settings (the kit's compatibility mode, numdgt and the project's
-    # sourcepath), so the run's file is copied in. Without it the nf devices were read wrongly
-    # and the time column lost digits.
-    (folder / ".spiceinit").write_text(settings.read_text() + f"setcs sourcepath = ( $sourcepath {ROOT} )\n")
     with log.open("w") as stream:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream,
                                 stderr=subprocess.STDOUT)
@@ -429,22 +438,29 @@ def main(argv=None):
         if not np.isfinite(vdd):
             raise SimulationFailed("SIGNOFF_VDD is unset")
 
-        # characterise: the code pairs with the loop closed, then the blocks held by sources
-        pairs = pairs_stimulus()
-        waveform = transient(folder, pairs, 50e-12, PAIR_NODES)
-        first, last = pairs.window
-        edges = pairs.clock_edges()
-        inside = (waveform["time"] >= edges[first]) & (waveform["time"] <= edges[last])
-        reference = float(waveform["v(xdut.vctl)"][inside].mean())
-        p = loop_blocks(folder, vdd, reference)
-        p.update(reset_parameters(pairs, waveform))
-        step, _ = pair_steps(pairs, waveform, p)
-        parameters = folder / "model_parameters.txt"
-        write_parameters(parameters, p, step, vdd=vdd)
+        copy_settings(folder)
 
-        # transistor burst and the model on its codes
+        # The transistor burst needs nothing from the characterisation, so it runs beside it,
+        # each in its own single-threaded ngspice. The bench then takes as long as the burst alone.
         stimulus = burst_stimulus(args.case)
-        burst = transient(folder, stimulus, args.burst_step, ("v(gate)",))
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            burst_run = pool.submit(transient, folder, stimulus, args.burst_step, ("v(gate)",))
+
+            # characterise: the code pairs with the loop closed, then the blocks held by sources
+            pairs = pairs_stimulus()
+            waveform = transient(folder, pairs, 50e-12, PAIR_NODES)
+            first, last = pairs.window
+            edges = pairs.clock_edges()
+            inside = (waveform["time"] >= edges[first]) & (waveform["time"] <= edges[last])
+            reference = float(waveform["v(xdut.vctl)"][inside].mean())
+            p = loop_blocks(folder, vdd, reference)
+            p.update(reset_parameters(pairs, waveform))
+            step, _ = pair_steps(pairs, waveform, p)
+            parameters = folder / "model_parameters.txt"
+            write_parameters(parameters, p, step, vdd=vdd)
+            burst = burst_run.result()
+
+        # the model on the burst's codes
         samples, _, _ = window_samples(burst["time"], burst["v(gate)"], stimulus)
         model_gate, _ = run_model(folder, "burst", stimulus.codes, resets_of(stimulus.codes, stimulus.reset_periods),
                                   parameters)

@@ -130,7 +130,9 @@ and the machine's ngspice, Magic, Icarus Verilog, Yosys and OpenROAD-flow-script
 `circuits/pump_core.sp`, the planted layout fault, and the slope set with the core extracted).
 `signoff/nampulse.toml` runs every bench at the typical, slow and fast corners and in fixed-seed
 mismatch, with pump_core extracted from its layout and the other blocks on their schematics, and
-holds each figure to the limits in `signoff/nampulse.limits.toml`. The last line of each run is its
+holds each figure to the limits in `signoff/nampulse.limits.toml`. The drawn core's configuration
+starts once the IP's has reached its planted faults, whose model run at ss leaves most cores idle.
+The last line of each run is its
 verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list
 in `signoff/pending`, which also names the parts that are not built yet.
 
