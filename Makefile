@@ -26,11 +26,11 @@ test: deps unit stimulus signoff
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# The whole IP first, then the drawn blocks alone. The IP's planted faults run after its rows, and
+# The whole IP first, then each drawn block alone. The IP's planted faults run after its rows, and
 # one of them (the model bench at ss) leaves the other cores idle for minutes, so the drawn blocks
 # start once that phase has begun, or once the IP has finished. Each log is printed when all have
 # finished, and any one failing fails the target.
-BLOCK_CONFIGS := signoff/pump_core.toml
+BLOCK_CONFIGS := signoff/pump_core.toml signoff/mean_loop.toml signoff/bias_mirror.toml
 IP := $(basename $(notdir $(CONFIG)))
 
 signoff: layout sequencer
@@ -76,12 +76,17 @@ $(SEQUENCER): rtl/nampulse_sequencer.sv rtl/synth_spice.tcl
 	mkdir -p build/sequencer
 	PDK_ROOT=$(PDK_ROOT) yosys -q -l build/sequencer/yosys.log -c rtl/synth_spice.tcl
 
-# pump_core drawn in Magic from the kit's generators, and its picture for the docs
+# the drawn blocks in Magic from the kit's generators, and their pictures for the docs
+# A script that stops part way leaves no GDS, so an older one is never signed off in its place.
+DRAWN := pump_core mean_loop bias_mirror
+
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pump_core.tcl
+	for block in $(DRAWN); do rm -f build/layout/$$block.gds; \
+		magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$$block.tcl || exit 1; \
+		test -f build/layout/$$block.gds || { echo "layout: no GDS for $$block" >&2; exit 1; }; done
 
 layout-plot:
-	$(PYTHON_EXE) layout/plot_layout.py build/layout/pump_core.gds doc/pump_core_layout.png
+	for block in $(DRAWN); do $(PYTHON_EXE) layout/plot_layout.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; done
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI;
 # every log is kept in build/crossings/ and a failed run fails the target after the others ran

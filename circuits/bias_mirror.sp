@@ -2,15 +2,15 @@
 .subckt bias_mirror IREF VBP VBPC VBN VBNC VREF ITAIL VSWH VSENSE VDD VSS
 
 * nmos master
-xnc0 IREF VBNC nx0 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as the unit cascode
+xnc0 IREF VBNC nx0 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ as the unit cascode
 xn0 nx0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as the unit sink
 
 * The master's gate net leaves as VBN through a short poly strap. It carries gate current only.
 xrv IREF VBN VSS sky130_fd_pr__res_high_po w=1.41 l=1.41 $ short strap, gate current only
 
 * nmos cascode bias, 2 i0
-xp3 px3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ two unit sources, so VBNC and its decoupling settle within RST
-xpc3 VBNC VBPC px3 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ two unit source cascodes
+xp3 px3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=4 ad=23.2 as=46.4 pd=161.16 ps=322.32 $ two unit sources, so VBNC and its decoupling settle within RST
+xpc3 VBNC VBPC px3 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=11.6 pd=41.16 ps=82.32 $ two unit source cascodes
 xnd VBNC VBNC nr VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit cascode density at 2 i0
 xrn nr VSS VSS sky130_fd_pr__res_high_po w=0.69 l=12.5 $ 0.23 V across the unit sink at ff, clear of its Vdsat when hot
 
@@ -26,13 +26,13 @@ xpull VBPC kick VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 
 * pmos master
 xn1 nx1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as the unit sink
-xnc1 VBP VBNC nx1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as the unit cascode
+xnc1 VBP VBNC nx1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ as the unit cascode
 xpc1 VBP VBPC px1 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ as the unit cascode
 xp1 px1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16 $ as the unit source
 
 * pmos cascode bias, 2 i0
-xn2 nx2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ two unit sinks, so VBPC and its 6.8 pF settle within RST
-xnc2 VBPC VBNC nx2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ two unit cascodes
+xn2 nx2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ two unit sinks, so VBPC and its 6.8 pF settle within RST
+xnc2 VBPC VBNC nx2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=5.8 pd=21.16 ps=42.32 $ two unit cascodes
 xpd VBPC VBPC pr VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ unit cascode density at 2 i0, so the source keeps its 0.17 V
 xrp VDD pr VSS sky130_fd_pr__res_high_po w=0.69 l=7.5 $ 0.18 to 0.15 V across the unit source, above 4 kT/q at ff and 85 C
 
@@ -75,15 +75,4 @@ xcsw1 VSS VSWH VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 
 xcsw2 VSS VSWH VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xcsw0
 xcsw3 VSS VSWH VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xcsw0
 
-* wire estimates
-cwvbn VBN VSS 20f $ wire estimate
-cwvbnc VBNC VSS 20f $ wire estimate
-cwvbp VBP VSS 20f $ wire estimate
-cwvbpc VBPC VSS 20f $ wire estimate
-cwvref VREF VSS 20f $ wire estimate
-cwdetect detect VSS 5f $ wire estimate
-cwkick kick VSS 5f $ wire estimate
-cwswref swref VSS 5f $ wire estimate
-cwpg pg VSS 5f $ wire estimate
-cwpd2 pd2 VSS 5f $ wire estimate
 .ends

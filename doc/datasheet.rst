@@ -456,8 +456,44 @@ Blocks
    * - tx_stage
      - nfet_g5v0d10v5 40/0.5 common source under a 40/0.5 cascode with its gate on VDD
 
-Layout of pump_core
--------------------
+Layout
+------
+
+Three blocks are drawn, each by its own Magic script in ``layout/`` from the kit's device
+generators, with the drawing helpers they share in ``layout/draw.tcl``. The others (the latches,
+drivers, clock buffer and transmit stage) are simulated on their schematics with estimated wire
+loads. Each drawn block has its own configuration in ``signoff/``, which runs DRC in KLayout and in
+Magic's full rules, LVS against the block's schematic in ``circuits/``, one planted layout fault
+that LVS must refuse, and one row with the block extracted. Areas are from ``signoff run`` of each
+configuration, and device counts from ``signoff extract`` of the layouts at the commit of the
+results table. Every finger and every dummy is a device of its own in the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+     - Devices extracted (dummies)
+     - Row of its own configuration
+   * - pump_core
+     - 89.0 by 174.1
+     - 15490
+     - 162 (47)
+     - the slope set, core extracted
+   * - mean_loop
+     - 101.2 by 84.3
+     - 8538
+     - 57 (4)
+     - the mean hold, loop extracted
+   * - bias_mirror
+     - 86.6 by 86.8
+     - 7515
+     - 76 (14)
+     - the start-up offset, bias extracted, RST and codes from PWL sources
+
+pump_core
+~~~~~~~~~
 
 pump_core is drawn by ``layout/pump_core.tcl`` in Magic from the kit's device generators and
 measures 89.0 by 174.1 um (15490 um2 in the signoff run of ``signoff/pump_core.toml``). The 14
@@ -481,6 +517,37 @@ results table). DRC is clean in KLayout and in Magic's full rules and LVS matche
 ``circuits/pump_core.sp`` (same run).
 
 .. image:: pump_core_layout.png
+
+mean_loop
+~~~~~~~~~
+
+The OTA input pair sits in common centroid (dummy, xm1, xm2, xm2, xm1, dummy) with its mirror
+directly below it in the same pattern, so the mirror node (MIR) is one metal1 bar along the mirror's
+gates with the pair's drains dropping onto it. The slew-assist pair, its threshold mirrors and the
+reset amplifier's pair and mirror are matched pairs side by side in one orientation, with substrate
+taps beside the pairs and n-well taps above and below the PMOS rows. Cz is one 62 um square
+cap_mim_m3_1, and the four long res_high_po resistors are the generator's serpentines under it,
+each one device whose length was trimmed until the extraction gives the schematic's value. The
+low-pass resistor's FILT end drops straight onto the bar that joins xm1's gates, and the
+slew-assist resistor's FILTA end onto xma1's gate, because the resistor's own end capacitance and
+the pair's set the low-pass pole. The extraction gives 8.2 fF of wiring on MIR, 26.9 fF on VCTL
+and 3.0 fF on FILT.
+
+.. image:: mean_loop_layout.png
+
+bias_mirror
+~~~~~~~~~~~
+
+The masters are drawn as the pump core's unit cells, with the same sizes, fingers, pitch and
+orientation. The NMOS row holds xn0, xn1, the two cells of xn2, the regulator tail xmet and the
+bleed xmbleed as unit sinks under their cascodes, and the PMOS row holds xp1, xp4, the two cells
+of xp3 and the VSWH reference source xp6 as unit sources over their cascodes, each row with a
+dummy at both ends. The trim replica is the core's trim input (lvt 40/0.5) under its 0.69 by 27 um
+degeneration, and the switch replica is one 1.5/0.3 lvt finger. The regulator's pair and its two
+load pairs stand side by side in one orientation, and the four 20/20 MOS capacitors on VSWH are
+stacked at one side. Every resistor is one straight generator segment.
+
+.. image:: bias_mirror_layout.png
 
 Performance
 -----------

@@ -376,6 +376,53 @@ Gate's level spread, third attempt
    each) and the cascodes' remaining drain (design notes above), none of which a change inside the
    pump removes.
 
+Drawn loop and bias
+-------------------
+
+Figures in this section are from ``signoff sim`` and ``signoff run`` on the working tree before it
+was committed (2026-12-21), with pump_core, mean_loop and bias_mirror extracted from their
+layouts and the other blocks on their schematics, unless an entry says otherwise.
+
+Mirror node of the drawn OTA
+   In the first drawing of mean_loop the loop phase margin read 56.3, 58.2 and 54.96 deg at tt,
+   ss and ff, under the row's 55 deg at ff, against 59.9 to 61.9 deg with the schematic's wire
+   estimates. The extraction put 27.2 fF of wiring on MIR (the estimate was 2 fF), 43.0 fF on VCTL
+   and 4.7 fF on FILT. Diagnostic runs of the loop bench at ff, with one node's extracted
+   capacitances scaled to a tenth, gave 59.3 deg for MIR, 56.6 for VCTL and 55.8 for FILT, so MIR,
+   which sets the mirror pole, was the cause. The mirror now sits directly under the input pair in
+   the same common-centroid order, and MIR is one metal1 bar along its gates. MIR reads 8.2 fF,
+   VCTL 26.9 fF and FILT 3.0 fF, and the margin 60.2, 61.8 and 59.1 deg. About 6 fF of what is left
+   on MIR is the mirror's own L = 4 gates and their bar.
+
+Planted fault of the OTA mirror
+   Exchanging the drains of the mirror's diode xm3 and output xm4 is no fault at all. The two
+   devices are the same size and share their gate, so the exchanged netlist is the schematic with
+   the two names swapped, and LVS matched it. The planted fault draws the second finger of xm4 with
+   its drain on MIR, which leaves the diode three fingers and the output one.
+
+Cz's node
+   Magic gives the node between Rz and Cz 357 fF to VSS besides the MIM itself, 4.6% of Cz, mostly
+   the metal4 strap over the MIM's metal3 plate. It moves the zero slightly. A diagnostic run
+   without it read 54.39 deg against 54.96 at ff in the first drawing, so it was left as drawn.
+
+Long resistors of the loop
+   The four long res_high_po resistors are the generator's serpentines, each one device, with the
+   length a finger trimmed until the extraction gives 1099.99, 550.02, 300.03 and 95.01 um for the
+   schematic's 1100, 550, 300 and 95 um.
+
+Masters of the bias as unit cells
+   The masters and the two-unit devices of bias_mirror are drawn as the core's unit cells, so their
+   finger counts and junctions in ``circuits/bias_mirror.sp`` now follow the drawing (xnc0 and xnc1
+   as two fingers, xp3 as four, xpc3 and xnc2 as four, xn2 as two, with W and L unchanged). The
+   start-up row of ``signoff/bias_mirror.toml`` read -0.85, +0.16 and -7.73 mV at tt, ss and ff
+   with PWL sources for RST and the codes.
+
+Device count of the drawn blocks
+   The extracted mean_loop holds 57 devices (51 MOS, 4 of them dummies) against 39 in the
+   schematic, and bias_mirror 76 (69 MOS, 14 of them dummies) against 38, because every finger and
+   dummy is a device of its own. Every run of ``signoff/nampulse.toml`` carries those 56 devices
+   more, about 12% more MOS devices than with the two blocks on their schematics.
+
 Clock, latches and drivers
 --------------------------
 
@@ -511,7 +558,20 @@ Sign-off time after the still D nodes
    Two changes were kept. The model bench runs its transistor burst beside the
    characterisation, each in its own single-threaded ngspice, so the bench and the fault that
    reruns it take as long as the burst alone. The rows of the project's own are written longest
-   first (edges, recovery, levels), because the rows run in the order written.
+   first (edges, recovery, levels), because the rows run in the order written. The drawn core's
+   configuration starts once the IP's has reached its faults. The ``.ci/run`` of 8eb6ad7, with
+   these changes and the same circuits, gave the same table in 37.1 minutes and 253.6 CPU minutes.
+   Its rows ran for 31.7 minutes, eight runs at a time to the end, and the faults for 5.0 minutes,
+   with the drawn core's whole sign-off (2.4 minutes) beside them. That is still over 30 minutes.
+
+   What remains is CPU. The three start-up runs took 12.2 to 13.4 minutes each, and they were the
+   last rows to finish. Side by side at tt, the same start-up deck took 720 s with the sequencer's
+   cells and 199 s with PWL sources for RST and the codes in their place, at the same count of time
+   points, so the sequencer's 466 transistors cost almost three quarters of each start-up run. The row
+   needs the logic that acts during the start-up, so the cells stay. The mean bench's 13 runs
+   (67 CPU minutes) and the slopes bench's 23 (54) are the other large parts, and both lengths
+   are set by the settling after RST (sections Mean settle at ff and Slope set still moving in
+   the first rounds).
 
 Sequencer and its flow
 ----------------------

@@ -9,7 +9,8 @@ review of the first transistor circuit, which reran it and probed its nodes; the
 are from the schematic. Rows M1 to M3 and L1 to L3 are cases met while the model, the sequencer
 and its flow were built, each with a run that showed it. Rows D1 to D7 come from a review of the
 drawn core and the model, which reran the landed project and probed the D nodes, and rows V1 to V7
-from a review of the revision that holds the D nodes still. Severity is "serious" when a row of the
+from a review of the revision that holds the D nodes still. Rows B1 to B4 are cases met while
+mean_loop and bias_mirror were drawn, each with the run that showed it. Severity is "serious" when a row of the
 specification would fail, and "minor" when only margin is lost.
 
 .. list-table::
@@ -335,3 +336,30 @@ specification would fail, and "minor" when only margin is lost.
      - serious
      - The D nodes no longer move, and the reversal is held at every corner.
      - ``edge_fidelity_corners`` at tt, ss and ff.
+   * - B1
+     - The first drawing of mean_loop put 27.2 fF of wiring on the OTA's mirror node against a 2 fF
+       estimate, and with the block extracted the loop phase margin read 54.96 deg at ff.
+     - serious
+     - The mirror sits directly under the input pair and its node is one metal1 bar (8.2 fF). The
+       margin reads 60.2, 61.8 and 59.1 deg at tt, ss and ff (design notes, Mirror node of the
+       drawn OTA).
+     - ``loop_phase_margin`` with the three blocks extracted.
+   * - B2
+     - A planted fault that exchanges the drains of the OTA mirror's diode and output is the
+       schematic with two names swapped, so LVS cannot refuse it.
+     - minor
+     - The planted fault moves the drain of one output finger onto the mirror node.
+     - The ota_mirror_finger fault of ``signoff/mean_loop.toml``.
+   * - B3
+     - Two tap strips of ``layout/draw.tcl`` that abut leave 0.16 um of local interconnect between
+       them, under the 0.17 um rule.
+     - minor
+     - ``layout/bias_mirror.tcl`` bridges such joints in local interconnect and metal1, and the
+       shared helper is unchanged.
+     - DRC of ``signoff/bias_mirror.toml``.
+   * - B4
+     - Every finger and dummy of the drawn blocks is a device of its own, so each run of the IP
+       carries 56 devices more than with the two schematics.
+     - minor
+     - None. The CPU table of the datasheet gives the cost.
+     - The CPU time of ``.ci/run``.

@@ -1,4 +1,4 @@
-# Writes a PNG picture of the pump_core layout, for example doc/pump_core_layout.png; run with KLayout's Python.
+# Writes a PNG picture of a block's layout, for example doc/pump_core_layout.png; run with KLayout's Python.
 import sys
 
 import klayout.db as db

@@ -22,7 +22,7 @@ from nampulse.spectrum import floor_db
 from nampulse.stimulus import RESET_PERIODS, Stimulus, burst_stimulus, idle, source_lines
 
 ROOT = Path(__file__).resolve().parent.parent
-SCHEMATICS = ("bias_mirror", "clock_buffer", "retime_latch", "switch_driver", "tx_stage")
+SCHEMATICS = ("clock_buffer", "retime_latch", "switch_driver", "tx_stage")
 MODEL_SOURCES = ("model/nampulse_model.sv", "model/model_bench.sv")
 BAND_LAST_BIN = 512
 CAPACITANCE_LEVELS = (0.45, 0.55, 0.65, 0.75, 0.85, 0.9, 0.95, 1.05, 1.15, 1.25, 1.35)

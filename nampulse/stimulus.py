@@ -6,7 +6,7 @@ so setup and hold at the latches are both T/2.
 
 import argparse
 import json
-from dataclasses import dataclass, field, asdict
+from dataclasses import dataclass, field, asdict, replace
 from pathlib import Path
 
 import numpy as np
@@ -190,6 +190,7 @@ STIMULI = {
     "edges": lambda case: edges_stimulus(),
     "mean": lambda case: mean_stimulus(),
     "startup": lambda case: startup_stimulus(),
+    "startup_pwl": lambda case: replace(startup_stimulus(), name="startup_pwl", sequencer_release=0.0),
     "recovery": lambda case: recovery_stimulus(),
 }
 

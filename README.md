@@ -101,10 +101,14 @@ at tt of that CI run, and `doc/datasheet.rst` holds the other plots of the same 
 
 ![pump_core layout](doc/pump_core_layout.png)
 
+![mean_loop layout](doc/mean_loop_layout.png)
+
+![bias_mirror layout](doc/bias_mirror_layout.png)
+
 ## Use
 
-Two commands do all of the set-up. The first draws pump_core, runs the typical burst with the core
-extracted and the other blocks on their schematics, prints its figures and writes
+Two commands do all of the set-up. The first draws the three drawn blocks, runs the typical burst
+with them extracted and the other blocks on their schematics, prints its figures and writes
 `build/burst_tt.png` (gate against the encoder's reconstruction). The second runs the product tests
 and then the whole sign-off.
 
@@ -116,8 +120,8 @@ and then the whole sign-off.
 model bench (characterisation, transistor burst and the model's spectrum), `make logic` the
 sequencer's two Icarus benches, `make flow` the sequencer through the sky130hd flow, `make
 sequencer` writes the sequencer's gate-level SPICE for the start-up bench, and `make
-encoder-sweep` takes the ideal encoder's floor over seeded tone sets for each dither setting. `make layout` draws pump_core
-into `build/layout/` (the other targets call it), and `make crossings` runs each block's shortest
+encoder-sweep` takes the ideal encoder's floor over seeded tone sets for each dither setting. `make layout` draws pump_core,
+mean_loop and bias_mirror into `build/layout/` (the other targets call it), and `make crossings` runs each block's shortest
 bench at the crossings of the specification's ranges, outside CI (see `doc/crossings.rst`).
 
 ## Sign-off
@@ -125,24 +129,26 @@ bench at the crossings of the specification's ranges, outside CI (see `doc/cross
 The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`),
 and the machine's ngspice, Magic, Icarus Verilog, Yosys and OpenROAD-flow-scripts (in
 `$FLOW_HOME`, default `/opt/orfs/flow`) with the sky130A kit in `$PDK_ROOT`.
-`make test` draws pump_core and ends with `signoff run` on each configuration in `signoff/`.
-`signoff/pump_core.toml` checks the drawn core alone (DRC in KLayout and Magic, LVS against
-`circuits/pump_core.sp`, the planted layout fault, and the slope set with the core extracted).
-`signoff/nampulse.toml` runs every bench at the typical, slow and fast corners and in fixed-seed
-mismatch, with pump_core extracted from its layout and the other blocks on their schematics, and
-holds each figure to the limits in `signoff/nampulse.limits.toml`. The drawn core's configuration
-starts once the IP's has reached its planted faults, whose model run at ss leaves most cores idle.
-The last line of each run is its
-verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list
-in `signoff/pending`, which also names the parts that are not built yet.
+`make test` draws the three drawn blocks (pump_core, mean_loop and bias_mirror) and ends with
+`signoff run` on each configuration in `signoff/`. `signoff/nampulse.toml` runs every bench at the
+typical, slow and fast corners and in fixed-seed mismatch, with the three drawn blocks extracted from
+their layouts and the other blocks on their schematics, and holds each figure to the limits in
+`signoff/nampulse.limits.toml`. `signoff/pump_core.toml`, `signoff/mean_loop.toml` and
+`signoff/bias_mirror.toml` check each drawn block alone: DRC in KLayout and Magic, LVS against its
+schematic in `circuits/`, its planted layout fault, and one row with the block extracted and the
+others on their schematics (the slope set, the mean hold and the start-up offset). The drawn
+blocks' configurations start once the IP's has reached its planted faults, whose model run at ss
+leaves most cores idle. The last line of each run is its verdict. Only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`, which also names
+the parts that are not built yet.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, and nampulse_top |
-| benches/ | plain ngspice decks; benches/blocks/ holds the block benches, benches/core/ the deck of the drawn core, benches/logic/ the sequencer's Icarus benches |
-| layout/ | the Magic script that draws pump_core, and the script that pictures it |
+| benches/ | plain ngspice decks; benches/blocks/ holds the block benches, benches/core/, benches/loop/ and benches/bias/ the decks of the drawn blocks' own configurations, benches/logic/ the sequencer's Icarus benches |
+| layout/ | one Magic script a drawn block, the drawing helpers they share, and the script that pictures a block |
 | crossings/ | the configuration of the crossing runs, outside the sign-off |
 | nampulse/ | encoder, stimulus writer, measurements, the model bench and plots (Python, numpy and scipy) |
 | model/ | the real-number SystemVerilog model and the bench that runs it on a code file |
@@ -152,12 +158,11 @@ in `signoff/pending`, which also names the parts that are not built yet.
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, plots |
 
-`signoff/nampulse.limits.toml` and `signoff/pump_core.limits.toml` are copies of the locked limits
-and are never edited here, and so are `signoff/mean_loop.limits.toml` and
-`signoff/bias_mirror.limits.toml`, which no configuration includes until those blocks are drawn. The results table above is written by `python3 -m nampulse.results` from
+`signoff/nampulse.limits.toml`, `signoff/pump_core.limits.toml`, `signoff/mean_loop.limits.toml` and
+`signoff/bias_mirror.limits.toml` are copies of the locked limits and are never edited here. The results table above is written by `python3 -m nampulse.results` from
 the tables that `signoff run` leaves in `build/signoff/*/spec/table.md` (the datasheet's copy too),
 `doc/burst_tt.png` by `python3 -m nampulse.plot`, the slope-set, loop-gain, model-spectrum and
 level plots by `python3 -m nampulse.figures` from the same run's folders (the level plot's dotted
-curves from levels runs of the former circuit, given with `--levels-before`), and `doc/pump_core_layout.png`
-by `layout/plot_layout.py` (KLayout's Python) from the built GDS. The stimulus under `build/stimulus` is written by
+curves from levels runs of the former circuit, given with `--levels-before`), and the three layout pictures
+(`doc/*_layout.png`) by `layout/plot_layout.py` (KLayout's Python) from the built GDS (`make layout-plot`). The stimulus under `build/stimulus` is written by
 `python3 -m nampulse.stimulus` from `tests/cases/burst.toml` before any bench runs.
