@@ -15,10 +15,10 @@ stimulus:
 	$(PYTHON) -m nampulse.stimulus --out build/stimulus --case tests/cases/burst.toml
 	$(PYTHON) -m nampulse.levels --write build/stimulus
 
-# typical burst with pump_core extracted, its figures and a PNG of gate against reconstruction
+# typical burst with the drawn blocks extracted, its figures and a PNG of gate against reconstruction
 burst: deps stimulus layout
 	signoff sim $(CONFIG) burst --corner $(CORNER)
-	$(PYTHON) -m nampulse.plot $(call RUN,burst) --out build/burst_$(CORNER).png --label "pump_core extracted, $(CORNER)"
+	$(PYTHON) -m nampulse.plot $(call RUN,burst) --out build/burst_$(CORNER).png --label "pump_core, mean_loop and bias_mirror extracted, $(CORNER)"
 
 # product tests, then the whole sign-off
 test: deps unit stimulus signoff

@@ -12,6 +12,7 @@ from nampulse.measure import read_table
 from nampulse.spectrum import floor_db
 
 CORNERS = ("tt", "ss", "ff")
+EXTRACTED = "pump_core, mean_loop and bias_mirror extracted"
 BAND_LAST_BIN = 512
 
 
@@ -106,7 +107,7 @@ def level_slopes(spec, out, label, before=None):
     levels = (600, 900, 1200)
     plt = pyplot()
     figure, axes = plt.subplots(1, 2, figsize=(7.5, 3.2), sharex=True)
-    runs = [(spec, "-", label)] + ([(before, ":", "former circuit, extracted")] if before else [])
+    runs = [(spec, "-", label)] + ([(before, ":", "former circuit, pump_core extracted")] if before else [])
     for folder, style, name in runs:
         for index, corner in enumerate(CORNERS):
             run = Path(folder) / "levels" / corner
@@ -133,10 +134,10 @@ def main(argv=None):
     parser.add_argument("--levels-before", help="spec folder of a levels run of the former circuit")
     args = parser.parse_args(argv)
     out = Path(args.out)
-    slope_set(args.spec, out / "slope_set.png", f"extracted core, {args.label}")
+    slope_set(args.spec, out / "slope_set.png", f"{EXTRACTED}, {args.label}")
     spectrum(args.spec, out / "model_spectrum_ss.png", args.label, args.case)
-    loop_gain(args.spec, out / "loop_gain.png", f"pump_core extracted, {args.label}")
-    level_slopes(args.spec, out / "level_slopes.png", "pump_core extracted", args.levels_before)
+    loop_gain(args.spec, out / "loop_gain.png", f"{EXTRACTED}, {args.label}")
+    level_slopes(args.spec, out / "level_slopes.png", EXTRACTED, args.levels_before)
     print(f"wrote plots in {out}")
 
 
