@@ -18,7 +18,7 @@ stimulus:
 # typical burst with the drawn blocks extracted, its figures and a PNG of gate against reconstruction
 burst: deps stimulus layout
 	signoff sim $(CONFIG) burst --corner $(CORNER)
-	$(PYTHON) -m nampulse.plot $(call RUN,burst) --out build/burst_$(CORNER).png --label "pump_core, mean_loop and bias_mirror extracted, $(CORNER)"
+	$(PYTHON) -m nampulse.plot $(call RUN,burst) --out build/burst_$(CORNER).png --label "drawn blocks extracted, $(CORNER)"
 
 # product tests, then the whole sign-off
 test: deps unit stimulus signoff

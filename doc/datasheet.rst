@@ -166,13 +166,14 @@ Results
 -------
 
 Every row of the specification, with its worst value and the corner (or mismatch sample) where it
-occurs. Rows of ``nampulse`` ran with pump_core extracted from its layout and every other block on
-its schematic, which signoff's status column calls "on the schematic". The model rows are judged
+occurs. Rows of ``nampulse`` ran with pump_core, mean_loop and bias_mirror extracted from their
+layouts and every other block on its schematic, which signoff's status column calls "on the
+schematic". The model rows are judged
 on the model, characterised from those same netlists at each corner.
 
 .. results: written by python3 -m nampulse.results, do not edit
 
-Figures from ``signoff run`` on each configuration in ``.ci/run`` on a clean clone of 34dbd22 (2026-12-21); pump_core is extracted from its layout in both configurations, every other block is on its schematic, and the model rows are judged on the model characterised from those netlists. "Where" is the corner (or mismatch sample) of the worst value.
+Figures from ``signoff run`` on each configuration in ``.ci/run`` on a clean clone of 196c5e7 (2026-12-21); pump_core, mean_loop and bias_mirror are extracted from their layouts in every configuration that lists them, every other block is on its schematic, and the model rows are judged on the model characterised from those netlists. "Where" is the corner (or mismatch sample) of the worst value.
 
 .. list-table::
    :header-rows: 1
@@ -187,77 +188,91 @@ Figures from ``signoff run`` on each configuration in ``.ci/run`` on a clean clo
    * - pump_core
      - each of the 8 slopes against ideal after a two-point endpoint fit, pump_core extracted
      - at least -0.15, at most 0.15
-     - -0.076672
+     - -0.077666
      - unit
      - tt
+     - met
+   * - mean_loop
+     - mean gate voltage against the bias pin, zero-mean code stream, mean_loop extracted
+     - at least -20, at most 20
+     - 10.402
+     - mV
+     - ss
+     - met
+   * - bias_mirror
+     - mean gate voltage against the bias pin after a 400-period settle from power-up, bias_mirror extracted
+     - at least -20, at most 20
+     - -7.7306
+     - mV
+     - ff
      - met
    * - nampulse
      - gate voltage at sample instants against the reconstruction, peak
      - at most 30
-     - 11.009
+     - 10.818
      - mV
      - tt
      - met on the schematic
    * - nampulse
      - gate voltage at sample instants against the reconstruction, peak, every corner
      - at most 60
-     - 15.533
+     - 15.385
      - mV
      - ff
      - met on the schematic
    * - nampulse
      - each of the 8 slopes against ideal after an endpoint fit
      - at least -0.15, at most 0.15
-     - -0.076672
+     - -0.067177
      - unit
      - tt
      - met on the schematic
    * - nampulse
      - slope set in the fixed-seed mismatch run
      - at least -0.15, at most 0.15
-     - -0.10968
+     - -0.085729
      - unit
-     - tt sample 5
+     - tt sample 20
      - met on the schematic
    * - nampulse
      - step after a +7/-7 reversal against the held step
      - at least -0.3, at most 0.3
-     - -0.033083
+     - -0.043768
      - unit
      - ss
      - met on the schematic
    * - nampulse
      - mean gate voltage against the bias pin, zero-mean code stream
      - at least -20, at most 20
-     - 9.0678
+     - -10.468
      - mV
-     - ss
+     - ff
      - met on the schematic
    * - nampulse
      - mean hold in the fixed-seed mismatch run
      - at least -20, at most 20
-     - 8.4268
+     - -9.9984
      - mV
-     - tt sample 4
+     - tt sample 1
      - met on the schematic
    * - nampulse
      - mean regulation loop phase margin
      - at least 55
-     - 59.861
+     - 59.144
      - deg
      - ff
      - met on the schematic
    * - nampulse
      - mean regulation loop crossover frequency
      - at least 0.5, at most 1.5
-     - 1.1378
+     - 0.86396
      - MHz
-     - ff
+     - ss
      - met on the schematic
    * - nampulse
      - mean gate voltage against the bias pin after a 400-period settle from power-up
      - at least -20, at most 20
-     - -6.7489
+     - -7.6097
      - mV
      - ff
      - met on the schematic
@@ -271,37 +286,37 @@ Figures from ``signoff run`` on each configuration in ``.ci/run`` on a clean clo
    * - nampulse
      - transmit rail power during the burst, reported
      - no limit
-     - 0.80884
+     - 0.78103
      - mW
      - tt
      - measured on the schematic (stretch)
    * - nampulse
      - RMS difference of the model from the transistor waveform over the burst
      - at most 10
-     - 4.7316
+     - 6.9608
      - mV
      - ss
-     - met on the schematic
+     - met
    * - nampulse
      - highest in-band non-carrier bin below each carrier, on the model
      - at least 26
-     - 27.723
+     - 27.329
      - dB
      - ss
-     - met on the schematic
+     - met
    * - nampulse
      - spectral floor on the model, stretch
      - at least 32
-     - 27.723
+     - 27.329
      - dB
      - ss
-     - missed on the schematic (stretch)
+     - missed (stretch)
    * - nampulse
      - slope set at 300 MS/s, stretch
      - at least -0.15, at most 0.15
-     - -0.037358
+     - -0.02316
      - unit
-     - ff
+     - tt
      - met on the schematic (stretch)
    * - nampulse
      - self-checking logic bench around the model, failures
@@ -334,79 +349,80 @@ Figures from ``signoff run`` on each configuration in ``.ci/run`` on a clean clo
    * - nampulse
      - gate against the reconstruction over periods 100 to 400 of the burst, peak, offset and unit fitted there
      - at most 30
-     - 11.627
+     - 11.232
      - mV
      - tt
      - met on the schematic
    * - nampulse
      - gate against the reconstruction over periods 100 to 400 of the burst, peak, every corner
      - at most 60
-     - 32.819
+     - 33.133
+     - mV
+     - ff
+     - met on the schematic
+   * - nampulse
+     - step after a +7/-7 reversal against the held step, every corner
+     - at least -0.3, at most 0.3
+     - -0.092525
+     - unit
+     - ff
+     - met on the schematic
+   * - nampulse
+     - mean gate against the bias pin after a 60-period RST pulse from the point a static +7 code leaves with RST low, VCTL on a rail
+     - at least -20, at most 20
+     - -9.4234
      - mV
      - ff
      - met on the schematic
    * - nampulse
      - larger of the +7 and -7 slope spreads over 0.6, 0.9 and 1.2 V of gate
      - at most 0.2
-     - 0.23156
+     - 0.25951
      - unit
      - ss
      - missed on the schematic
    * - nampulse
-     - step after a +7/-7 reversal against the held step, every corner
-     - at least -0.3, at most 0.3
-     - -0.11054
-     - unit
-     - ff
-     - met on the schematic
-   * - nampulse
      - reset loop phase margin with RST high, broken at the reset amplifier's output
      - at least 45
-     - 63.018
+     - 63.651
      - deg
      - ff
      - met on the schematic
    * - nampulse
      - VSWH regulator phase margin, broken at its sense pin, drivers idle and at 30 uA
      - at least 45
-     - 74.619
+     - 72.589
      - deg
      - tt
      - met on the schematic
    * - nampulse
      - trim current with VCTL at 0.35 V, gate at 0.55 V and at 1.25 V
      - at most 0.1
-     - 0.0084231
+     - 0.0086477
      - unit
      - ff
-     - met on the schematic
+     - met
    * - nampulse
      - trim current with VCTL at VDD - 0.35 V, gate at 0.55 V and at 1.25 V
      - at least 1.9
-     - 2.177
+     - 2.1797
      - unit
      - ss
-     - met on the schematic
-   * - nampulse
-     - mean gate against the bias pin after a 60-period RST pulse from the point a static +7 code leaves with RST low, VCTL on a rail
-     - at least -20, at most 20
-     - 8.5241
-     - mV
-     - ss
-     - met on the schematic
+     - met
 
 .. end of results
 
-The typical burst below is the gate against the encoder's reconstruction, with pump_core
-extracted. The slope set and the loop gain are shown at the three corners, and the model's
+The typical burst below is the gate against the encoder's reconstruction, with pump_core,
+mean_loop and bias_mirror extracted. The slope set and the loop gain are shown at the three corners, and the model's
 spectrum of the whole 4096-sample record at ss carries the floor that the spectral row judges
 and the ideal encoder's floor on the same codes. The loop gain is the one the loop bench
 measures, which is real and positive at the bottom of the sweep because every integrator in the
 loop has a finite gain, so the phase margin is the distance above -180 degrees at the crossover.
-Every plot is from the ``.ci/run`` of 34dbd22 named in the results table. The last plot gives the
-local +7 and -7 slopes at three gate levels, from its levels runs (solid) and from levels runs of
-the circuit of c80f7e8 before the switch pairs were saturated (dotted, block bench runs on the
-same machine, read by the present measurement), both with pump_core extracted.
+Every plot is from the ``.ci/run`` of 196c5e7 named in the results table. The last plot gives the
+local +7 and -7 slopes at three gate levels, from its levels runs (solid, the three drawn blocks
+extracted) and from levels runs of the circuit of c80f7e8 before the switch pairs were saturated
+(dotted, block bench runs on the same machine, read by the present measurement, with pump_core
+extracted).
 
 .. image:: burst_tt.png
 
@@ -553,7 +569,7 @@ Performance
 -----------
 
 The results table at the top of README.md holds every row of the specification with its worst
-value and corner, from the last sign-off run, with pump_core extracted from its layout. The block
+value and corner, from the last sign-off run, with the three drawn blocks extracted. The block
 figures below are from ``signoff sim`` runs of the benches named, on the schematic, and each bench
 drives its block through the stand-ins named beside it rather than through the real neighbouring
 blocks.
@@ -601,41 +617,41 @@ blocks.
    * - trim current at VCTL = 0.35 V (gate 0.55 and 1.25 V)
      - 0.000 unit
      - 0.000 unit
-     - 0.008 unit
+     - 0.009 unit
      - benches/trim.sp
      - DC sources on GATE and VCTL in place of the gate node and mean_loop; the real bias_mirror
    * - trim current at VCTL = VDD - 0.35 V (gate 0.55 and 1.25 V)
-     - 3.24 units
+     - 3.25 units
      - 2.18 units
-     - 4.06 units
+     - 4.11 units
      - benches/trim.sp
      - as above
    * - loop gain, phase margin and crossover
-     - 61.0 deg, 1.05 MHz
-     - 61.9 deg, 0.89 MHz
-     - 59.9 deg, 1.14 MHz
+     - 60.2 deg, 1.01 MHz
+     - 61.8 deg, 0.86 MHz
+     - 59.1 deg, 1.10 MHz
      - benches/loop.sp
      - static code 3 at the switch gates, a 20 uA bench source for the surplus unit, a second
        pump_core as the trim input's load on the returned side; the real bias_mirror, drivers,
        pump_core, mean_loop and tx_stage
    * - reset loop with RST high, phase margin and crossover
-     - 65.4 deg, 5.1 MHz
-     - 84.5 deg, 9.9 MHz
-     - 63.0 deg, 5.3 MHz
+     - 65.8 deg, 4.92 MHz
+     - 83.5 deg, 9.56 MHz
+     - 63.7 deg, 5.09 MHz
      - benches/reset_loop.sp
      - as the loop above
    * - VSWH regulator, worse of drivers idle and at 30 uA
-     - 74.6 deg, 13.3 MHz
-     - 77.3 deg, 13.0 MHz
-     - 76.2 deg, 13.2 MHz
+     - 72.6 deg, 12.96 MHz
+     - 75.6 deg, 12.73 MHz
+     - 74.6 deg, 12.95 MHz
      - benches/vswh_loop.sp
      - static code 3, a 30 uA bench sink from VSWH for the drivers' average draw; the real
        blocks of nampulse_top otherwise
 
 The timing figures are from ``signoff sim`` runs of the timing bench on the circuits of the
 results table, all on the schematic (the bench holds no pump_core), and the transmit-gate figures from the first circuit, whose transmit block is
-unchanged. The trim and loop figures are from the ``.ci/run`` of 34dbd22, with
-pump_core extracted.
+unchanged. The trim and loop figures are from the ``.ci/run`` of 196c5e7, with
+pump_core, mean_loop and bias_mirror extracted.
 
 Behavioural model
 -----------------
@@ -662,7 +678,7 @@ Vrst, and when RST falls VCTL steps by dVrel. The gate is read at the start of e
 is the switching instant of the transistors.
 
 Every parameter is characterised at the run's corner by ``nampulse/model.py`` (the model bench),
-from pump_core and mean_loop as signoff simulates them, with pump_core extracted:
+from pump_core and mean_loop as signoff simulates them, with the three drawn blocks extracted:
 
 - Q[a][b] from a transient of the whole circuit on three circuits of 65 codes, each holding every
   ordered pair of codes once with the gate inside +-7 units (266 periods with RST). Each period's
@@ -672,8 +688,8 @@ from pump_core and mean_loop as signoff simulates them, with pump_core extracted
   It and Iota from DC sweeps of VCTL and of the loop's gate, and go, Rz and Cz from the admittance
   at VCTL.
 
-Figures of the model bench at each corner, from the ``.ci/run`` of 34dbd22 named in the results
-table, with pump_core extracted:
+Figures of the model bench at each corner, from the ``.ci/run`` of 196c5e7 named in the results
+table, with pump_core, mean_loop and bias_mirror extracted:
 
 .. list-table::
    :header-rows: 1
@@ -683,57 +699,60 @@ table, with pump_core extracted:
      - ss
      - ff
    * - unit step from Q (mV)
-     - 50.0
-     - 45.1
-     - 55.5
+     - 48.8
+     - 44.1
+     - 54.0
    * - gate capacitance at VBIAS (pF)
-     - 2.00
-     - 2.22
-     - 1.80
+     - 2.06
+     - 2.27
+     - 1.86
    * - OTA gm (uS), offset (mV)
-     - 2.18, 0.2
-     - 2.09, 4.5
-     - 2.11, -4.1
+     - 2.17, -0.5
+     - 2.08, 3.7
+     - 2.12, -4.9
    * - OTA output resistance (Mohm)
-     - 40
-     - 43
-     - 31
+     - 38
+     - 41
+     - 29
    * - low-pass pole, mirror pole (MHz)
-     - 8.3, 3.9
-     - 6.5, 3.5
-     - 10.0, 4.1
+     - 8.4, 3.5
+     - 7.0, 3.2
+     - 10.2, 3.6
    * - Rz (kohm), Cz (pF)
-     - 94.7, 7.76
-     - 102.5, 8.67
-     - 86.2, 6.89
+     - 94.3, 8.12
+     - 102.2, 9.03
+     - 85.8, 7.25
    * - trim gain (uS), trim span over VCTL (uA)
-     - 65.7, 83.7
-     - 59.3, 58.3
-     - 72.3, 95.1
+     - 65.8, 84.1
+     - 59.4, 58.4
+     - 72.3, 96.4
    * - hold resistance (kohm), hold offset (mV), release step (mV)
-     - 8.2, -0.2, 1.6
-     - 9.8, 2.7, 7.0
-     - 7.4, -4.8, 1.0
+     - 8.2, 0.6, 7.3
+     - 9.8, 1.7, 16.1
+     - 7.4, -3.8, 5.0
    * - crossover from gm Gt Rz / (2 pi Cg) (MHz)
-     - 1.08
-     - 0.91
-     - 1.16
+     - 1.04
+     - 0.89
+     - 1.13
    * - RMS error against the transistor burst (mV)
-     - 3.9
-     - 4.7
-     - 4.7
+     - 5.4
+     - 7.0
+     - 6.6
    * - floor of the whole record, model and ideal encoder (dB)
-     - 28.8, 30.5
-     - 27.7, 30.5
-     - 29.5, 30.5
+     - 28.2, 30.5
+     - 27.3, 30.5
+     - 28.9, 30.5
 
-The model agrees with the transistor burst within 5 mV RMS at every corner, now that the period
-charge no longer depends on which bits toggle. The slew-assist pair of mean_loop is folded into
-Iota with the main OTA's low-pass rather than its own, slower one. The spectral floor is taken at
-ss, where it reads 27.7 dB against 29.3 dB on the former circuit. Model runs on the ss parameters
-gave 29.4 dB with each code's pair steps replaced by their mean over the code before, so the loss
-is in how a step depends on the code before it. Bringing the skew between bits from 31 to 19 ps at
-ss raised the floor only from 27.5 to 27.7 dB (design notes, "Switch drivers on VSWH").
+The model agrees with the transistor burst within 7 mV RMS at every corner (5.4, 7.0 and 6.6 mV
+at tt, ss and ff), against 3.9 to 4.7 mV in the ``.ci/run`` of 8eb6ad7, whose mean_loop and
+bias_mirror were on their schematics with estimated wire loads. In the same two runs the step of
+VCTL when RST falls grew from 1.6, 7.0 and 1.0 mV to 7.3, 16.1 and 5.0 mV, and its cause was not
+traced. The slew-assist pair of mean_loop is folded into Iota with the main OTA's low-pass rather
+than its own, slower one. The spectral floor is taken at ss, where it reads 27.3 dB, against
+27.7 dB with the loop and bias on their schematics and 29.3 dB on the circuit before the still D
+nodes. Model runs on the ss parameters of the earlier circuit gave 29.4 dB with each code's pair
+steps replaced by their mean over the code before, so the loss is in how a step depends on the
+code before it.
 
 Benches
 -------
@@ -742,8 +761,9 @@ Every bench is a plain ngspice deck under ``benches/`` that includes ``benches/f
 top level with its bench sources and loads), ``benches/fixture_sequencer.sp`` (the same with the
 sequencer's cells driving CODE and RST) or, for the loop, reset_loop, vswh_loop and trim benches,
 the blocks themselves.
-The model, logic, reset and flow benches are commands. ``benches/core/slopes.sp`` is the slopes bench for the drawn core alone, with the other
-blocks' schematics included. The CPU time of each bench is in the next section.
+The model, logic, reset and flow benches are commands. ``benches/core/slopes.sp``, ``benches/loop/mean.sp`` and ``benches/bias/startup.sp`` are the
+benches of the drawn blocks' own configurations, each with the other blocks' schematics included;
+the last drives RST and the codes from PWL sources in place of the sequencer's cells. The CPU time of each bench is in the next section.
 
 .. list-table::
    :header-rows: 1
@@ -807,14 +827,17 @@ blocks' schematics included. The CPU time of each bench is in the next section.
 CPU time
 --------
 
-Every bench is a single ngspice run on one thread, and its CPU time grows with the periods
-simulated and the devices in the netlist. The mismatch samples at tt (20 of the slopes bench and 10
-of the mean bench) make up almost half of the sign-off, and the start-up bench, whose sequencer
-adds 466 transistors (40 cells) to the IP, and the model bench are the longest single runs. The
-table gives each run's time from its deck or command to its last log in the ``.ci/run`` on a clean
-clone of 34dbd22, with both configurations running side by side on 8 cores, and the sum over the
-runs that CI makes. That ``.ci/run`` took 44.5 minutes and 272 CPU minutes (``times`` at its end),
-and a second one on d6e6ef0, with the same circuits and benches, 48.2 minutes and 298 CPU minutes.
+Every bench is a single ngspice run on one thread, except the model bench, which runs its
+transistor burst beside its characterisation, and its CPU time grows with the periods simulated and
+the devices in the netlist. The mismatch samples at tt (20 of the slopes bench and 10 of the mean
+bench) make up about a third of the sign-off, and the start-up bench, whose sequencer adds 466
+transistors (40 cells) to the IP and costs almost three quarters of each of its runs, and the burst
+and model benches are the longest single runs. The table gives each run's time from its deck or
+command to its last log in the ``.ci/run`` on a clean clone of 196c5e7, with the four
+configurations running as the Makefile orders them on 8 cores, and the sum over the runs that CI
+makes. That ``.ci/run`` took 44.8 minutes and 316.6 CPU minutes (``times`` at its end). Its rows
+ran for 37.0 minutes, and its planted faults for 7.2 minutes with the drawn blocks' configurations
+beside them.
 
 .. list-table::
    :header-rows: 1
@@ -825,63 +848,69 @@ and a second one on d6e6ef0, with the same circuits and benches, 48.2 minutes an
      - Sum (min)
    * - burst
      - 3
-     - 9.7 to 9.8
-     - 29.2
+     - 10.3 to 10.7
+     - 31.6
    * - slopes
      - 23
-     - 2.0 to 3.5
-     - 58.7
+     - 2.4 to 2.9
+     - 60.9
    * - slopes300
      - 3
-     - 2.1 to 2.2
-     - 6.4
+     - 2.8 to 3.9
+     - 10.5
    * - edges
      - 3
-     - 4.1 to 4.4
-     - 12.6
+     - 3.8 to 5.1
+     - 13.8
    * - levels
      - 3
-     - 2.8 to 3.1
-     - 8.9
+     - 2.6 to 2.9
+     - 8.2
    * - mean
      - 13
-     - 4.5 to 5.2
-     - 62.5
+     - 4.8 to 6.1
+     - 67.4
    * - startup
      - 3
-     - 11.7 to 12.0
-     - 35.7
+     - 14.8 to 15.5
+     - 45.6
    * - recovery
      - 3
-     - 3.0 to 3.5
-     - 9.8
+     - 3.1 to 3.3
+     - 9.6
    * - model
      - 3, and 1 at ss for the sink_weight fault
-     - 10.1 to 12.1
-     - 44.4
+     - 9.9 to 10.4
+     - 30.3 and the fault
    * - loop, reset_loop, vswh_loop, trim
      - 12, and 3 of loop for the loop_polarity fault
-     - under 0.15
-     - 1.4
+     - under 0.11
+     - 0.9
    * - logic, reset
      - 2, and 1 of logic for the idle_pattern fault
      - under 0.1
-     - 0.1
+     - 0.0
    * - flow
      - 1, on two cores
-     - 1.9
-     - 1.9
+     - 2.7
+     - 2.7
    * - slopes of ``signoff/pump_core.toml``
      - 3
-     - 3.6 to 3.7
-     - 11.0
+     - 2.9 to 3.0
+     - 8.8
+   * - mean of ``signoff/mean_loop.toml``
+     - 3
+     - 3.3 to 3.5
+     - 10.2
+   * - startup of ``signoff/bias_mirror.toml`` (PWL sources)
+     - 3
+     - 3.1 to 3.6
+     - 10.0
 
-The runs of this machine are not steady, so times compare only within one run. Side by side on
-an idle machine after that CI run, a slopes run at tt took 2.1 minutes on the circuit of c80f7e8
-and 2.3 minutes on this one, against 0.9 to 1.6 minutes a run in the ``.ci/run`` of a7fad40
-(18.3 minutes and 110.7 CPU minutes in all), so this machine ran about half as fast that day and
-the circuit costs about 9% more a run. On two cores the sign-off would take about 2.3 hours, over
-the 120 minutes that a CI run may take.
+The runs of this machine are not steady, so times compare only within one run. Eight ngspice runs
+side by side each took 1.5 to 1.9 times as long as one run alone, and the ``.ci/run`` of bd10b38,
+whose circuits and benches are those of 196c5e7, took 55.5 minutes. On two cores the sign-off
+would take over two hours, over the 120 minutes that a CI run may take.
 
 The slope, edge and burst benches keep a 50 ps step, because the gate is read at the kink between
 two periods, while the mean, recovery and startup benches and the model's own burst run at 200 ps

@@ -423,6 +423,16 @@ Device count of the drawn blocks
    dummy is a device of its own. Every run of ``signoff/nampulse.toml`` carries those 56 devices
    more, about 12% more MOS devices than with the two blocks on their schematics.
 
+Figures that moved with the loop and bias drawn
+   Against the ``.ci/run`` of 8eb6ad7, where mean_loop and bias_mirror were on their schematics
+   with estimated wire loads, the ``.ci/run`` of 196c5e7 moved three figures by more than a tenth
+   of their margin. The model's RMS error rose from 3.9, 4.7 and 4.7 mV to 5.4, 7.0 and 6.6 mV at
+   tt, ss and ff, and the model bench's step of VCTL when RST falls from 1.6, 7.0 and 1.0 mV to
+   7.3, 16.1 and 5.0 mV. The level spread, set by the +7 slope, rose from 0.186 and 0.232 unit to
+   0.204 and 0.260 at tt and ss, so it now misses at tt as well. The unit step fell 2.5% at tt
+   (50.0 to 48.8 mV a period). None of the three causes was traced. Every row on these figures is still met
+   except level_spread, which stays on the pending list.
+
 Clock, latches and drivers
 --------------------------
 
@@ -572,6 +582,12 @@ Sign-off time after the still D nodes
    (67 CPU minutes) and the slopes bench's 23 (54) are the other large parts, and both lengths
    are set by the settling after RST (sections Mean settle at ff and Slope set still moving in
    the first rounds).
+
+   With mean_loop and bias_mirror drawn, the ``.ci/run`` of 196c5e7 took 44.8 minutes and 316.6
+   CPU minutes, with its rows over 37.0 minutes and its faults over 7.2 minutes, the three drawn
+   blocks' configurations beside them. The 56 devices of the two drawn blocks made a 100 ns
+   slopes deck take 19.3 s against 17.2 s side by side, and the ``.ci/run`` of bd10b38, with the
+   same circuits and benches, took 55.5 minutes an hour earlier.
 
 Sequencer and its flow
 ----------------------

@@ -275,8 +275,12 @@ specification would fail, and "minor" when only margin is lost.
      - New rows use the burst run that CI already makes, the levels bench (3 runs), the edges bench
        at two more corners and short AC benches, about 18 CPU minutes in all. The ``.ci/run`` of
        34dbd22 took 44.5 minutes and 272 CPU minutes on 8 cores (that of d6e6ef0 48.2 and 298), on a machine that ran the former
-       circuit's slopes bench at half the speed of its own record. Not mended: the 30 minutes
-       that CI aims at were missed on this machine.
+       circuit's slopes bench at half the speed of its own record. The model bench now runs its
+       transistor burst beside its characterisation and the drawn blocks' configurations start
+       when the IP's reaches its faults, and the ``.ci/run`` of 8eb6ad7 took 37.1 minutes and
+       253.6 CPU minutes. With mean_loop and bias_mirror drawn, the ``.ci/run`` of 196c5e7 took
+       44.8 minutes and 316.6 CPU minutes. Not mended: the 30 minutes that CI aims at were missed
+       on this machine in all four runs (design notes, "Sign-off time after the still D nodes").
      - The times that ``.ci/run`` prints.
    * - D5
      - No bench shows a short pulse after idle, an apodized pulse or a pulse and its inverse.

@@ -12,7 +12,7 @@ from nampulse.measure import read_table
 from nampulse.spectrum import floor_db
 
 CORNERS = ("tt", "ss", "ff")
-EXTRACTED = "pump_core, mean_loop and bias_mirror extracted"
+EXTRACTED = "drawn blocks extracted"
 BAND_LAST_BIN = 512
 
 

@@ -74,7 +74,7 @@ def main(argv=None):
     parser.add_argument("--readme", action="append", help="a README.md or .rst document (repeatable)")
     parser.add_argument("--run", default=f"`signoff run` on each configuration, {date.today().isoformat()}")
     args = parser.parse_args(argv)
-    pairs = args.table or [f"{name}=build/signoff/{name}/spec/table.md" for name in ("pump_core", "nampulse")]
+    pairs = args.table or [f"{name}=build/signoff/{name}/spec/table.md" for name in ("pump_core", "mean_loop", "bias_mirror", "nampulse")]
     tables = {}
     for pair in pairs:
         config, sep, path = pair.partition("=")

@@ -31,73 +31,75 @@ VBIAS -----------------------------^
 ## Results
 
 <!-- results: written by python3 -m nampulse.results, do not edit -->
-Figures from `signoff run` on each configuration in `.ci/run` on a clean clone of 34dbd22 (2026-12-21); pump_core is extracted from its layout in both configurations, every other block is on its schematic, and the model rows are judged on the model characterised from those netlists. "Where" is the corner (or mismatch sample) of the worst value.
+Figures from `signoff run` on each configuration in `.ci/run` on a clean clone of 196c5e7 (2026-12-21); pump_core, mean_loop and bias_mirror are extracted from their layouts in every configuration that lists them, every other block is on its schematic, and the model rows are judged on the model characterised from those netlists. "Where" is the corner (or mismatch sample) of the worst value.
 
 | Configuration | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|---|
-| pump_core | each of the 8 slopes against ideal after a two-point endpoint fit, pump_core extracted | at least -0.15, at most 0.15 | -0.076672 | unit | tt | met |
-| nampulse | gate voltage at sample instants against the reconstruction, peak | at most 30 | 11.009 | mV | tt | met on the schematic |
-| nampulse | gate voltage at sample instants against the reconstruction, peak, every corner | at most 60 | 15.533 | mV | ff | met on the schematic |
-| nampulse | each of the 8 slopes against ideal after an endpoint fit | at least -0.15, at most 0.15 | -0.076672 | unit | tt | met on the schematic |
-| nampulse | slope set in the fixed-seed mismatch run | at least -0.15, at most 0.15 | -0.10968 | unit | tt sample 5 | met on the schematic |
-| nampulse | step after a +7/-7 reversal against the held step | at least -0.3, at most 0.3 | -0.033083 | unit | ss | met on the schematic |
-| nampulse | mean gate voltage against the bias pin, zero-mean code stream | at least -20, at most 20 | 9.0678 | mV | ss | met on the schematic |
-| nampulse | mean hold in the fixed-seed mismatch run | at least -20, at most 20 | 8.4268 | mV | tt sample 4 | met on the schematic |
-| nampulse | mean regulation loop phase margin | at least 55 | 59.861 | deg | ff | met on the schematic |
-| nampulse | mean regulation loop crossover frequency | at least 0.5, at most 1.5 | 1.1378 | MHz | ff | met on the schematic |
-| nampulse | mean gate voltage against the bias pin after a 400-period settle from power-up | at least -20, at most 20 | -6.7489 | mV | ff | met on the schematic |
+| pump_core | each of the 8 slopes against ideal after a two-point endpoint fit, pump_core extracted | at least -0.15, at most 0.15 | -0.077666 | unit | tt | met |
+| mean_loop | mean gate voltage against the bias pin, zero-mean code stream, mean_loop extracted | at least -20, at most 20 | 10.402 | mV | ss | met |
+| bias_mirror | mean gate voltage against the bias pin after a 400-period settle from power-up, bias_mirror extracted | at least -20, at most 20 | -7.7306 | mV | ff | met |
+| nampulse | gate voltage at sample instants against the reconstruction, peak | at most 30 | 10.818 | mV | tt | met on the schematic |
+| nampulse | gate voltage at sample instants against the reconstruction, peak, every corner | at most 60 | 15.385 | mV | ff | met on the schematic |
+| nampulse | each of the 8 slopes against ideal after an endpoint fit | at least -0.15, at most 0.15 | -0.067177 | unit | tt | met on the schematic |
+| nampulse | slope set in the fixed-seed mismatch run | at least -0.15, at most 0.15 | -0.085729 | unit | tt sample 20 | met on the schematic |
+| nampulse | step after a +7/-7 reversal against the held step | at least -0.3, at most 0.3 | -0.043768 | unit | ss | met on the schematic |
+| nampulse | mean gate voltage against the bias pin, zero-mean code stream | at least -20, at most 20 | -10.468 | mV | ff | met on the schematic |
+| nampulse | mean hold in the fixed-seed mismatch run | at least -20, at most 20 | -9.9984 | mV | tt sample 1 | met on the schematic |
+| nampulse | mean regulation loop phase margin | at least 55 | 59.144 | deg | ff | met on the schematic |
+| nampulse | mean regulation loop crossover frequency | at least 0.5, at most 1.5 | 0.86396 | MHz | ss | met on the schematic |
+| nampulse | mean gate voltage against the bias pin after a 400-period settle from power-up | at least -20, at most 20 | -7.6097 | mV | ff | met on the schematic |
 | nampulse | pump supply power at 200 MS/s during the burst | at most 3 | 1.0994 | mW | tt | met on the schematic |
-| nampulse | transmit rail power during the burst, reported | no limit | 0.80884 | mW | tt | measured on the schematic (stretch) |
-| nampulse | RMS difference of the model from the transistor waveform over the burst | at most 10 | 4.7316 | mV | ss | met on the schematic |
-| nampulse | highest in-band non-carrier bin below each carrier, on the model | at least 26 | 27.723 | dB | ss | met on the schematic |
-| nampulse | spectral floor on the model, stretch | at least 32 | 27.723 | dB | ss | missed on the schematic (stretch) |
-| nampulse | slope set at 300 MS/s, stretch | at least -0.15, at most 0.15 | -0.037358 | unit | ff | met on the schematic (stretch) |
+| nampulse | transmit rail power during the burst, reported | no limit | 0.78103 | mW | tt | measured on the schematic (stretch) |
+| nampulse | RMS difference of the model from the transistor waveform over the burst | at most 10 | 6.9608 | mV | ss | met |
+| nampulse | highest in-band non-carrier bin below each carrier, on the model | at least 26 | 27.329 | dB | ss | met |
+| nampulse | spectral floor on the model, stretch | at least 32 | 27.329 | dB | ss | missed (stretch) |
+| nampulse | slope set at 300 MS/s, stretch | at least -0.15, at most 0.15 | -0.02316 | unit | tt | met on the schematic (stretch) |
 | nampulse | self-checking logic bench around the model, failures | at most 0 | 0 |  | tt | met |
 | nampulse | unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | met |
 | nampulse | worst setup and hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1256 | ns | tt | met |
 | nampulse | routing and DRC violations after the stock flow | at most 0 | 0 |  | tt | met |
-| nampulse | gate against the reconstruction over periods 100 to 400 of the burst, peak, offset and unit fitted there | at most 30 | 11.627 | mV | tt | met on the schematic |
-| nampulse | gate against the reconstruction over periods 100 to 400 of the burst, peak, every corner | at most 60 | 32.819 | mV | ff | met on the schematic |
-| nampulse | larger of the +7 and -7 slope spreads over 0.6, 0.9 and 1.2 V of gate | at most 0.2 | 0.23156 | unit | ss | missed on the schematic |
-| nampulse | step after a +7/-7 reversal against the held step, every corner | at least -0.3, at most 0.3 | -0.11054 | unit | ff | met on the schematic |
-| nampulse | reset loop phase margin with RST high, broken at the reset amplifier's output | at least 45 | 63.018 | deg | ff | met on the schematic |
-| nampulse | VSWH regulator phase margin, broken at its sense pin, drivers idle and at 30 uA | at least 45 | 74.619 | deg | tt | met on the schematic |
-| nampulse | trim current with VCTL at 0.35 V, gate at 0.55 V and at 1.25 V | at most 0.1 | 0.0084231 | unit | ff | met on the schematic |
-| nampulse | trim current with VCTL at VDD - 0.35 V, gate at 0.55 V and at 1.25 V | at least 1.9 | 2.177 | unit | ss | met on the schematic |
-| nampulse | mean gate against the bias pin after a 60-period RST pulse from the point a static +7 code leaves with RST low, VCTL on a rail | at least -20, at most 20 | 8.5241 | mV | ss | met on the schematic |
+| nampulse | gate against the reconstruction over periods 100 to 400 of the burst, peak, offset and unit fitted there | at most 30 | 11.232 | mV | tt | met on the schematic |
+| nampulse | gate against the reconstruction over periods 100 to 400 of the burst, peak, every corner | at most 60 | 33.133 | mV | ff | met on the schematic |
+| nampulse | step after a +7/-7 reversal against the held step, every corner | at least -0.3, at most 0.3 | -0.092525 | unit | ff | met on the schematic |
+| nampulse | mean gate against the bias pin after a 60-period RST pulse from the point a static +7 code leaves with RST low, VCTL on a rail | at least -20, at most 20 | -9.4234 | mV | ff | met on the schematic |
+| nampulse | larger of the +7 and -7 slope spreads over 0.6, 0.9 and 1.2 V of gate | at most 0.2 | 0.25951 | unit | ss | missed on the schematic |
+| nampulse | reset loop phase margin with RST high, broken at the reset amplifier's output | at least 45 | 63.651 | deg | ff | met on the schematic |
+| nampulse | VSWH regulator phase margin, broken at its sense pin, drivers idle and at 30 uA | at least 45 | 72.589 | deg | tt | met on the schematic |
+| nampulse | trim current with VCTL at 0.35 V, gate at 0.55 V and at 1.25 V | at most 0.1 | 0.0086477 | unit | ff | met |
+| nampulse | trim current with VCTL at VDD - 0.35 V, gate at 0.55 V and at 1.25 V | at least 1.9 | 2.1797 | unit | ss | met |
 <!-- end of results -->
 
-Every row of `signoff/nampulse.toml` ran with pump_core extracted from its layout (Magic, C only)
-and the other blocks on their schematics: signoff's status column reads "on the schematic" for this
-configuration, while the netlist it simulated for pump_core (`netlists/pump_core.spice` in its run
-folder) is the one Magic extracted from the layout. The model rows are judged on the real-number
-model, which the model bench characterises from those same netlists at each corner.
-`signoff/pump_core.toml` ended SIGNOFF PASS (DRC clean in KLayout and Magic, LVS matched, the
-layout fault caught), and `signoff/nampulse.toml` SIGNOFF OPEN with one open item on
+Every row of `signoff/nampulse.toml` ran with pump_core, mean_loop and bias_mirror extracted from
+their layouts (Magic, C only) and the other blocks on their schematics: signoff's status column
+reads "on the schematic" for this configuration, while the netlists it simulated for the three
+drawn blocks (`netlists/*.spice` in its run folder) are the ones Magic extracted. The model rows
+are judged on the real-number model, which the model bench characterises from those same netlists
+at each corner. `signoff/pump_core.toml`, `signoff/mean_loop.toml` and `signoff/bias_mirror.toml`
+each ended SIGNOFF PASS (DRC clean in KLayout and Magic, LVS matched, the layout fault caught, the
+block's row met with it extracted), and `signoff/nampulse.toml` SIGNOFF OPEN with one open item on
 `signoff/pending`: level_spread, a row of the project's own, at ss, where the +7 slope (every sink
-steered off) spreads 0.232 unit over the gate range against 0.2. The -7 slope, which the D nodes
-set, spreads 0.07 unit there. Three attempts are recorded in `doc/design_notes.rst` (section
-Still D nodes). Every row of the specification is met. The three planted faults of
-`signoff/nampulse.toml` were caught (the spectral floor fell to 7.7 dB at ss with one cell missing
-from the 8 i0 sink, the logic bench counted 185 failures with the broken idle pair, and the
-swapped OTA read 49.2 to 51.6 degrees).
+steered off) spreads 0.260 unit over the gate range against 0.2, and at tt, where it spreads 0.204 unit. Three attempts are recorded in
+`doc/design_notes.rst` (section Still D nodes). Every row of the specification is met. The three
+planted faults of `signoff/nampulse.toml` were caught (the spectral floor fell to 7.3 dB at ss with one cell missing from the 8 i0 sink, the logic
+bench counted 185 failures with the broken idle pair, and the OTA pair with its drains exchanged
+read 45.4 to 48.2 degrees).
 
-That `.ci/run` took 44.5 minutes and 272 CPU minutes on 8 cores, over the 30 minutes that CI aims
-at. A second `.ci/run` on a clean clone of d6e6ef0, whose circuits and benches are those of
-34dbd22, gave the same table in 48.2 minutes and 298 CPU minutes. The machine ran about half as fast as on the day of the former record (17.1 minutes for
-6cea0d4): run side by side on this machine after the CI run, a slopes run at tt took 2.1 minutes
-on the former circuit and 2.3 on this one, against 0.9 to 1.6 minutes in the former record. The
-rows added with this circuit (levels at three corners, edges at two more, three short AC benches)
-cost about 18 CPU minutes of the 272. On a machine with 2 cores this sign-off would take about
-2.3 hours, over CI's 120 minutes, so the CPU time per bench is in `doc/datasheet.rst`.
+That `.ci/run` took 44.8 minutes and 316.6 CPU minutes on 8 cores, over the 30 minutes that CI aims
+at. The rows ran for 37.0 minutes, eight runs at a time to the end, and the faults for 7.2 minutes,
+with the three drawn blocks' own sign-offs beside them. The `.ci/run` of 8eb6ad7, with only
+pump_core drawn, took 37.1 minutes and 253.6 CPU minutes. The drawn mean_loop and bias_mirror add
+56 devices to every run of the IP, which made a 100 ns slopes deck take 19.3 s against 17.2 s side
+by side, and the machine's speed moves between runs: the `.ci/run` of bd10b38, whose circuits and
+benches are those of 196c5e7, took 55.5 minutes. On a machine with 2 cores this sign-off would
+take over two hours, over CI's 120 minutes, so the CPU time per bench is in `doc/datasheet.rst`.
 
 The reset_recovery row starts from the operating point that a static +7 code leaves with RST low,
 which no trim setting absorbs, so VCTL starts on a rail at every corner. The crossings of the
-specification's ranges are in `doc/crossings.rst`. The plot below is the typical burst (gate
+specification's ranges are in `doc/crossings.rst`, run before mean_loop and bias_mirror were drawn. The plot below is the typical burst (gate
 against the encoder's reconstruction), written by `python3 -m nampulse.plot` from the `burst` run
 at tt of that CI run, and `doc/datasheet.rst` holds the other plots of the same run.
 
-![Typical burst, pump_core extracted](doc/burst_tt.png)
+![Typical burst, pump_core, mean_loop and bias_mirror extracted](doc/burst_tt.png)
 
 ![pump_core layout](doc/pump_core_layout.png)
 
