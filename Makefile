@@ -30,7 +30,8 @@ unit:
 # one of them (the model bench at ss) leaves the other cores idle for minutes, so the drawn blocks
 # start once that phase has begun, or once the IP has finished. Each log is printed when all have
 # finished, and any one failing fails the target.
-BLOCK_CONFIGS := signoff/pump_core.toml signoff/mean_loop.toml signoff/bias_mirror.toml
+DRAWN := pump_core mean_loop bias_mirror
+BLOCK_CONFIGS := $(DRAWN:%=signoff/%.toml)
 IP := $(basename $(notdir $(CONFIG)))
 
 signoff: layout sequencer
@@ -78,8 +79,6 @@ $(SEQUENCER): rtl/nampulse_sequencer.sv rtl/synth_spice.tcl
 
 # the drawn blocks in Magic from the kit's generators, and their pictures for the docs
 # A script that stops part way leaves no GDS, so an older one is never signed off in its place.
-DRAWN := pump_core mean_loop bias_mirror
-
 layout:
 	for block in $(DRAWN); do rm -f build/layout/$$block.gds; \
 		magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$$block.tcl || exit 1; \

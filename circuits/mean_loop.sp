@@ -20,8 +20,8 @@ xmtail TAIL ITAIL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.145 as=0.145 pd
 * pair starves its tail there at ss and cold, the OTA stops driving VCTL, and the loop locks low.
 xm1 MIR FILT TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16    $ matched pair, weak inversion, gm 1.6 uS at 0.05 uA
 xm2 VCTL VBIAS TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  $ matched pair, weak inversion, gm 1.6 uS at 0.05 uA
-xm3 MIR MIR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16     $ mirror, long for a low gm and offset, pole near 4.5 MHz
-xm4 VCTL MIR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16    $ mirror, long for a low gm and offset, pole near 4.5 MHz
+xm3 MIR MIR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16     $ mirror, long for a low gm and offset, pole near 3.5 MHz as drawn
+xm4 VCTL MIR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16    $ mirror, long for a low gm and offset, pole near 3.5 MHz as drawn
 
 * slew assist: a degenerated pair whose branch currents pass only their excess over
 * 1.15 uA, so it is silent within 80 to 100 mV of balance and adds about 0.4 uA at 0.3 V.

@@ -401,8 +401,8 @@ Planted fault of the OTA mirror
    its drain on MIR, which leaves the diode three fingers and the output one.
 
 Cz's node
-   Magic gives the node between Rz and Cz 357 fF to VSS besides the MIM itself, 4.6% of Cz, mostly
-   the metal4 strap over the MIM's metal3 plate. It moves the zero slightly. A diagnostic run
+   Magic gives the node between Rz and Cz 357 fF to VSS besides the MIM itself, 4.6% of Cz. Which
+   of the node's shapes carries it was not traced. It moves the zero slightly. A diagnostic run
    without it read 54.39 deg against 54.96 at ff in the first drawing, so it was left as drawn.
 
 Long resistors of the loop
