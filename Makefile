@@ -3,7 +3,8 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/nampulse.toml
 CORNER ?= tt
-SEQUENCER := build/sequencer/nampulse_sequencer.sp
+SEQUENCER := build/sequencer/nampulse_sequencer.vvp
+CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 RUN = build/signoff/nampulse.sim.$(1)/spec/$(1)/$(CORNER)
 
 .PHONY: deps stimulus burst test unit signoff block blockbench layout layout-plot crossings model logic flow encoder-sweep sequencer clean
@@ -70,12 +71,14 @@ flow:
 encoder-sweep:
 	$(PYTHON) -m nampulse.sweep | tee build/encoder_sweep.txt
 
-# the sequencer on sky130_fd_sc_hd as a SPICE subcircuit, for the start-up bench
+# the sequencer's mapped cells for d_cosim in the start-up bench, on the kit's functional cell models
 sequencer: $(SEQUENCER)
 
-$(SEQUENCER): rtl/nampulse_sequencer.sv rtl/synth_spice.tcl
+$(SEQUENCER): rtl/nampulse_sequencer.sv rtl/synth_cells.tcl benches/sequencer_cosim.v
 	mkdir -p build/sequencer
-	PDK_ROOT=$(PDK_ROOT) yosys -q -l build/sequencer/yosys.log -c rtl/synth_spice.tcl
+	PDK_ROOT=$(PDK_ROOT) yosys -q -l build/sequencer/yosys.log -c rtl/synth_cells.tcl
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s sequencer_cosim -o $@ $(CELL_MODELS)/primitives.v \
+		$(CELL_MODELS)/sky130_fd_sc_hd.v build/sequencer/nampulse_sequencer_cells.v benches/sequencer_cosim.v
 
 # the drawn blocks in Magic from the kit's generators, and their pictures for the docs
 # A script that stops part way leaves no GDS, so an older one is never signed off in its place.

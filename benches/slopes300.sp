@@ -12,7 +12,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(gate) v(vbias) i(vdd) i(vtx) v(vdd) v(vtx)
-tran 50p 0.55u 0 50p
+tran 50p 0.337u 0 50p
 wrdata slopes300.txt v(gate) v(vbias) i(vdd) i(vtx) v(vdd) v(vtx)
 .endc
 .end

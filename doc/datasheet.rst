@@ -139,12 +139,15 @@ the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty of sky130_fd_s
 derate on cells and nets. In the flow run of the ``.ci/run`` of ec170e7 the routed block holds 13
 flip-flops, 35 other cells (with the clock tree and the repair buffers) and 16 taps, 661 um2 in a
 50 by 50 um die, with 0.241 ns of setup slack and 0.126 ns of hold slack at their worst corners. The netlist that the
-start-up bench simulates comes from ``rtl/synth_spice.tcl``, which maps the same RTL with the same
-cells kept out (13 flip-flops and 27 other cells, 470 um2) and writes it as a SPICE subcircuit.
-In that bench the sequencer's reset is released 20 periods after the supply ramp, the idle pairs
-begin on the 23rd falling edge, and RST falls 0.67, 1.10 and 0.55 ns after the 86th at tt, ss and
-ff, well before the rising edge that follows (``signoff sim`` runs of the startup bench on
-2026-12-21, read from the CODE and RST pins).
+start-up bench simulates comes from ``rtl/synth_cells.tcl``, which maps the same RTL with the same
+cells kept out (13 flip-flops and 27 other cells, 470 um2) and writes it as gate-level Verilog.
+The bench runs it in Icarus inside ngspice (d_cosim) on the kit's functional cell models, with a
+fixed 0.5 ns from the clock to its outputs, and each output drives its pin through a kit buffer
+on VDD. In that bench the sequencer's reset is released 20 periods after the supply ramp, the idle
+pairs begin on the 23rd falling edge, and RST falls 1.05 and 0.98 ns after the 86th at tt and ff,
+with the codes changing 0.73 and 0.71 ns after each falling edge, well before the rising edge that
+follows (``signoff sim`` runs of the startup bench on 2026-12-22, read from the CODE and RST pins).
+The timing of the cells themselves is the flow's.
 
 The outputs must be stable 1.0 ns before the rising edge and 0.5 ns after it, and their budget
 counts from the mean clock arrival at the sequencer's registers, so the pump's CLK must come from
@@ -759,11 +762,11 @@ Benches
 
 Every bench is a plain ngspice deck under ``benches/`` that includes ``benches/fixture.sp`` (the
 top level with its bench sources and loads), ``benches/fixture_sequencer.sp`` (the same with the
-sequencer's cells driving CODE and RST) or, for the loop, reset_loop, vswh_loop and trim benches,
+sequencer's mapped cells in Icarus driving CODE and RST) or, for the loop, reset_loop, vswh_loop and trim benches,
 the blocks themselves.
 The model, logic, reset and flow benches are commands. ``benches/core/slopes.sp``, ``benches/loop/mean.sp`` and ``benches/bias/startup.sp`` are the
 benches of the drawn blocks' own configurations, each with the other blocks' schematics included;
-the last drives RST and the codes from PWL sources in place of the sequencer's cells. The CPU time of each bench is in the next section.
+the last drives RST and the codes from PWL sources in place of the sequencer. The CPU time of each bench is in the next section.
 
 .. list-table::
    :header-rows: 1
@@ -777,19 +780,19 @@ the last drives RST and the codes from PWL sources in place of the sequencer's c
        and early_unit_mv over periods 100 to 400, sag_mv over periods 100 to 200, vswh_v and
        vswh_ripple_mv
    * - slopes
-     - 164
+     - 100
      - slope_error_unit for each code
    * - slopes300
-     - 164 at 3.33 ns
+     - 100 at 3.33 ns
      - slope_error_unit for each code
    * - edges
-     - 285
+     - 185
      - reversal_error_unit for both reversals
    * - mean
-     - 500
-     - offset_mv
+     - 400
+     - offset_mv over periods 300 to 400
    * - startup
-     - 400 after a 100 ns ramp, CODE and RST from the synthesised sequencer
+     - 400 after a 100 ns ramp, CODE and RST from the synthesised sequencer in Icarus
      - offset_mv
    * - recovery
      - 400

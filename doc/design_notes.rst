@@ -503,6 +503,7 @@ Mean settle at ff
    same, and in the CI run of 9f9d092 the shorter window read within 1.2 mV of the longer one at
    tt, ss and ff and in all 10 mismatch samples, larger in magnitude in the worst cases (ff -9.78
    against -9.42 mV, sample 7 9.54 against 8.48 mV), for a sixth less CPU.
+   The window is now 100 periods (see "Mean window of 100 periods").
 
 Mean-offset benches at 200 ps
    With the core extracted we tried a 200 ps step limit on the three mean-offset benches, against
@@ -522,6 +523,7 @@ Slope set still moving in the first rounds
    was 0.006 unit kinder than the settled slope set. The bench now runs two unmeasured rounds after
    a 64-period settle (60 of them RST) and measures the third, 164 periods in all against 212, and
    reads -0.0995 unit at tt, -0.069 at ss and -0.101 at ff with the core extracted.
+   The drift has since gone (see "One round on the slopes bench").
 
 Shorter RST on the slopes bench
    A 40-period RST in place of 60 on the slopes bench moved no slope error at tt, ss and ff by
@@ -589,6 +591,69 @@ Sign-off time after the still D nodes
    slopes deck take 19.3 s against 17.2 s side by side, and the ``.ci/run`` of bd10b38, with the
    same circuits and benches, took 55.5 minutes an hour earlier.
 
+   The five entries that follow take the CPU down further. Each was tried on the decks of the
+   ``.ci/run`` of 196c5e7 (all three drawn blocks extracted) with ``signoff sim`` or ngspice alone
+   on the working tree (2026-12-22), a few runs side by side, so the times compare only within one
+   batch.
+
+Simulator tolerance
+   The default tolerances of ngspice are not the most accurate choice for these benches. We ran
+   decks with the default, with reltol 2e-3 and 1.5e-3, with chgtol 1e-13, and with a reference
+   of reltol 1e-4 and chgtol 1e-15, which took three to four times as long as the default. On the
+   first 100 periods of the mean bench at tt, read at the sample instants, the default lay up to
+   3.9 mV from the reference and reltol 2e-3 up to 2.3 mV, for 26% less CPU. On the slopes bench
+   the default lay up to 0.012 unit from the reference at tt and 0.002 at ff, and reltol 2e-3 up to
+   0.004 and 0.001, for 16% and 7% less CPU. On the one-round slopes bench at ss both lay within
+   0.009 unit of the reference, on opposite sides. On the edges bench at ss the default lay 0.014
+   unit and reltol 2e-3 0.026 unit from the reference, a tenth of that row's margin. chgtol 1e-13
+   saved a third of the time but moved the gate by up to 5.4 mV from the reference. Every
+   configuration now sets reltol 2e-3 in its ``[spice]`` options. With it the model bench at ss
+   read 7.09 mV RMS and 27.56 dB (6.96 mV and 27.33 dB in the ``.ci/run`` of 196c5e7), and the burst
+   bench at ff read 15.2 mV of peak error and 32.8 mV over the early window (15.4 and 33.1 mV).
+
+One round on the slopes bench
+   Read round by round, the three rounds of the slopes runs in the ``.ci/run`` of 196c5e7 no longer
+   drift. The worst error reads -0.059, -0.053 and -0.067 unit at tt, -0.078, -0.074 and -0.086 in
+   mismatch sample 20, and -0.056, -0.046 and -0.057 at ff. The third round reads about 0.01 unit
+   worse than the other two in every run read, and it is the only one followed by idle codes. The
+   stream now holds one round after the 64-period settle, still followed by idle codes, 100
+   periods in place of 164. At the default tolerance it read -0.063, -0.049 and -0.059 unit at tt,
+   ss and ff, against -0.067, -0.054 and -0.057 for the three rounds. The slopes300 bench and the
+   drawn core's slopes bench use the same stream.
+
+Edges bench settle
+   The reversal errors compare steps inside one window, so the settle ahead of it needs only to
+   let the loop come near its operating point. Over the first quarter of the window in the
+   ``.ci/run`` of 196c5e7 the error after a +7 to -7 reversal reads up to 0.02 unit larger in
+   magnitude than over the whole window (-0.113 against -0.093 unit at ff). The settle is now 100
+   periods in place of 200, 185 periods in all, and with reltol 2e-3 the bench read -0.107 unit at
+   ff, against the limit of 0.3.
+
+Mean window of 100 periods
+   The mean stream now ends at period 400 and the offset is read over periods 300 to 400. In the
+   runs of the ``.ci/run`` of 196c5e7 that window reads -0.6, 8.2 and -10.2 mV at tt, ss and ff
+   (-2.4, 5.9 and -10.6 mV over 300 to 500), and -8.5 to 11.3 mV over the 10 mismatch samples (-10.1
+   to 8.5 mV). The codes of 300 to 400 alone would move an ideal gate's mean by +1.0 mV, and the
+   loop's answer to them by a few millivolts more, so the worst figure grows by up to 2.8 mV and
+   stays 8.7 mV inside the limit.
+
+Sequencer in the start-up bench
+   The start-up bench needs the logic that acts while the supply ramps and RST is held, but the
+   sequencer's 466 transistors cost almost three quarters of each of its runs. Its mapped netlist
+   (the same 40 cells) now runs in Icarus inside ngspice through d_cosim, on the kit's functional
+   cell models. CLK and the sequencer's reset reach it through bridges that switch at half the
+   supply, a fixed 0.5 ns stands for the registers' clock to output, and each output leaves through
+   a kit buffer (sky130_fd_sc_hd__buf_1) on VDD, so the pins still see a real output stage that
+   follows the supply ramp. Alone at tt the bench took 387 s against 720 s with the cells. The
+   event-driven devices double the time points of a period (126 against 61), because every event
+   and every ramp of an output bridge starts a new breakpoint, and a clock that Icarus made for
+   itself saved none of them. A first try kept the input bridge's default 1 ns delay, and CODE and
+   RST then changed 1.7 and 2.0 ns after the falling clock edge, over the 1.5 ns the latches allow.
+   With the bridge switching at once they change 0.73 and 1.05 ns after it at tt (0.71 and 0.98 ns
+   at ff), the idle pairs begin on the 23rd falling edge and RST falls on the 86th, as with the
+   cells. The figure reads -0.60 mV at tt and -7.68 mV at ff, against -0.61 and -7.61 mV with the
+   cells.
+
 Sequencer and its flow
 ----------------------
 
@@ -605,7 +670,7 @@ Set flip-flops at the slow corner
    runs made while ``flow/`` was set up (2026-12-21), the stock mapping put the registers that
    reset to one on a set flip-flop behind a clock inverter, about 1.3 ns from clock to Q at the
    slow corner, and setup missed by 1.09 ns, which repair_timing did not mend. Those cells are
-   kept out in ``flow/config.mk`` and in ``rtl/synth_spice.tcl``, so such a register is a reset
+   kept out in ``flow/config.mk`` and in ``rtl/synth_cells.tcl``, so such a register is a reset
    flip-flop with inverters on D and Q, and the flow closes with 0.126 ns of slack.
 
 Model

@@ -440,8 +440,9 @@ def main(argv=None):
 
         copy_settings(folder)
 
-        # The transistor burst needs nothing from the characterisation, so it runs beside it,
-        # each in its own single-threaded ngspice. The bench then takes as long as the burst alone.
+        # The transistor burst needs nothing from the characterisation or the model's record, so it
+        # runs beside them, each in its own single-threaded ngspice. The bench then takes as long as
+        # the burst alone.
         stimulus = burst_stimulus(args.case)
         with ThreadPoolExecutor(max_workers=1) as pool:
             burst_run = pool.submit(transient, folder, stimulus, args.burst_step, ("v(gate)",))
@@ -458,6 +459,14 @@ def main(argv=None):
             step, _ = pair_steps(pairs, waveform, p)
             parameters = folder / "model_parameters.txt"
             write_parameters(parameters, p, step, vdd=vdd)
+
+            # the whole record on the model, and the ideal encoder's floor on the same record
+            case = Burst.load(args.case)
+            codes, resets, start = record_codes(case, RESET_PERIODS + 4)
+            record_gate, _ = run_model(folder, "record", codes, resets, parameters)
+            measured = record_gate[start:start + case.record]
+            floor = floor_db(measured, case.bins, BAND_LAST_BIN)
+            ideal = floor_db(reconstruct(codes[start:])[:case.record], case.bins, BAND_LAST_BIN)
             burst = burst_run.result()
 
         # the model on the burst's codes
@@ -466,14 +475,6 @@ def main(argv=None):
                                   parameters)
         first, last = stimulus.window
         rms = agreement(samples, model_gate[first:last + 1])
-
-        # the whole record on the model, and the ideal encoder's floor on the same record
-        case = Burst.load(args.case)
-        codes, resets, start = record_codes(case, RESET_PERIODS + 4)
-        record_gate, _ = run_model(folder, "record", codes, resets, parameters)
-        measured = record_gate[start:start + case.record]
-        floor = floor_db(measured, case.bins, BAND_LAST_BIN)
-        ideal = floor_db(reconstruct(codes[start:])[:case.record], case.bins, BAND_LAST_BIN)
     except (SimulationFailed, Refused, RuntimeError, ValueError, OSError) as error:
         print(f"model: no figure: {error}", file=sys.stderr)
         return 1

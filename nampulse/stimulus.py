@@ -59,27 +59,23 @@ def burst_stimulus(case, periods=700, window=(400, 700)):
     return Stimulus("burst", 5e-9, codes, RESET_PERIODS, window, notes={"case": str(case)})
 
 
-def slopes_stimulus(name="slopes", period=5e-9, settle=64, warm=2, rounds=1):
-    """Each code between its negations, every code in every round, so a slow drift of the trim
-    spreads over all codes instead of bending the slope set.
-
-    The first two rounds are not measured, because the slope set is still moving in them.
-    """
+def slopes_stimulus(name="slopes", period=5e-9, settle=64):
+    """Each code between its negations, every code in one round after the settle, so a slow drift
+    of the trim spreads over all codes instead of bending the slope set."""
     codes = idle(settle)
-    for _ in range(warm + rounds):
-        for code in range(8):
-            codes += [code, 7 - code] * 2
+    for code in range(8):
+        codes += [code, 7 - code] * 2
     codes += idle(4)
-    return Stimulus(name, period, codes, RESET_PERIODS, (settle + warm * 32, len(codes) - 4))
+    return Stimulus(name, period, codes, RESET_PERIODS, (settle, len(codes) - 4))
 
 
-def edges_stimulus(settle=200, runs=20):
+def edges_stimulus(settle=100, runs=20):
     plus, minus = code_of(7), code_of(-7)
     codes = idle(settle) + [minus] + [plus, plus, minus, minus] * runs + idle(4)
     return Stimulus("edges", 5e-9, codes, RESET_PERIODS, (settle + 1, len(codes) - 4))
 
 
-def mean_stimulus(periods=500, window=(300, 500), seed=11, largest=5):
+def mean_stimulus(periods=400, window=(300, 400), seed=11, largest=5):
     """Random codes up to +-largest units, each followed by its negation.
 
     A +-7 pair alone spans the whole 0.55 to 1.25 V range, so the stream stops at +-5. The

@@ -24,13 +24,14 @@ def test_slope_stream_holds_every_code_between_its_negations():
         assert len(after) == 3
 
 
-def test_slope_window_follows_two_unmeasured_rounds():
+def test_slope_window_is_one_round_between_the_settle_and_idle():
     stimulus = slopes_stimulus()
     codes = stimulus.codes
     first, last = stimulus.window
     assert last - first == 32
-    assert codes[first - 64:first - 32] == codes[first - 32:first] == codes[first:last]
-    assert first - 64 >= RESET_PERIODS
+    assert first == 64 and first - 4 >= RESET_PERIODS
+    assert codes[:first] == codes[last:] * 16
+    assert sorted(codes[first:last]) == sorted(list(range(8)) * 4)
 
 
 def test_edge_stream_runs_two_by_two_around_the_bias():

@@ -121,7 +121,7 @@ and then the whole sign-off.
 `make blockbench BENCH=timing_block CORNER=ss` one of the block benches. `make model CORNER=ss` runs the
 model bench (characterisation, transistor burst and the model's spectrum), `make logic` the
 sequencer's two Icarus benches, `make flow` the sequencer through the sky130hd flow, `make
-sequencer` writes the sequencer's gate-level SPICE for the start-up bench, and `make
+sequencer` writes the sequencer's gate-level Verilog and compiles it for the start-up bench's d_cosim, and `make
 encoder-sweep` takes the ideal encoder's floor over seeded tone sets for each dither setting. `make layout` draws pump_core,
 mean_loop and bias_mirror into `build/layout/` (the other targets call it), and `make crossings` runs each block's shortest
 bench at the crossings of the specification's ranges, outside CI (see `doc/crossings.rst`).
@@ -129,7 +129,7 @@ bench at the crossings of the specification's ranges, outside CI (see `doc/cross
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`),
-and the machine's ngspice, Magic, Icarus Verilog, Yosys and OpenROAD-flow-scripts (in
+and the machine's ngspice (with its Icarus link for d_cosim), Magic, Icarus Verilog, Yosys and OpenROAD-flow-scripts (in
 `$FLOW_HOME`, default `/opt/orfs/flow`) with the sky130A kit in `$PDK_ROOT`.
 `make test` draws the three drawn blocks (pump_core, mean_loop and bias_mirror) and ends with
 `signoff run` on each configuration in `signoff/`. `signoff/nampulse.toml` runs every bench at the
@@ -154,7 +154,7 @@ the parts that are not built yet.
 | crossings/ | the configuration of the crossing runs, outside the sign-off |
 | nampulse/ | encoder, stimulus writer, measurements, the model bench and plots (Python, numpy and scipy) |
 | model/ | the real-number SystemVerilog model and the bench that runs it on a code file |
-| rtl/ | the sequencer (SystemVerilog) and the script that writes its gate-level SPICE |
+| rtl/ | the sequencer (SystemVerilog) and the script that maps it to the kit's cells as gate-level Verilog |
 | flow/ | the sequencer's sky130hd flow script, its constraints and its figure script |
 | tests/ | product tests; tests/cases/ holds the burst case, tests/faults/ the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
