@@ -7,14 +7,14 @@ vtx VTX 0 {vtx}
 
 .options klu
 
-* 200 ps steps moved this mean-offset figure by under 1 mV against 100 ps, for about 15% less CPU
+* 500 ps steps moved this mean-offset figure by under 0.01 mV against 200 ps, for about 10% less CPU
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(gate) v(vbias) i(vdd) i(vtx) v(vdd) v(vtx)
-tran 200p 2.005u 0 200p
+tran 500p 2.005u 0 500p
 wrdata mean.txt v(gate) v(vbias) i(vdd) i(vtx) v(vdd) v(vtx)
 .endc
 .end

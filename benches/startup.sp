@@ -7,14 +7,14 @@ vtx VTX 0 PWL(0 0 100n {vtx})
 
 .options klu
 
-* 200 ps steps moved this mean-offset figure by under 0.1 mV against 100 ps, for about 15% less CPU
+* The step limit is that of the mean bench, whose figure averages the gate in the same way.
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(gate) v(vbias) i(vdd) i(vtx) v(vdd) v(vtx) v(xdut.vswh) v(clk) v(reset) v(rst) v(code0) v(code1) v(code2)
-tran 200p 2.11u 0 200p
+tran 500p 2.11u 0 500p
 wrdata startup.txt v(gate) v(vbias) i(vdd) i(vtx) v(vdd) v(vtx) v(xdut.vswh)
 wrdata sequencer.txt v(clk) v(reset) v(rst) v(code0) v(code1) v(code2)
 .endc

@@ -176,7 +176,7 @@ on the model, characterised from those same netlists at each corner.
 
 .. results: written by python3 -m nampulse.results, do not edit
 
-Figures from ``signoff run`` on each configuration in ``.ci/run`` on a clean clone of 196c5e7 (2026-12-21); pump_core, mean_loop and bias_mirror are extracted from their layouts in every configuration that lists them, every other block is on its schematic, and the model rows are judged on the model characterised from those netlists. "Where" is the corner (or mismatch sample) of the worst value.
+Figures from ``signoff run`` on each configuration in ``.ci/run`` on a clean clone of f286ab1 (2026-12-22); pump_core, mean_loop and bias_mirror are extracted from their layouts in every configuration that lists them, every other block is on its schematic, and the model rows are judged on the model characterised from those netlists. "Where" is the corner (or mismatch sample) of the worst value.
 
 .. list-table::
    :header-rows: 1
@@ -191,72 +191,72 @@ Figures from ``signoff run`` on each configuration in ``.ci/run`` on a clean clo
    * - pump_core
      - each of the 8 slopes against ideal after a two-point endpoint fit, pump_core extracted
      - at least -0.15, at most 0.15
-     - -0.077666
+     - -0.061775
      - unit
-     - tt
+     - ff
      - met
    * - mean_loop
      - mean gate voltage against the bias pin, zero-mean code stream, mean_loop extracted
      - at least -20, at most 20
-     - 10.402
+     - 11.937
      - mV
      - ss
      - met
    * - bias_mirror
      - mean gate voltage against the bias pin after a 400-period settle from power-up, bias_mirror extracted
      - at least -20, at most 20
-     - -7.7306
+     - -7.737
      - mV
      - ff
      - met
    * - nampulse
      - gate voltage at sample instants against the reconstruction, peak
      - at most 30
-     - 10.818
+     - 12.082
      - mV
      - tt
      - met on the schematic
    * - nampulse
      - gate voltage at sample instants against the reconstruction, peak, every corner
      - at most 60
-     - 15.385
+     - 15.217
      - mV
      - ff
      - met on the schematic
    * - nampulse
      - each of the 8 slopes against ideal after an endpoint fit
      - at least -0.15, at most 0.15
-     - -0.067177
+     - -0.05815
      - unit
-     - tt
+     - ff
      - met on the schematic
    * - nampulse
      - slope set in the fixed-seed mismatch run
      - at least -0.15, at most 0.15
-     - -0.085729
+     - -0.080418
      - unit
-     - tt sample 20
+     - tt sample 2
      - met on the schematic
    * - nampulse
      - step after a +7/-7 reversal against the held step
      - at least -0.3, at most 0.3
-     - -0.043768
+     - -0.012976
      - unit
      - ss
      - met on the schematic
    * - nampulse
      - mean gate voltage against the bias pin, zero-mean code stream
      - at least -20, at most 20
-     - -10.468
+     - -10.603
      - mV
      - ff
      - met on the schematic
    * - nampulse
      - mean hold in the fixed-seed mismatch run
      - at least -20, at most 20
-     - -9.9984
+     - 11.551
      - mV
-     - tt sample 1
+     - tt sample 7
      - met on the schematic
    * - nampulse
      - mean regulation loop phase margin
@@ -275,49 +275,49 @@ Figures from ``signoff run`` on each configuration in ``.ci/run`` on a clean clo
    * - nampulse
      - mean gate voltage against the bias pin after a 400-period settle from power-up
      - at least -20, at most 20
-     - -7.6097
+     - -7.6831
      - mV
      - ff
      - met on the schematic
    * - nampulse
      - pump supply power at 200 MS/s during the burst
      - at most 3
-     - 1.0994
+     - 1.1006
      - mW
      - tt
      - met on the schematic
    * - nampulse
      - transmit rail power during the burst, reported
      - no limit
-     - 0.78103
+     - 0.77873
      - mW
      - tt
      - measured on the schematic (stretch)
    * - nampulse
      - RMS difference of the model from the transistor waveform over the burst
      - at most 10
-     - 6.9608
+     - 7.0863
      - mV
      - ss
      - met
    * - nampulse
      - highest in-band non-carrier bin below each carrier, on the model
      - at least 26
-     - 27.329
+     - 27.556
      - dB
      - ss
      - met
    * - nampulse
      - spectral floor on the model, stretch
      - at least 32
-     - 27.329
+     - 27.556
      - dB
      - ss
      - missed (stretch)
    * - nampulse
      - slope set at 300 MS/s, stretch
      - at least -0.15, at most 0.15
-     - -0.02316
+     - 0.017548
      - unit
      - tt
      - met on the schematic (stretch)
@@ -352,35 +352,35 @@ Figures from ``signoff run`` on each configuration in ``.ci/run`` on a clean clo
    * - nampulse
      - gate against the reconstruction over periods 100 to 400 of the burst, peak, offset and unit fitted there
      - at most 30
-     - 11.232
+     - 12.715
      - mV
      - tt
      - met on the schematic
    * - nampulse
      - gate against the reconstruction over periods 100 to 400 of the burst, peak, every corner
      - at most 60
-     - 33.133
+     - 32.776
      - mV
      - ff
      - met on the schematic
    * - nampulse
      - step after a +7/-7 reversal against the held step, every corner
      - at least -0.3, at most 0.3
-     - -0.092525
+     - -0.10674
      - unit
      - ff
      - met on the schematic
    * - nampulse
      - mean gate against the bias pin after a 60-period RST pulse from the point a static +7 code leaves with RST low, VCTL on a rail
      - at least -20, at most 20
-     - -9.4234
+     - -9.4255
      - mV
      - ff
      - met on the schematic
    * - nampulse
      - larger of the +7 and -7 slope spreads over 0.6, 0.9 and 1.2 V of gate
      - at most 0.2
-     - 0.25951
+     - 0.25249
      - unit
      - ss
      - missed on the schematic
@@ -730,20 +730,20 @@ table, with pump_core, mean_loop and bias_mirror extracted:
      - 59.4, 58.4
      - 72.3, 96.4
    * - hold resistance (kohm), hold offset (mV), release step (mV)
-     - 8.2, 0.6, 7.3
+     - 8.2, 0.6, 7.4
      - 9.8, 1.7, 16.1
-     - 7.4, -3.8, 5.0
+     - 7.4, -3.8, 5.1
    * - crossover from gm Gt Rz / (2 pi Cg) (MHz)
      - 1.04
      - 0.89
      - 1.13
    * - RMS error against the transistor burst (mV)
-     - 5.4
-     - 7.0
+     - 6.2
+     - 7.1
      - 6.6
    * - floor of the whole record, model and ideal encoder (dB)
-     - 28.2, 30.5
-     - 27.3, 30.5
+     - 27.9, 30.5
+     - 27.6, 30.5
      - 28.9, 30.5
 
 The model agrees with the transistor burst within 7 mV RMS at every corner (5.4, 7.0 and 6.6 mV
@@ -916,5 +916,6 @@ whose circuits and benches are those of 196c5e7, took 55.5 minutes. On two cores
 would take over two hours, over the 120 minutes that a CI run may take.
 
 The slope, edge and burst benches keep a 50 ps step, because the gate is read at the kink between
-two periods, while the mean, recovery and startup benches and the model's own burst run at 200 ps
-(design notes, sections Benches and Model).
+two periods, while the mean, recovery and startup benches run at 500 ps and the model's own burst
+at 200 ps, and every configuration sets ngspice's reltol to 2e-3 (design notes, sections Benches
+and Model).

@@ -510,6 +510,10 @@ Mean-offset benches at 200 ps
    100 ps, at tt, ss and ff. The mean figure moved by 0.61, 0.15 and 0.55 mV, the recovery figure
    by 0.008, 0.017 and 0.039 mV and the startup figure by 0.06, 0.01 and 0.03 mV, all under a
    tenth of each row's margin, for 15 to 17% less CPU a run. The three benches now run at 200 ps.
+   With reltol 2e-3, 500 ps moved the mean figure by under 0.004 mV at tt and ff against 200 ps,
+   for 10% less CPU (runs of the mean bench of the ``.ci/run`` of f286ab1, side by side), so the
+   three benches and the drawn blocks' mean and start-up benches now run at 500 ps. The model's
+   own burst stays at 200 ps, because it is read at the sample instants.
 
 Slope set still moving in the first rounds
    The slopes bench used to average four rounds after an 80-period settle. A run of eight rounds
@@ -591,7 +595,8 @@ Sign-off time after the still D nodes
    slopes deck take 19.3 s against 17.2 s side by side, and the ``.ci/run`` of bd10b38, with the
    same circuits and benches, took 55.5 minutes an hour earlier.
 
-   The five entries that follow take the CPU down further. Each was tried on the decks of the
+   The five entries that follow, and the 500 ps step of the mean-offset benches, take the CPU down
+   further. Each was tried on the decks of the
    ``.ci/run`` of 196c5e7 (all three drawn blocks extracted) with ``signoff sim`` or ngspice alone
    on the working tree (2026-12-22), a few runs side by side, so the times compare only within one
    batch.

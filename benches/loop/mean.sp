@@ -18,7 +18,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(gate) v(vbias) i(vdd) i(vtx) v(vdd) v(vtx)
-tran 200p 2.005u 0 200p
+tran 500p 2.005u 0 500p
 wrdata mean.txt v(gate) v(vbias) i(vdd) i(vtx) v(vdd) v(vtx)
 .endc
 .end

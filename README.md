@@ -31,38 +31,38 @@ VBIAS -----------------------------^
 ## Results
 
 <!-- results: written by python3 -m nampulse.results, do not edit -->
-Figures from `signoff run` on each configuration in `.ci/run` on a clean clone of 196c5e7 (2026-12-21); pump_core, mean_loop and bias_mirror are extracted from their layouts in every configuration that lists them, every other block is on its schematic, and the model rows are judged on the model characterised from those netlists. "Where" is the corner (or mismatch sample) of the worst value.
+Figures from `signoff run` on each configuration in `.ci/run` on a clean clone of f286ab1 (2026-12-22); pump_core, mean_loop and bias_mirror are extracted from their layouts in every configuration that lists them, every other block is on its schematic, and the model rows are judged on the model characterised from those netlists. "Where" is the corner (or mismatch sample) of the worst value.
 
 | Configuration | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|---|
-| pump_core | each of the 8 slopes against ideal after a two-point endpoint fit, pump_core extracted | at least -0.15, at most 0.15 | -0.077666 | unit | tt | met |
-| mean_loop | mean gate voltage against the bias pin, zero-mean code stream, mean_loop extracted | at least -20, at most 20 | 10.402 | mV | ss | met |
-| bias_mirror | mean gate voltage against the bias pin after a 400-period settle from power-up, bias_mirror extracted | at least -20, at most 20 | -7.7306 | mV | ff | met |
-| nampulse | gate voltage at sample instants against the reconstruction, peak | at most 30 | 10.818 | mV | tt | met on the schematic |
-| nampulse | gate voltage at sample instants against the reconstruction, peak, every corner | at most 60 | 15.385 | mV | ff | met on the schematic |
-| nampulse | each of the 8 slopes against ideal after an endpoint fit | at least -0.15, at most 0.15 | -0.067177 | unit | tt | met on the schematic |
-| nampulse | slope set in the fixed-seed mismatch run | at least -0.15, at most 0.15 | -0.085729 | unit | tt sample 20 | met on the schematic |
-| nampulse | step after a +7/-7 reversal against the held step | at least -0.3, at most 0.3 | -0.043768 | unit | ss | met on the schematic |
-| nampulse | mean gate voltage against the bias pin, zero-mean code stream | at least -20, at most 20 | -10.468 | mV | ff | met on the schematic |
-| nampulse | mean hold in the fixed-seed mismatch run | at least -20, at most 20 | -9.9984 | mV | tt sample 1 | met on the schematic |
+| pump_core | each of the 8 slopes against ideal after a two-point endpoint fit, pump_core extracted | at least -0.15, at most 0.15 | -0.061775 | unit | ff | met |
+| mean_loop | mean gate voltage against the bias pin, zero-mean code stream, mean_loop extracted | at least -20, at most 20 | 11.937 | mV | ss | met |
+| bias_mirror | mean gate voltage against the bias pin after a 400-period settle from power-up, bias_mirror extracted | at least -20, at most 20 | -7.737 | mV | ff | met |
+| nampulse | gate voltage at sample instants against the reconstruction, peak | at most 30 | 12.082 | mV | tt | met on the schematic |
+| nampulse | gate voltage at sample instants against the reconstruction, peak, every corner | at most 60 | 15.217 | mV | ff | met on the schematic |
+| nampulse | each of the 8 slopes against ideal after an endpoint fit | at least -0.15, at most 0.15 | -0.05815 | unit | ff | met on the schematic |
+| nampulse | slope set in the fixed-seed mismatch run | at least -0.15, at most 0.15 | -0.080418 | unit | tt sample 2 | met on the schematic |
+| nampulse | step after a +7/-7 reversal against the held step | at least -0.3, at most 0.3 | -0.012976 | unit | ss | met on the schematic |
+| nampulse | mean gate voltage against the bias pin, zero-mean code stream | at least -20, at most 20 | -10.603 | mV | ff | met on the schematic |
+| nampulse | mean hold in the fixed-seed mismatch run | at least -20, at most 20 | 11.551 | mV | tt sample 7 | met on the schematic |
 | nampulse | mean regulation loop phase margin | at least 55 | 59.144 | deg | ff | met on the schematic |
 | nampulse | mean regulation loop crossover frequency | at least 0.5, at most 1.5 | 0.86396 | MHz | ss | met on the schematic |
-| nampulse | mean gate voltage against the bias pin after a 400-period settle from power-up | at least -20, at most 20 | -7.6097 | mV | ff | met on the schematic |
-| nampulse | pump supply power at 200 MS/s during the burst | at most 3 | 1.0994 | mW | tt | met on the schematic |
-| nampulse | transmit rail power during the burst, reported | no limit | 0.78103 | mW | tt | measured on the schematic (stretch) |
-| nampulse | RMS difference of the model from the transistor waveform over the burst | at most 10 | 6.9608 | mV | ss | met |
-| nampulse | highest in-band non-carrier bin below each carrier, on the model | at least 26 | 27.329 | dB | ss | met |
-| nampulse | spectral floor on the model, stretch | at least 32 | 27.329 | dB | ss | missed (stretch) |
-| nampulse | slope set at 300 MS/s, stretch | at least -0.15, at most 0.15 | -0.02316 | unit | tt | met on the schematic (stretch) |
+| nampulse | mean gate voltage against the bias pin after a 400-period settle from power-up | at least -20, at most 20 | -7.6831 | mV | ff | met on the schematic |
+| nampulse | pump supply power at 200 MS/s during the burst | at most 3 | 1.1006 | mW | tt | met on the schematic |
+| nampulse | transmit rail power during the burst, reported | no limit | 0.77873 | mW | tt | measured on the schematic (stretch) |
+| nampulse | RMS difference of the model from the transistor waveform over the burst | at most 10 | 7.0863 | mV | ss | met |
+| nampulse | highest in-band non-carrier bin below each carrier, on the model | at least 26 | 27.556 | dB | ss | met |
+| nampulse | spectral floor on the model, stretch | at least 32 | 27.556 | dB | ss | missed (stretch) |
+| nampulse | slope set at 300 MS/s, stretch | at least -0.15, at most 0.15 | 0.017548 | unit | tt | met on the schematic (stretch) |
 | nampulse | self-checking logic bench around the model, failures | at most 0 | 0 |  | tt | met |
 | nampulse | unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | met |
 | nampulse | worst setup and hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1256 | ns | tt | met |
 | nampulse | routing and DRC violations after the stock flow | at most 0 | 0 |  | tt | met |
-| nampulse | gate against the reconstruction over periods 100 to 400 of the burst, peak, offset and unit fitted there | at most 30 | 11.232 | mV | tt | met on the schematic |
-| nampulse | gate against the reconstruction over periods 100 to 400 of the burst, peak, every corner | at most 60 | 33.133 | mV | ff | met on the schematic |
-| nampulse | step after a +7/-7 reversal against the held step, every corner | at least -0.3, at most 0.3 | -0.092525 | unit | ff | met on the schematic |
-| nampulse | mean gate against the bias pin after a 60-period RST pulse from the point a static +7 code leaves with RST low, VCTL on a rail | at least -20, at most 20 | -9.4234 | mV | ff | met on the schematic |
-| nampulse | larger of the +7 and -7 slope spreads over 0.6, 0.9 and 1.2 V of gate | at most 0.2 | 0.25951 | unit | ss | missed on the schematic |
+| nampulse | gate against the reconstruction over periods 100 to 400 of the burst, peak, offset and unit fitted there | at most 30 | 12.715 | mV | tt | met on the schematic |
+| nampulse | gate against the reconstruction over periods 100 to 400 of the burst, peak, every corner | at most 60 | 32.776 | mV | ff | met on the schematic |
+| nampulse | step after a +7/-7 reversal against the held step, every corner | at least -0.3, at most 0.3 | -0.10674 | unit | ff | met on the schematic |
+| nampulse | mean gate against the bias pin after a 60-period RST pulse from the point a static +7 code leaves with RST low, VCTL on a rail | at least -20, at most 20 | -9.4255 | mV | ff | met on the schematic |
+| nampulse | larger of the +7 and -7 slope spreads over 0.6, 0.9 and 1.2 V of gate | at most 0.2 | 0.25249 | unit | ss | missed on the schematic |
 | nampulse | reset loop phase margin with RST high, broken at the reset amplifier's output | at least 45 | 63.651 | deg | ff | met on the schematic |
 | nampulse | VSWH regulator phase margin, broken at its sense pin, drivers idle and at 30 uA | at least 45 | 72.589 | deg | tt | met on the schematic |
 | nampulse | trim current with VCTL at 0.35 V, gate at 0.55 V and at 1.25 V | at most 0.1 | 0.0086477 | unit | ff | met |
