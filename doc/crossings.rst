@@ -5,8 +5,8 @@ The sign-off corners put slow devices with slow passives at the low supply and c
 devices with fast passives at the high supply and hot. The specification's ranges also allow the
 crossings below, so each block's shortest bench was run once at each of them, outside CI, with
 ``make crossings`` (configuration ``crossings/crossings.toml``). Every figure in the table is from
-its last run, made on 2026-12-21 with the circuits of commit 34dbd22 (saturated switch pairs on
-VSWH), with pump_core extracted from its layout and every other block on its schematic.
+its last run, made on 2026-12-22 with the circuits and benches of commit f286ab1, with pump_core,
+mean_loop and bias_mirror extracted from their layouts and every other block on its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -62,51 +62,51 @@ edge_fidelity_corners row holds them at every sign-off corner.
    * - trim, trim_high_unit (least)
      - at least 1.9
      - 2.44
-     - 3.00
-     - 2.78
-     - 3.59
+     - 3.02
+     - 2.79
+     - 3.60
    * - loop, phase_margin_deg
      - at least 55
      - 60.4
-     - 60.6
-     - 58.8
-     - 62.0
+     - 60.2
+     - 59.0
+     - 61.1
    * - loop, crossover_mhz
      - 0.5 to 1.5
-     - 0.96
-     - 1.09
-     - 1.04
-     - 0.98
+     - 0.93
+     - 1.06
+     - 1.01
+     - 0.95
    * - reset_loop, phase_margin_deg
      - at least 45
-     - 83.0
-     - 67.1
-     - 85.1
-     - 59.5
+     - 82.0
+     - 67.6
+     - 84.6
+     - 59.9
    * - vswh_loop, phase_margin_deg
      - at least 45
-     - 76.9
-     - 77.0
-     - 76.3
-     - 76.8
+     - 75.1
+     - 75.3
+     - 74.5
+     - 75.0
    * - slopes, slope_error_unit (worst)
      - +-0.15
-     - -0.057
-     - -0.071
-     - -0.051
-     - -0.067
+     - -0.045
+     - -0.052
+     - -0.044
+     - -0.064
    * - edges, reversal_error_unit (worst)
      - +-0.3
-     - 0.038
+     - -0.074
      - -0.081
-     - 0.074
-     - -0.104
+     - 0.080
+     - -0.094
    * - startup, offset_mv
      - +-20
-     - 6.0
-     - 0.2
-     - 5.5
-     - -10.7
+     - 0.3
+     - -0.4
+     - 4.0
+     - -11.8
    * - timing_block, latency_cross_ns
      - 0.85 (CLK to switch, at ss)
      - 0.61
@@ -116,7 +116,7 @@ edge_fidelity_corners row holds them at every sign-off corner.
    * - timing_block, skew_cross_ps
      - 20 (between bits)
      - 17.4
-     - 14.4
+     - 14.3
      - 16.2
      - 10.3
    * - timing_block, vswh_v
@@ -166,3 +166,13 @@ reset loop's and the VSWH regulator's stability benches added. VSWH follows the 
 because the D target is i0 across a res_high_po: 1.12 V at slow_rc_low and 1.19 V at fast_rc_high,
 against 1.22 and 1.09 V at the sign-off ss and ff corners. Every figure is within its row. The
 startup figure at fast_rc_high moved from -6.0 to -10.7 mV.
+
+Drawn loop and bias
+-------------------
+
+The last run followed the drawing of mean_loop and bias_mirror and the cheaper benches of f286ab1:
+ngspice at reltol 2e-3, one slope round after the settle, a 100-period settle on the edges bench
+and the sequencer's mapped cells in Icarus (design notes, section Benches). Every figure is within
+its row. The startup figure reads -11.8 mV at fast_rc_high (-10.7 mV in the run before) and 0.3 mV
+at slow_cold (6.0 mV). The worst slope errors are 0.003 to 0.019 unit smaller, as at the sign-off
+corners, and the worst reversal error at slow_cold reads -0.074 unit (0.038 unit before).

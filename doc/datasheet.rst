@@ -176,7 +176,7 @@ on the model, characterised from those same netlists at each corner.
 
 .. results: written by python3 -m nampulse.results, do not edit
 
-Figures from ``signoff run`` on each configuration in ``.ci/run`` on a clean clone of f286ab1 (2026-12-22); pump_core, mean_loop and bias_mirror are extracted from their layouts in every configuration that lists them, every other block is on its schematic, and the model rows are judged on the model characterised from those netlists. "Where" is the corner (or mismatch sample) of the worst value.
+Figures from ``signoff run`` on each configuration in ``.ci/run`` on a clean clone of ad93bc0 (2026-12-22); pump_core, mean_loop and bias_mirror are extracted from their layouts in every configuration that lists them, every other block is on its schematic, and the model rows are judged on the model characterised from those netlists. "Where" is the corner (or mismatch sample) of the worst value.
 
 .. list-table::
    :header-rows: 1
@@ -198,14 +198,14 @@ Figures from ``signoff run`` on each configuration in ``.ci/run`` on a clean clo
    * - mean_loop
      - mean gate voltage against the bias pin, zero-mean code stream, mean_loop extracted
      - at least -20, at most 20
-     - 11.937
+     - 13.979
      - mV
      - ss
      - met
    * - bias_mirror
      - mean gate voltage against the bias pin after a 400-period settle from power-up, bias_mirror extracted
      - at least -20, at most 20
-     - -7.737
+     - -7.7394
      - mV
      - ff
      - met
@@ -247,14 +247,14 @@ Figures from ``signoff run`` on each configuration in ``.ci/run`` on a clean clo
    * - nampulse
      - mean gate voltage against the bias pin, zero-mean code stream
      - at least -20, at most 20
-     - -10.603
+     - -10.607
      - mV
      - ff
      - met on the schematic
    * - nampulse
      - mean hold in the fixed-seed mismatch run
      - at least -20, at most 20
-     - 11.551
+     - 11.494
      - mV
      - tt sample 7
      - met on the schematic
@@ -275,7 +275,7 @@ Figures from ``signoff run`` on each configuration in ``.ci/run`` on a clean clo
    * - nampulse
      - mean gate voltage against the bias pin after a 400-period settle from power-up
      - at least -20, at most 20
-     - -7.6831
+     - -7.7061
      - mV
      - ff
      - met on the schematic
@@ -373,7 +373,7 @@ Figures from ``signoff run`` on each configuration in ``.ci/run`` on a clean clo
    * - nampulse
      - mean gate against the bias pin after a 60-period RST pulse from the point a static +7 code leaves with RST low, VCTL on a rail
      - at least -20, at most 20
-     - -9.4255
+     - -9.4301
      - mV
      - ff
      - met on the schematic
@@ -421,7 +421,7 @@ spectrum of the whole 4096-sample record at ss carries the floor that the spectr
 and the ideal encoder's floor on the same codes. The loop gain is the one the loop bench
 measures, which is real and positive at the bottom of the sweep because every integrator in the
 loop has a finite gain, so the phase margin is the distance above -180 degrees at the crossover.
-Every plot is from the ``.ci/run`` of 196c5e7 named in the results table. The last plot gives the
+Every plot is from the ``.ci/run`` of ad93bc0 named in the results table. The last plot gives the
 local +7 and -7 slopes at three gate levels, from its levels runs (solid, the three drawn blocks
 extracted) and from levels runs of the circuit of c80f7e8 before the switch pairs were saturated
 (dotted, block bench runs on the same machine, read by the present measurement, with pump_core
@@ -653,7 +653,7 @@ blocks.
 
 The timing figures are from ``signoff sim`` runs of the timing bench on the circuits of the
 results table, all on the schematic (the bench holds no pump_core), and the transmit-gate figures from the first circuit, whose transmit block is
-unchanged. The trim and loop figures are from the ``.ci/run`` of 196c5e7, with
+unchanged. The trim and loop figures are from the ``.ci/run`` of ad93bc0, with
 pump_core, mean_loop and bias_mirror extracted.
 
 Behavioural model
@@ -691,7 +691,7 @@ from pump_core and mean_loop as signoff simulates them, with the three drawn blo
   It and Iota from DC sweeps of VCTL and of the loop's gate, and go, Rz and Cz from the admittance
   at VCTL.
 
-Figures of the model bench at each corner, from the ``.ci/run`` of 196c5e7 named in the results
+Figures of the model bench at each corner, from the ``.ci/run`` of ad93bc0 named in the results
 table, with pump_core, mean_loop and bias_mirror extracted:
 
 .. list-table::
@@ -833,14 +833,14 @@ CPU time
 Every bench is a single ngspice run on one thread, except the model bench, which runs its
 transistor burst beside its characterisation, and its CPU time grows with the periods simulated and
 the devices in the netlist. The mismatch samples at tt (20 of the slopes bench and 10 of the mean
-bench) make up about a third of the sign-off, and the start-up bench, whose sequencer adds 466
-transistors (40 cells) to the IP and costs almost three quarters of each of its runs, and the burst
-and model benches are the longest single runs. The table gives each run's time from its deck or
-command to its last log in the ``.ci/run`` on a clean clone of 196c5e7, with the four
-configurations running as the Makefile orders them on 8 cores, and the sum over the runs that CI
-makes. That ``.ci/run`` took 44.8 minutes and 316.6 CPU minutes (``times`` at its end). Its rows
-ran for 37.0 minutes, and its planted faults for 7.2 minutes with the drawn blocks' configurations
-beside them.
+bench) make up about a third of the sign-off, and the burst, start-up and model benches are the
+longest single runs. The start-up bench runs the sequencer's mapped cells in Icarus through
+d_cosim, and its event-driven bridges double the time points of each period. The table gives each
+run's time from its deck or command to its last log in the ``.ci/run`` on a clean clone of
+ad93bc0, with the four configurations running as the Makefile orders them on 8 cores, and the sum
+over the runs that CI makes. That ``.ci/run`` took 43.6 minutes and 294.0 CPU minutes (``time -v``
+around it). Its rows ran for 34.1 minutes, and its planted faults for 8.9 minutes with the drawn
+blocks' configurations beside them.
 
 .. list-table::
    :header-rows: 1
@@ -851,69 +851,71 @@ beside them.
      - Sum (min)
    * - burst
      - 3
-     - 10.3 to 10.7
-     - 31.6
+     - 13.5 to 14.2
+     - 41.5
    * - slopes
      - 23
-     - 2.4 to 2.9
-     - 60.9
+     - 1.8 to 2.4
+     - 50.2
    * - slopes300
      - 3
-     - 2.8 to 3.9
-     - 10.5
+     - 2.0 to 2.2
+     - 6.4
    * - edges
      - 3
-     - 3.8 to 5.1
-     - 13.8
+     - 3.4 to 5.0
+     - 12.3
    * - levels
      - 3
-     - 2.6 to 2.9
-     - 8.2
+     - 4.4 to 4.6
+     - 13.5
    * - mean
      - 13
-     - 4.8 to 6.1
-     - 67.4
+     - 3.7 to 4.3
+     - 51.3
    * - startup
      - 3
-     - 14.8 to 15.5
-     - 45.6
+     - 11.1 to 11.9
+     - 34.8
    * - recovery
      - 3
-     - 3.1 to 3.3
-     - 9.6
+     - 3.7 to 4.2
+     - 11.6
    * - model
      - 3, and 1 at ss for the sink_weight fault
-     - 9.9 to 10.4
-     - 30.3 and the fault
+     - 9.9 to 10.7
+     - 30.8 and the fault
    * - loop, reset_loop, vswh_loop, trim
      - 12, and 3 of loop for the loop_polarity fault
-     - under 0.11
-     - 0.9
+     - under 0.13
+     - 1.1
    * - logic, reset
      - 2, and 1 of logic for the idle_pattern fault
      - under 0.1
      - 0.0
    * - flow
      - 1, on two cores
-     - 2.7
-     - 2.7
+     - 3.1
+     - 3.1
    * - slopes of ``signoff/pump_core.toml``
      - 3
-     - 2.9 to 3.0
-     - 8.8
+     - 2.4 to 2.6
+     - 7.6
    * - mean of ``signoff/mean_loop.toml``
      - 3
-     - 3.3 to 3.5
-     - 10.2
+     - 3.1 to 3.2
+     - 9.4
    * - startup of ``signoff/bias_mirror.toml`` (PWL sources)
      - 3
-     - 3.1 to 3.6
-     - 10.0
+     - 3.3 to 3.6
+     - 10.3
 
-The runs of this machine are not steady, so times compare only within one run. Eight ngspice runs
-side by side each took 1.5 to 1.9 times as long as one run alone, and the ``.ci/run`` of bd10b38,
-whose circuits and benches are those of 196c5e7, took 55.5 minutes. On two cores the sign-off
-would take over two hours, over the 120 minutes that a CI run may take.
+The runs of this machine are not steady, so times compare only within one run. The same 100-period
+mean deck took 84.5 s alone at 00:45 on 2026-12-22, 50.1 s at 02:37 and 67.8 s at 03:44, and eight
+copies side by side took 74 to 88 s each at 02:38. The burst bench, whose deck only the tolerance
+changed, took 10.3 to 10.7 minutes a run in the ``.ci/run`` of 196c5e7 and 13.5 to 14.2 minutes in
+that of ad93bc0. On two cores the sign-off would take over two hours, over the 120 minutes that a
+CI run may take.
 
 The slope, edge and burst benches keep a 50 ps step, because the gate is read at the kink between
 two periods, while the mean, recovery and startup benches run at 500 ps and the model's own burst

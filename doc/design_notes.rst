@@ -595,11 +595,26 @@ Sign-off time after the still D nodes
    slopes deck take 19.3 s against 17.2 s side by side, and the ``.ci/run`` of bd10b38, with the
    same circuits and benches, took 55.5 minutes an hour earlier.
 
-   The five entries that follow, and the 500 ps step of the mean-offset benches, take the CPU down
-   further. Each was tried on the decks of the
-   ``.ci/run`` of 196c5e7 (all three drawn blocks extracted) with ``signoff sim`` or ngspice alone
-   on the working tree (2026-12-22), a few runs side by side, so the times compare only within one
-   batch.
+   The five entries that follow, and the 500 ps step of the mean-offset benches (see "Mean-offset
+   benches at 200 ps"), take the CPU down further. Each was tried on the decks of the ``.ci/run`` of
+   196c5e7 (all three drawn blocks extracted) with ``signoff sim`` or ngspice alone on the working
+   tree (2026-12-22), a few runs side by side, so the times compare only within one batch.
+
+   With these changes the ``.ci/run`` of f286ab1 took 40.7 minutes and 282.4 CPU minutes (rows 32.9,
+   faults 7.3) and that of ad93bc0, with the 500 ps step added, 43.6 and 294.0 (rows 34.1, faults
+   8.9), both over 30 minutes. Both ran on a slower machine than the run of 196c5e7: the burst bench,
+   which only the tolerance changed, took 12.2 to 12.6 and 13.5 to 14.2 minutes a run against 10.3
+   to 10.7, and the same 100-period mean deck alone took 84.5 s at 00:45, 50.1 s at 02:37 and 67.8 s
+   at 03:44 on 2026-12-22. The faults are now as long as the model bench's own burst at ss (6.7
+   minutes in the first of the two runs), because the drawn blocks' configurations finish beside it
+   and nothing else runs.
+
+   Most of what remains is set by the loop's settling after RST. In a mean run at ff with the loop's
+   nodes saved, Cz's node moved 8.4 mV after RST with a time constant near 110 periods (1.7 and 1.3
+   mV at tt and ss), the slow closed-loop pole that a zero near a fifth of the crossover leaves, and
+   that tail sets the 300-period settle of the mean and recovery benches. Running the mean stream
+   itself during RST, so that the reset loop would settle on it, left Cz's node 25 mV off at ff, so
+   the reset phase cannot take over that settling.
 
 Simulator tolerance
    The default tolerances of ngspice are not the most accurate choice for these benches. We ran

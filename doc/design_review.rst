@@ -168,10 +168,12 @@ specification would fail, and "minor" when only margin is lost.
      - The schematic sign-off alone took 226 CPU minutes, before the extracted core, the model and
        the flow.
      - serious
-     - Transient benches use KLU and the mean-offset benches a 200 ps step. The slope benches
-       measure one settled round after two unmeasured ones, and the mean bench a 200-period window
-       after its settle. The outer dummy rows of the sink array keep only the devices facing the
-       array (140 extracted devices against 167), and the two configurations run side by side.
+     - Transient benches use KLU and reltol 2e-3, and the mean-offset benches a 500 ps step. The
+       slope benches measure one round after a 64-period settle, the edges bench a window after a
+       100-period settle and the mean bench a 100-period window after its settle, and the start-up
+       bench runs the sequencer's mapped cells in Icarus. The outer dummy rows of the sink array keep
+       only the devices facing the array (140 extracted devices against 167), and the
+       configurations run side by side.
        Each change was checked against the figures at tt, ss and ff (design notes, "Benches").
        The ``.ci/run`` of 91a8961 took 23.2 minutes and 169 CPU minutes, against 41.4 and 263 for
        f4495e7. One hour earlier the same machine took 1.5 to 1.7 times as long per burst run
@@ -279,8 +281,11 @@ specification would fail, and "minor" when only margin is lost.
        transistor burst beside its characterisation and the drawn blocks' configurations start
        when the IP's reaches its faults, and the ``.ci/run`` of 8eb6ad7 took 37.1 minutes and
        253.6 CPU minutes. With mean_loop and bias_mirror drawn, the ``.ci/run`` of 196c5e7 took
-       44.8 minutes and 316.6 CPU minutes. Not mended: the 30 minutes that CI aims at were missed
-       on this machine in all four runs (design notes, "Sign-off time after the still D nodes").
+       44.8 minutes and 316.6 CPU minutes. With the cheaper benches of C3 the ``.ci/run`` of
+       f286ab1 took 40.7 minutes and 282.4 CPU minutes and that of ad93bc0 43.6 and 294.0, while
+       their burst bench, changed only in its tolerance, took 1.2 to 1.35 times as long as in the
+       run of 196c5e7. Not mended: the 30 minutes that CI aims at were missed on this machine in all six
+       runs (design notes, "Sign-off time after the still D nodes").
      - The times that ``.ci/run`` prints.
    * - D5
      - No bench shows a short pulse after idle, an apodized pulse or a pulse and its inverse.

@@ -31,23 +31,23 @@ VBIAS -----------------------------^
 ## Results
 
 <!-- results: written by python3 -m nampulse.results, do not edit -->
-Figures from `signoff run` on each configuration in `.ci/run` on a clean clone of f286ab1 (2026-12-22); pump_core, mean_loop and bias_mirror are extracted from their layouts in every configuration that lists them, every other block is on its schematic, and the model rows are judged on the model characterised from those netlists. "Where" is the corner (or mismatch sample) of the worst value.
+Figures from `signoff run` on each configuration in `.ci/run` on a clean clone of ad93bc0 (2026-12-22); pump_core, mean_loop and bias_mirror are extracted from their layouts in every configuration that lists them, every other block is on its schematic, and the model rows are judged on the model characterised from those netlists. "Where" is the corner (or mismatch sample) of the worst value.
 
 | Configuration | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|---|
 | pump_core | each of the 8 slopes against ideal after a two-point endpoint fit, pump_core extracted | at least -0.15, at most 0.15 | -0.061775 | unit | ff | met |
-| mean_loop | mean gate voltage against the bias pin, zero-mean code stream, mean_loop extracted | at least -20, at most 20 | 11.937 | mV | ss | met |
-| bias_mirror | mean gate voltage against the bias pin after a 400-period settle from power-up, bias_mirror extracted | at least -20, at most 20 | -7.737 | mV | ff | met |
+| mean_loop | mean gate voltage against the bias pin, zero-mean code stream, mean_loop extracted | at least -20, at most 20 | 13.979 | mV | ss | met |
+| bias_mirror | mean gate voltage against the bias pin after a 400-period settle from power-up, bias_mirror extracted | at least -20, at most 20 | -7.7394 | mV | ff | met |
 | nampulse | gate voltage at sample instants against the reconstruction, peak | at most 30 | 12.082 | mV | tt | met on the schematic |
 | nampulse | gate voltage at sample instants against the reconstruction, peak, every corner | at most 60 | 15.217 | mV | ff | met on the schematic |
 | nampulse | each of the 8 slopes against ideal after an endpoint fit | at least -0.15, at most 0.15 | -0.05815 | unit | ff | met on the schematic |
 | nampulse | slope set in the fixed-seed mismatch run | at least -0.15, at most 0.15 | -0.080418 | unit | tt sample 2 | met on the schematic |
 | nampulse | step after a +7/-7 reversal against the held step | at least -0.3, at most 0.3 | -0.012976 | unit | ss | met on the schematic |
-| nampulse | mean gate voltage against the bias pin, zero-mean code stream | at least -20, at most 20 | -10.603 | mV | ff | met on the schematic |
-| nampulse | mean hold in the fixed-seed mismatch run | at least -20, at most 20 | 11.551 | mV | tt sample 7 | met on the schematic |
+| nampulse | mean gate voltage against the bias pin, zero-mean code stream | at least -20, at most 20 | -10.607 | mV | ff | met on the schematic |
+| nampulse | mean hold in the fixed-seed mismatch run | at least -20, at most 20 | 11.494 | mV | tt sample 7 | met on the schematic |
 | nampulse | mean regulation loop phase margin | at least 55 | 59.144 | deg | ff | met on the schematic |
 | nampulse | mean regulation loop crossover frequency | at least 0.5, at most 1.5 | 0.86396 | MHz | ss | met on the schematic |
-| nampulse | mean gate voltage against the bias pin after a 400-period settle from power-up | at least -20, at most 20 | -7.6831 | mV | ff | met on the schematic |
+| nampulse | mean gate voltage against the bias pin after a 400-period settle from power-up | at least -20, at most 20 | -7.7061 | mV | ff | met on the schematic |
 | nampulse | pump supply power at 200 MS/s during the burst | at most 3 | 1.1006 | mW | tt | met on the schematic |
 | nampulse | transmit rail power during the burst, reported | no limit | 0.77873 | mW | tt | measured on the schematic (stretch) |
 | nampulse | RMS difference of the model from the transistor waveform over the burst | at most 10 | 7.0863 | mV | ss | met |
@@ -61,7 +61,7 @@ Figures from `signoff run` on each configuration in `.ci/run` on a clean clone o
 | nampulse | gate against the reconstruction over periods 100 to 400 of the burst, peak, offset and unit fitted there | at most 30 | 12.715 | mV | tt | met on the schematic |
 | nampulse | gate against the reconstruction over periods 100 to 400 of the burst, peak, every corner | at most 60 | 32.776 | mV | ff | met on the schematic |
 | nampulse | step after a +7/-7 reversal against the held step, every corner | at least -0.3, at most 0.3 | -0.10674 | unit | ff | met on the schematic |
-| nampulse | mean gate against the bias pin after a 60-period RST pulse from the point a static +7 code leaves with RST low, VCTL on a rail | at least -20, at most 20 | -9.4255 | mV | ff | met on the schematic |
+| nampulse | mean gate against the bias pin after a 60-period RST pulse from the point a static +7 code leaves with RST low, VCTL on a rail | at least -20, at most 20 | -9.4301 | mV | ff | met on the schematic |
 | nampulse | larger of the +7 and -7 slope spreads over 0.6, 0.9 and 1.2 V of gate | at most 0.2 | 0.25249 | unit | ss | missed on the schematic |
 | nampulse | reset loop phase margin with RST high, broken at the reset amplifier's output | at least 45 | 63.651 | deg | ff | met on the schematic |
 | nampulse | VSWH regulator phase margin, broken at its sense pin, drivers idle and at 30 uA | at least 45 | 72.589 | deg | tt | met on the schematic |
@@ -78,24 +78,27 @@ at each corner. `signoff/pump_core.toml`, `signoff/mean_loop.toml` and `signoff/
 each ended SIGNOFF PASS (DRC clean in KLayout and Magic, LVS matched, the layout fault caught, the
 block's row met with it extracted), and `signoff/nampulse.toml` SIGNOFF OPEN with one open item on
 `signoff/pending`: level_spread, a row of the project's own, at ss, where the +7 slope (every sink
-steered off) spreads 0.260 unit over the gate range against 0.2, and at tt, where it spreads 0.204 unit. Three attempts are recorded in
-`doc/design_notes.rst` (section Still D nodes). Every row of the specification is met. The three
-planted faults of `signoff/nampulse.toml` were caught (the spectral floor fell to 7.3 dB at ss with one cell missing from the 8 i0 sink, the logic
-bench counted 185 failures with the broken idle pair, and the OTA pair with its drains exchanged
-read 45.4 to 48.2 degrees).
+steered off) spreads 0.252 unit over the gate range against 0.2 (0.199 at tt and 0.193 at ff).
+Three attempts are recorded in `doc/design_notes.rst` (section Still D nodes). Every row of the
+specification is met. The three planted faults of `signoff/nampulse.toml` were caught (the spectral
+floor fell to 7.3 dB at ss with one cell missing from the 8 i0 sink, the logic bench counted 185
+failures with the broken idle pair, and the OTA pair with its drains exchanged read 45.4 to 48.2
+degrees).
 
-That `.ci/run` took 44.8 minutes and 316.6 CPU minutes on 8 cores, over the 30 minutes that CI aims
-at. The rows ran for 37.0 minutes, eight runs at a time to the end, and the faults for 7.2 minutes,
-with the three drawn blocks' own sign-offs beside them. The `.ci/run` of 8eb6ad7, with only
-pump_core drawn, took 37.1 minutes and 253.6 CPU minutes. The drawn mean_loop and bias_mirror add
-56 devices to every run of the IP, which made a 100 ns slopes deck take 19.3 s against 17.2 s side
-by side, and the machine's speed moves between runs: the `.ci/run` of bd10b38, whose circuits and
-benches are those of 196c5e7, took 55.5 minutes. On a machine with 2 cores this sign-off would
-take over two hours, over CI's 120 minutes, so the CPU time per bench is in `doc/datasheet.rst`.
+That `.ci/run` took 43.6 minutes and 294.0 CPU minutes on 8 cores, over the 30 minutes that CI aims
+at. The rows ran for 34.1 minutes and the faults for 8.9 minutes, with the three drawn blocks' own
+sign-offs beside them. Its benches are cheaper than those of 196c5e7 (44.8 minutes and 316.6 CPU
+minutes): ngspice runs at reltol 2e-3, the start-up bench runs the sequencer's mapped cells in
+Icarus, the slopes bench measures one round after its settle, and the edges and mean benches are
+shorter (design notes, section Benches). The machine's speed moves between runs, and this run was
+a slow one: its burst bench, whose deck only the tolerance changed, took 13.5 to 14.2 minutes a run
+against 10.3 to 10.7 in the run of 196c5e7, and the same 100-period deck took 50 to 85 s alone at
+different times of the same day. On a machine with 2 cores this sign-off would take over two hours,
+over CI's 120 minutes, so the CPU time per bench is in `doc/datasheet.rst`.
 
 The reset_recovery row starts from the operating point that a static +7 code leaves with RST low,
 which no trim setting absorbs, so VCTL starts on a rail at every corner. The crossings of the
-specification's ranges are in `doc/crossings.rst`, run before mean_loop and bias_mirror were drawn. The plot below is the typical burst (gate
+specification's ranges are in `doc/crossings.rst`, run with the three drawn blocks extracted. The plot below is the typical burst (gate
 against the encoder's reconstruction), written by `python3 -m nampulse.plot` from the `burst` run
 at tt of that CI run, and `doc/datasheet.rst` holds the other plots of the same run.
 
