@@ -602,7 +602,9 @@ Sign-off time after the still D nodes
 
    With these changes the ``.ci/run`` of f286ab1 took 40.7 minutes and 282.4 CPU minutes (rows 32.9,
    faults 7.3) and that of ad93bc0, with the 500 ps step added, 43.6 and 294.0 (rows 34.1, faults
-   8.9), both over 30 minutes. Both ran on a slower machine than the run of 196c5e7: the burst bench,
+   8.9), both over 30 minutes. The ``.ci/run`` of 3347daa, whose circuits and benches are those of
+   ad93bc0 and whose figures are the same to the last digit, took 45.6 and 324.7 (burst runs of
+   15.1 to 16.4 minutes). Both ran on a slower machine than the run of 196c5e7: the burst bench,
    which only the tolerance changed, took 12.2 to 12.6 and 13.5 to 14.2 minutes a run against 10.3
    to 10.7, and the same 100-period mean deck alone took 84.5 s at 00:45, 50.1 s at 02:37 and 67.8 s
    at 03:44 on 2026-12-22. The faults are now as long as the model bench's own burst at ss (6.7

@@ -282,10 +282,11 @@ specification would fail, and "minor" when only margin is lost.
        when the IP's reaches its faults, and the ``.ci/run`` of 8eb6ad7 took 37.1 minutes and
        253.6 CPU minutes. With mean_loop and bias_mirror drawn, the ``.ci/run`` of 196c5e7 took
        44.8 minutes and 316.6 CPU minutes. With the cheaper benches of C3 the ``.ci/run`` of
-       f286ab1 took 40.7 minutes and 282.4 CPU minutes and that of ad93bc0 43.6 and 294.0, while
-       their burst bench, changed only in its tolerance, took 1.2 to 1.35 times as long as in the
-       run of 196c5e7. Not mended: the 30 minutes that CI aims at were missed on this machine in all six
-       runs (design notes, "Sign-off time after the still D nodes").
+       f286ab1 took 40.7 minutes and 282.4 CPU minutes, that of ad93bc0 43.6 and 294.0 and that of
+       3347daa, with the same benches, 45.6 and 324.7, while
+       their burst bench, changed only in its tolerance, took 1.2 to 1.6 times as long as in the
+       run of 196c5e7. Not mended: the 30 minutes that CI aims at were missed on this machine in all
+       seven runs (design notes, "Sign-off time after the still D nodes").
      - The times that ``.ci/run`` prints.
    * - D5
      - No bench shows a short pulse after idle, an apodized pulse or a pulse and its inverse.

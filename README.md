@@ -93,7 +93,8 @@ Icarus, the slopes bench measures one round after its settle, and the edges and 
 shorter (design notes, section Benches). The machine's speed moves between runs, and this run was
 a slow one: its burst bench, whose deck only the tolerance changed, took 13.5 to 14.2 minutes a run
 against 10.3 to 10.7 in the run of 196c5e7, and the same 100-period deck took 50 to 85 s alone at
-different times of the same day. On a machine with 2 cores this sign-off would take over two hours,
+different times of the same day. The `.ci/run` of 3347daa, with the same circuits and benches and
+the same figures, took 45.6 minutes and 324.7 CPU minutes. On a machine with 2 cores this sign-off would take over two hours,
 over CI's 120 minutes, so the CPU time per bench is in `doc/datasheet.rst`.
 
 The reset_recovery row starts from the operating point that a static +7 code leaves with RST low,
