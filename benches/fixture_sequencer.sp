@@ -5,7 +5,7 @@
 xdut VDD VTX 0 iref vbias rst clk code0 code1 code2 gate txd nampulse_top
 
 * sequencer, idle with no code offered
-* Its inputs switch at half the supply. The 0.5 ns delay stands for the registers' clock to
+* Its inputs switch at half the corner's supply. The 0.5 ns delay stands for the registers' clock to
 * output, and each output leaves through a kit buffer on VDD, so the pins see a real output
 * stage that follows the supply ramp.
 asequencer_in [reset clk] [reset_logic clock_logic] sequencer_in

@@ -146,7 +146,8 @@ fixed 0.5 ns from the clock to its outputs, and each output drives its pin throu
 on VDD. In that bench the sequencer's reset is released 20 periods after the supply ramp, the idle
 pairs begin on the 23rd falling edge, and RST falls 1.05 and 0.98 ns after the 86th at tt and ff,
 with the codes changing 0.73 and 0.71 ns after each falling edge, well before the rising edge that
-follows (``signoff sim`` runs of the startup bench on 2026-12-22, read from the CODE and RST pins).
+follows (``signoff sim`` runs of the startup bench on 2026-12-22 with the three drawn blocks
+extracted, read from the CODE and RST pins).
 The timing of the cells themselves is the flow's.
 
 The outputs must be stable 1.0 ns before the rising edge and 0.5 ns after it, and their budget

@@ -584,7 +584,8 @@ Sign-off time after the still D nodes
    last rows to finish. Side by side at tt, the same start-up deck took 720 s with the sequencer's
    cells and 199 s with PWL sources for RST and the codes in their place, at the same count of time
    points, so the sequencer's 466 transistors cost almost three quarters of each start-up run. The row
-   needs the logic that acts during the start-up, so the cells stay. The mean bench's 13 runs
+   needs the logic that acts during the start-up, so PWL sources cannot stand in for it (the
+   cells later moved into Icarus, see "Sequencer in the start-up bench"). The mean bench's 13 runs
    (67 CPU minutes) and the slopes bench's 23 (54) are the other large parts, and both lengths
    are set by the settling after RST (sections Mean settle at ff and Slope set still moving in
    the first rounds).
@@ -613,10 +614,10 @@ Sign-off time after the still D nodes
 
    Most of what remains is set by the loop's settling after RST. In a mean run at ff with the loop's
    nodes saved, Cz's node moved 8.4 mV after RST with a time constant near 110 periods (1.7 and 1.3
-   mV at tt and ss), the slow closed-loop pole that a zero near a fifth of the crossover leaves, and
-   that tail sets the 300-period settle of the mean and recovery benches. Running the mean stream
-   itself during RST, so that the reset loop would settle on it, left Cz's node 25 mV off at ff, so
-   the reset phase cannot take over that settling.
+   mV at tt and ss), close to the slow closed-loop pole that a zero at a fifth of a 1.1 MHz
+   crossover gives on paper (about 105 periods), and that tail sets the 300-period settle of the
+   mean and recovery benches. Running the mean stream itself during RST, so that the reset loop
+   would settle on it, left Cz's node 25 mV off at ff, so that attempt was dropped.
 
 Simulator tolerance
    The default tolerances of ngspice are not the most accurate choice for these benches. We ran
@@ -655,8 +656,8 @@ Mean window of 100 periods
    The mean stream now ends at period 400 and the offset is read over periods 300 to 400. In the
    runs of the ``.ci/run`` of 196c5e7 that window reads -0.6, 8.2 and -10.2 mV at tt, ss and ff
    (-2.4, 5.9 and -10.6 mV over 300 to 500), and -8.5 to 11.3 mV over the 10 mismatch samples (-10.1
-   to 8.5 mV). The codes of 300 to 400 alone would move an ideal gate's mean by +1.0 mV, and the
-   loop's answer to them by a few millivolts more, so the worst figure grows by up to 2.8 mV and
+   to 8.5 mV). The codes of 300 to 400 alone put an ideal gate's mean 1.0 mV above the
+   bias, and the rest of the change was not traced. The worst figure grows by up to 2.8 mV and
    stays 8.7 mV inside the limit.
 
 Sequencer in the start-up bench
@@ -667,9 +668,9 @@ Sequencer in the start-up bench
    supply, a fixed 0.5 ns stands for the registers' clock to output, and each output leaves through
    a kit buffer (sky130_fd_sc_hd__buf_1) on VDD, so the pins still see a real output stage that
    follows the supply ramp. Alone at tt the bench took 387 s against 720 s with the cells. The
-   event-driven devices double the time points of a period (126 against 61), because every event
-   and every ramp of an output bridge starts a new breakpoint, and a clock that Icarus made for
-   itself saved none of them. A first try kept the input bridge's default 1 ns delay, and CODE and
+   event-driven devices double the time points of a period (126 against 61). In the time column
+   the step falls back to 1 to 2 ps after each breakpoint, where it fell back to 10 ps without them,
+   and a clock that Icarus made for itself, which took the clock's bridge out, saved none of them. A first try kept the input bridge's default 1 ns delay, and CODE and
    RST then changed 1.7 and 2.0 ns after the falling clock edge, over the 1.5 ns the latches allow.
    With the bridge switching at once they change 0.73 and 1.05 ns after it at tt (0.71 and 0.98 ns
    at ff), the idle pairs begin on the 23rd falling edge and RST falls on the 86th, as with the
