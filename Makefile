@@ -90,17 +90,20 @@ layout:
 layout-plot:
 	for block in $(DRAWN); do $(PYTHON_EXE) layout/plot_layout.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; done
 
-# each block's shortest bench at the crossings of the specification's ranges, outside CI;
-# every log is kept in build/crossings/ and a failed run fails the target after the others ran
-CROSSINGS := slow_cold fast_hot_low slow_rc_low fast_rc_high
+# each block's shortest bench at the crossings of the specification's ranges, outside CI, and the
+# loop bench once more on the schematics; every log is kept in build/crossings/ and a failed run
+# fails the target after the others ran
+CROSSINGS := slow_cold fast_hot_low slow_rc_low fast_rc_high fast_cold
 CROSSING_BENCHES := trim loop reset_loop vswh_loop slopes edges startup timing_block tx_block
 JOBS ?= 4
 
 crossings: stimulus layout sequencer
 	mkdir -p build/crossings
-	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
-	xargs -P $(JOBS) -n 2 sh -c 'signoff sim crossings/crossings.toml $$0 --corner $$1 --out build/crossings/$$0.$$1 \
-		> build/crossings/$$0.$$1.log 2>&1 || echo "$$0 at $$1 failed"' | tee build/crossings/failed.txt
+	(for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner drawn; done; \
+		echo loop $$corner schematic; done) | \
+	xargs -P $(JOBS) -n 3 sh -c 'flag=; [ $$2 = schematic ] && flag=--schematic; \
+		signoff sim crossings/crossings.toml $$0 --corner $$1 $$flag --out build/crossings/$$0.$$1.$$2 \
+		> build/crossings/$$0.$$1.$$2.log 2>&1 || echo "$$0 at $$1 ($$2) failed"' | tee build/crossings/failed.txt
 	grep -h -v '^Not a sign-off' build/crossings/*.log
 	test ! -s build/crossings/failed.txt
 

@@ -1,9 +1,6 @@
-nampulse start-up: supplies ramped from 0 V, RST and idle codes from the sequencer, whose reset the stimulus releases
+nampulse start-up: supplies ramped from 0 V in 10 ns, RST and idle codes from the sequencer, whose reset is released as the supplies settle
 .include benches/fixture_sequencer.sp
 .include $ROOT/build/stimulus/startup.sp
-
-vdd VDD 0 PWL(0 0 100n {vdd})
-vtx VTX 0 PWL(0 0 100n {vtx})
 
 .options klu
 
@@ -14,7 +11,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(gate) v(vbias) i(vdd) i(vtx) v(vdd) v(vtx) v(xdut.vswh) v(clk) v(reset) v(rst) v(code0) v(code1) v(code2)
-tran 500p 2.11u 0 500p
+tran 500p 2.67u 0 500p
 wrdata startup.txt v(gate) v(vbias) i(vdd) i(vtx) v(vdd) v(vtx) v(xdut.vswh)
 wrdata sequencer.txt v(clk) v(reset) v(rst) v(code0) v(code1) v(code2)
 .endc

@@ -45,8 +45,8 @@ xmnb NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.
 xmno VCTL NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ lowers VCTL on a low gate
 
 * zero
-xrz VCTL ZN VSS sky130_fd_pr__res_high_po w=0.35 l=95      $ 96 kohm, crossover near 1.1 MHz with the 1.2 gain trim
-xcz ZN VSS sky130_fd_pr__cap_mim_m3_1 w=62 l=62              $ 7.7 pF, zero near fc/5 so the tail settles within the burst settle
+xrz VCTL ZN VSS sky130_fd_pr__res_high_po w=0.35 l=79      $ 80 kohm, crossover 0.64 to 1.34 MHz from ss and hot to ff and cold
+xcz ZN VSS sky130_fd_pr__cap_mim_m3_1 w=62 l=62              $ 7.7 pF, zero near a quarter of the typical crossover
 
 * reset: hold GATE at VBIAS through a resistor
 * Rh and Cg set the reset loop's second pole, about 10 MHz with 7.4 kohm in all.

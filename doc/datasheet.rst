@@ -55,8 +55,8 @@ Pins
      - input
      - CMOS, high active
      - holds GATE near VBIAS while the reset amplifier sets the loop; must stay high for at least
-       60 clock periods after the supplies settle, with CLK and the idle codes running (the
-       sequencer gives 64)
+       120 clock periods after the supplies settle and for at least 60 with CLK and the idle codes
+       running (the sequencer gives 128 after its own reset is released)
    * - CLK
      - input
      - 200 MHz CMOS
@@ -74,6 +74,16 @@ Pins
      - up to VTX
      - drain of the cascoded transmit device
 
+The 120-period minimum of RST was shown at tt, ss and ff with RST held for exactly 120 periods
+after a 100 ns ramp of both supplies from 0 V, and with the sequencer's 130 periods after a 10 ns
+ramp and after a 300 ns cut of both supplies (the startup_reset, startup and startup_cut benches).
+The bias takes up to about 90 periods to settle after the supplies, and the reset loop sets the
+trim after that. The mean gate voltage then needs a few hundred periods after RST falls to settle
+onto VBIAS, because the reset amplifier leaves an offset of a few millivolts that the slow main
+loop takes over: it reads FIRST_OFFSETS over the first 100 periods and RESET_OFFSETS over
+periods 300 to 400 (startup bench at tt, ss and ff, CI_RUN). The mean-hold and waveform figures are
+taken 240 or more periods after RST falls, so a stream that needs them should start no earlier.
+
 The benches drive CLK, CODE and RST through 50 ohm with 100 ps edges and launch each code on the
 falling edge of CLK, which leaves 2.5 ns of setup and of hold. The startup bench drives CODE and
 RST from the sequencer below instead, synthesised onto the kit's sky130_fd_sc_hd cells. The other
@@ -90,8 +100,9 @@ then code 4, and it always finishes a pair once begun, so the mean gate voltage 
 bursts. A code offered in the middle of a pair waits one period, and ``code_ready`` tells the
 source when its code will be taken. The sequencer's own reset is asserted at once and released
 through two flip-flops on falling edges. From reset it launches code 3 with RST high, and after
-the release it keeps RST high for 64 periods of idle pairs, so the reset loop settles on the idle
-stream before the pump runs free.
+the release it keeps RST high for 128 periods of idle pairs, so the bias and then the reset loop
+settle on the idle stream before the pump runs free. Its reset may be released as soon as the
+supplies have settled.
 
 .. list-table::
    :header-rows: 1
@@ -143,11 +154,12 @@ start-up bench simulates comes from ``rtl/synth_cells.tcl``, which maps the same
 cells kept out (13 flip-flops and 27 other cells, 470 um2) and writes it as gate-level Verilog.
 The bench runs it in Icarus inside ngspice (d_cosim) on the kit's functional cell models, with a
 fixed 0.5 ns from the clock to its outputs, and each output drives its pin through a kit buffer
-on VDD. In that bench the sequencer's reset is released 20 periods after the supply ramp, the idle
-pairs begin on the 23rd falling edge, and RST falls 1.05 and 0.98 ns after the 86th at tt and ff,
-with the codes changing 0.73 and 0.71 ns after each falling edge, well before the rising edge that
-follows (``signoff sim`` runs of the startup bench on 2026-12-22 with the three drawn blocks
-extracted, read from the CODE and RST pins).
+on VDD. The startup bench releases the sequencer's reset a quarter period after a 10 ns supply
+ramp, so the idle pairs begin on the 3rd falling edge and RST falls on the 130th. In the runs of
+that bench made on 2026-12-22 with the former count of 64 and a release 20 periods after a 100 ns
+ramp, RST fell 1.05 and 0.98 ns after its falling edge at tt and ff, and the codes changed 0.73 and
+0.71 ns after each falling edge, well before the rising edge that follows (``signoff sim`` with the
+three drawn blocks extracted, read from the CODE and RST pins).
 The timing of the cells themselves is the flow's.
 
 The outputs must be stable 1.0 ns before the rising edge and 0.5 ns after it, and their budget
@@ -469,7 +481,7 @@ Blocks
        for the rising one, and both switches conduct through a transition; lvt pull-ups, scaled
        by bit
    * - mean_loop
-     - 550 kohm low-pass, lvt 5T OTA on a 0.1 uA tail, Rz 96 kohm and Cz 7.7 pF, a degenerated
+     - 550 kohm low-pass, lvt 5T OTA on a 0.1 uA tail, Rz 80 kohm and Cz 7.7 pF, a degenerated
        slew-assist pair behind its own 1.1 Mohm that is silent within about 100 mV of balance, and
        the RST path (hold resistor, boosted reset amplifier switched onto GATE and driving VCTL,
        Rz bypass, whose few kohm in series with Cz give the reset loop its zero)
@@ -793,8 +805,18 @@ the last drives RST and the codes from PWL sources in place of the sequencer. Th
      - 400
      - offset_mv over periods 300 to 400
    * - startup
-     - 400 after a 100 ns ramp, CODE and RST from the synthesised sequencer in Icarus
-     - offset_mv
+     - 530 after a 10 ns ramp, CODE and RST from the synthesised sequencer in Icarus, its reset
+       released as the supplies settle (RST falls on period 130)
+     - offset_mv over periods 350 to 400 of the record, first_offset_mv and reset_offset_mv over
+       periods 0 to 100 and 300 to 400 after RST falls
+   * - startup_reset
+     - 520 after a 100 ns ramp, idle pairs and RST from PWL sources, RST for the 120 periods of
+       the datasheet
+     - the same figures
+   * - startup_cut
+     - 530 after a 300 ns cut of both supplies with 10 ns edges, the sequencer held in reset
+       through the cut and released as the supplies return
+     - the same figures
    * - recovery
      - 400
      - offset_mv

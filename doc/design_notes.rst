@@ -186,6 +186,33 @@ Cascode bias slow to start
    tt, ss and ff), and the detector's pull-up is four times wider, so the kick ends about 15
    periods after the ramp at ff. VBPC now settles within RST, for about 0.1 mW more from VDD.
 
+Bias asleep after a fast ramp
+   The start-up benches released RST 86 periods after a 100 ns ramp. With RST held for the
+   datasheet's former 60 periods after a 100 ns ramp, at ss the mean gate read -565, -572, -549 and
+   -521 mV against VBIAS over each 100 periods after RST, and with the sequencer released as a 10
+   ns ramp settled (RST 66 periods after it) -568 to -530 mV at ss and -370 to -67 mV at tt. After
+   a 300 ns cut of the supplies it read -653 to -636 mV at ss. With the bias nodes saved, VBP fell
+   from VDD at only i0 through the PMOS master, so it took about 35 periods with the source gates
+   on it (about 4.5 pF by their area), VSWH stayed at 0 V until VBP was down, and the bias settled
+   within 5 mV only 60 to 90 periods after the supplies. The reset loop could not set the trim
+   before that. At ss VCTL and Cz's node stood at 1.13 and 1.18 V when RST fell, against 0.88 V
+   where RST was long enough, so the trim sank too much and held the gate under its range while the
+   main loop walked VCTL down by only 0.12 V in 300 periods. RST held for 100, 130, 160 or 200
+   periods after a 100 ns ramp read 5.8 to 8.4 mV at ss over periods 300 to 400 after RST. We then
+   let the start-up's kick pull VBP down as well, through a device of the size of the VBPC pull-
+   down. On the schematic the bias settled about 25 periods earlier (VSWH within 5 mV at period 50
+   against 73 after a 100 ns ramp at ss). Drawn and extracted, at ss after a 10 ns ramp, the kick
+   ended at period 20 with VBNC at only 0.43 V, because the detector senses VBP, which the new
+   device had pulled down itself. IREF and VBN then rose to 1.6 V, VBNC and VBPC stayed off their
+   levels until period 120, and the gate left its range after RST. That device was taken out. RST
+   must now stay high for 120 periods after the supplies settle, and the sequencer holds it for 128
+   after its own release. RST held for 120 periods after a 100 ns ramp then read 7.9 mV at ss over
+   periods 300 to 400 after RST, and the sequencer's 130 periods after a 10 ns ramp and after a 300
+   ns cut read 8.0 and 8.1 mV at ss and within 0.6 and 6.4 mV of VBIAS at tt and ff (``signoff
+   sim`` runs of 2026-12-22 with the three drawn blocks extracted and Rz still at 96 kohm). Over
+   the first 100 periods after RST they still read up to +20 mV at ss and -25 mV at ff, the release
+   step that the main loop takes over slowly.
+
 Loop input range at ss
    At ss and -10 C the typical burst left the gate stuck near 0.45 V for 3 us. The filtered gate
    had fallen below the input range of the standard NMOS pair, its tail starved, the OTA stopped
@@ -234,6 +261,27 @@ Loop retuning
    margin to 42 deg. The slew assist now has its own resistor from GATE, Rz is 96 kohm for the
    1.2 gain of the trim, and Cz is 7.7 pF. The loop bench reads 62.6 to 63.2 deg and 0.92 to
    1.16 MHz at tt, ss and ff.
+
+Crossover at ff and cold
+   The sign-off corners pair fast devices only with 85 C, and none of the first four crossings
+   was fast and cold. At ff, 1.98 V and -10 C with low resistors and capacitors the loop bench on
+   the schematic read 1.566 MHz and 59.1 deg, over the 1.5 MHz of the stability row (1.414 MHz
+   with mean_loop extracted). The OTA's pair runs in weak inversion, so its gm grows as the
+   temperature falls, and the trim gain is highest and the gate capacitance lowest with fast
+   devices. Over the twelve crossings of 1.62 and 1.98 V, -10 and 85 C and tt, ss and ff the
+   crossover spanned 0.751 to 1.566 MHz on the schematic and 0.693 to 1.414 MHz extracted, a
+   spread of 2.3 against the row's 3, centred too high. Rz went from 96 to 80 kohm, which moves
+   the whole spread down by a sixth. The same crossings read 0.643 to 1.337 MHz and 59.1 to
+   62.6 deg on the schematic and 0.595 to 1.211 MHz and 57.5 to 61.1 deg with mean_loop redrawn
+   and extracted (``signoff sim`` of the loop bench with ``--at``, 2026-12-22). With Cz raised to
+   9.25 pF as well, so the zero stayed where it was, the schematic read 0.636 to 1.328 MHz and
+   61.5 to 65.4 deg, but the MIM would grow from 62 to 68 um square, so it was left out. The
+   model's floor at ss moved from 28.28 to 27.37 dB with Rz alone and to 27.46 dB with Cz too
+   (model bench at ss with mean_loop and bias_mirror on their schematics), and from 27.56 dB in
+   the ``.ci/run`` of ad93bc0 to 26.64 dB with mean_loop redrawn and extracted. The level spread
+   at ss read 0.253 unit against 0.252. The loop rows now hold at every crossing of supply and
+   temperature in the sign-off, and the crossings configuration holds them at a fast and cold
+   corner of its own.
 
 Still D nodes
 -------------
@@ -468,7 +516,10 @@ Mean stream range
    the running sum of first steps returns to zero.
 
 RST length
-   See "A 20-period RST from a DC start" above. Every bench holds RST for 60 periods.
+   See "A 20-period RST from a DC start" above. Every bench that starts from an operating point
+   holds RST for 60 periods. The start-up benches hold it from the supply ramp, for 100 periods
+   from a PWL source or for the sequencer's 128 after its release (see "Bias asleep after a fast
+   ramp").
 
 Transient step size
    With a 200 ps step limit the slope errors at tt moved by 0.03 unit against a 20 ps run. A 50 ps

@@ -10,7 +10,8 @@ are from the schematic. Rows M1 to M3 and L1 to L3 are cases met while the model
 and its flow were built, each with a run that showed it. Rows D1 to D7 come from a review of the
 drawn core and the model, which reran the landed project and probed the D nodes, and rows V1 to V7
 from a review of the revision that holds the D nodes still. Rows B1 to B4 are cases met while
-mean_loop and bias_mirror were drawn, each with the run that showed it. Severity is "serious" when a row of the
+mean_loop and bias_mirror were drawn, each with the run that showed it. Rows U1 and U2 are cases
+that runs outside the sign-off's sequences and corners showed afterwards. Severity is "serious" when a row of the
 specification would fail, and "minor" when only margin is lost.
 
 .. list-table::
@@ -27,8 +28,8 @@ specification would fail, and "minor" when only margin is lost.
        far beyond the 400-period settle.
      - serious
      - RST holds GATE at VBIAS and a boosted reset amplifier sets the loop (see S1), and every
-       bench starts with RST high. RST must stay high for at least 60 periods after the supplies
-       settle, not the 20 first planned (see the design notes).
+       bench starts with RST high. RST must stay high for at least 120 periods after the supplies
+       settle (see U1), not the 20 first planned (see the design notes).
      - ``startup`` at every corner, and the settle of every transient bench.
    * - R2
      - The greedy encoder on an ideal pump at ss gives a spectral floor of about 21 to 27 dB.
@@ -373,3 +374,14 @@ specification would fail, and "minor" when only margin is lost.
      - minor
      - None. The CPU table of the datasheet gives the cost.
      - The CPU time of ``.ci/run``.
+   * - U1
+     - RST released 60 periods after a 100 ns ramp, or 66 after a 10 ns one, before the bias
+       settled: the gate sat 0.5 V under VBIAS at ss.
+     - serious
+     - RST at least 120 periods after the supplies settle, and the sequencer holds it 128.
+     - ``startup_after_reset``, ``startup_reset_minimum``, ``startup_supply_cut``.
+   * - U2
+     - Loop crossover 1.57 MHz at ff, 1.98 V and -10 C on the schematic.
+     - serious
+     - Rz from 96 to 80 kohm (design notes, Crossover at ff and cold).
+     - ``loop_crossover_crossings``, ``loop_phase_margin_crossings``, crossings corner fast_cold.

@@ -430,7 +430,7 @@ foreach {x y} [list [expr {$assist_right - 0.175}] $assist_top $filter_top_x $fi
 # zero resistor and degeneration, their ends dropped in metal3 to the bottom channel
 set zero_x [expr {$well_right + 2.0}]
 set degen_x [expr {$zero_x + 2 * 0.83 - 0.48 + 1.9}]
-snake xrz $zero_x $resistor_y 2 49.52 0
+snake xrz $zero_x $resistor_y 2 41.52 0
 snake xrs $degen_x $resistor_y 6 50.59 0
 set ends [list VCTL [expr {$zero_x + 0.175}] ZN [expr {$zero_x + 1.005}] SA [expr {$degen_x + 0.175}] SB [expr {$degen_x + 4.325}]]
 # The drops stay 1.34 um clear of the plate, as the MiM rules ask of unrelated metal3.

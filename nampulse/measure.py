@@ -13,14 +13,16 @@ import numpy as np
 
 from nampulse import UNIT_STEP
 from nampulse.encoder import slope_of
-from nampulse.stimulus import Stimulus
+from nampulse.stimulus import AFTER_RESET, Stimulus
 
 GATE_RANGE = (0.55, 1.25)
 EARLY_WINDOW = (100, 400)
 SAG_WINDOW = (100, 200)
+FIRST_AFTER_RESET = (0, 100)
 UNIT_TOLERANCE = 0.25
 LATENCY_STEP = 5e-12
 LOOP_BENCHES = ("loop", "reset_loop", "vswh_loop")
+STARTUP_BENCHES = ("startup", "startup_reset", "startup_cut")
 
 
 class Refused(Exception):
@@ -274,9 +276,17 @@ def run_bench(name, folder, stimulus_folder):
             errors, unit = slope_errors(code_steps(samples, codes), nominal)
             figures.append(("unit_mv", unit * 1e3))
             figures += [("slope_error_unit", errors[code]) for code in range(8)]
-    elif name in ("mean", "startup", "recovery"):
+    elif name in ("mean", "recovery") + STARTUP_BENCHES:
         offset = mean_offset(time, gate, table["v(vbias)"], edges[first], edges[last])
         figures.append(("offset_mv", offset * 1e3))
+        if name in STARTUP_BENCHES:
+            # the first periods after RST, and the window that the rows hold
+            for figure, window in (("first_offset_mv", FIRST_AFTER_RESET), ("reset_offset_mv", AFTER_RESET)):
+                start, stop = stimulus.after_reset(window)
+                if stop > len(stimulus.codes):
+                    raise Refused("the window after RST runs past the code stream")
+                offset = mean_offset(time, gate, table["v(vbias)"], edges[start], edges[stop])
+                figures.append((figure, offset * 1e3))
     else:
         raise Refused(f"no bench called {name}")
     return figures

@@ -16,6 +16,9 @@ from nampulse.encoder import Burst, code_of
 IDLE = (code_of(1), code_of(-1))
 EDGE_TIME = 100e-12
 RESET_PERIODS = 60
+RESET_FROM_SUPPLY = 120
+AFTER_RESET = (300, 400)
+CUT_LEAD = 20e-9
 
 
 @dataclass
@@ -26,6 +29,8 @@ class Stimulus:
     reset_periods: int
     window: tuple
     supply_ramp: float = 0.0
+    supply_rise: float = 0.0
+    supply_cut: float = 0.0
     reset_start: int = 0
     sequencer_release: float = 0.0
     notes: dict = field(default_factory=dict)
@@ -35,7 +40,26 @@ class Stimulus:
         return (np.arange(len(self.codes) + 1) + 0.5) * self.period + self.supply_ramp
 
     def stop_time(self):
-        return (len(self.codes) + 1) * self.period
+        return (len(self.codes) + 1) * self.period + self.supply_ramp
+
+    def after_reset(self, window=AFTER_RESET):
+        """Periods first..last counted from the one in which RST falls."""
+        return self.reset_periods + window[0], self.reset_periods + window[1]
+
+    def supply(self):
+        """Supply breakpoints as (time, share of the rail).
+
+        A power-up rises from 0 V at the start. A cut starts on the rail, falls and rises again in
+        supply_rise, and stays at 0 V for supply_cut between. Either way the rail is back at
+        supply_ramp, where CLK starts.
+        """
+        if not self.supply_cut:
+            return [(0.0, 0), (self.supply_ramp, 1)]
+        rise = self.supply_rise
+        fall = self.supply_ramp - 2 * rise - self.supply_cut
+        if fall <= 0:
+            raise ValueError("the supply cut does not fit before the ramp")
+        return [(0.0, 1), (fall, 1), (fall + rise, 0), (self.supply_ramp - rise, 0), (self.supply_ramp, 1)]
 
     def to_json(self):
         data = asdict(self)
@@ -96,20 +120,34 @@ def mean_stimulus(periods=400, window=(300, 400), seed=11, largest=5):
     return Stimulus("mean", 5e-9, codes[:periods], RESET_PERIODS, window, notes={"seed": seed})
 
 
-def startup_stimulus(periods=400, ramp=100e-9, release_periods=20, stages=2, held_periods=64):
-    """Idle codes and RST as the sequencer gives them after power-up.
+def startup_stimulus(name="startup", ramp=10e-9, release_periods=0, stages=2, held_periods=128,
+                     cut=0.0, settle=(350, 400)):
+    """Idle codes and RST as the sequencer gives them after the supply settles.
 
     The sequencer's own reset is released a quarter period after falling edge release_periods.
     Its synchroniser passes the release on after stages more falling edges, and until then the
     sequencer holds code 3 and RST. Idle pairs start on the next edge, and RST falls on the
-    last of held_periods edges.
+    last of held_periods edges. The record runs to the end of the settle window and of the
+    window after RST.
     """
     period = 5e-9
     held = release_periods + stages + 1
+    reset_periods = release_periods + stages + held_periods
+    periods = max(settle[1], reset_periods + AFTER_RESET[1])
     codes = [IDLE[0]] * held + idle(periods - held, first=held)
-    release = ramp + (release_periods + 0.25) * period
-    return Stimulus("startup", period, codes, release_periods + stages + held_periods, (350, 400),
-                    supply_ramp=ramp, sequencer_release=release)
+    start = ramp + (CUT_LEAD + ramp + cut if cut else 0.0)
+    release = start + (release_periods + 0.25) * period
+    return Stimulus(name, period, codes, reset_periods, settle, supply_ramp=start, supply_rise=ramp,
+                    supply_cut=cut, sequencer_release=release)
+
+
+def reset_stimulus(name="startup_reset", ramp=100e-9, reset_periods=RESET_FROM_SUPPLY):
+    """Idle pairs from the first clock edge and RST from a PWL source, released reset_periods
+    after the supply settles."""
+    periods = reset_periods + AFTER_RESET[1]
+    window = (reset_periods + AFTER_RESET[0], periods)
+    return Stimulus(name, 5e-9, idle(periods), reset_periods, window,
+                    supply_ramp=ramp, supply_rise=ramp)
 
 
 def recovery_stimulus(periods=400, rail_periods=20, rail_code=code_of(7)):
@@ -139,16 +177,29 @@ def pwl_lines(name, node, times, levels, edge=EDGE_TIME):
     return lines
 
 
-def ramped_reset(name, node, ramp, release, edge=EDGE_TIME):
-    """A reset that rises with the supply, so that no input is driven above an unpowered VDD."""
-    return [f"{name} {node} 0 PWL(", "+ 0n 0", f"+ {ramp * 1e9:.4f}n {{vdd}}", f"+ {release * 1e9:.4f}n {{vdd}}",
-            f"+ {(release + edge) * 1e9:.4f}n 0", "+ )"]
+def supply_lines(stimulus):
+    """VDD and VTX sources that follow the stimulus' supply breakpoints."""
+    lines = []
+    for name, node, rail in (("vdd", "VDD", "{vdd}"), ("vtx", "VTX", "{vtx}")):
+        points = " ".join(f"{time * 1e9:.4f}n {rail if level else 0}" for time, level in stimulus.supply())
+        lines.append(f"{name} {node} 0 PWL({points})")
+    return lines
+
+
+def supply_reset(name, node, stimulus, release, edge=EDGE_TIME):
+    """A reset that follows the supply until release, so that no input is driven above an
+    unpowered VDD."""
+    points = stimulus.supply() + [(release, 1), (release + edge, 0)]
+    lines = [f"{name} {node} 0 PWL("]
+    lines += [f"+ {time * 1e9:.4f}n {'{vdd}' if level else 0}" for time, level in points]
+    return lines + ["+ )"]
 
 
 def source_lines(stimulus):
     """CLK, CODE[2:0] and RST sources on nodes clk_drv, code0_drv .. code2_drv and rst_drv.
 
     Where the sequencer drives CODE and RST, CLK and the sequencer's own reset (reset_drv) alone.
+    A stimulus that starts from the supply adds VDD and VTX.
     """
     period = stimulus.period
     count = len(stimulus.codes)
@@ -162,8 +213,10 @@ def source_lines(stimulus):
     lines = [f"* {stimulus.name}: {count} periods of {period * 1e9:.4g} ns, "
              f"written by nampulse.stimulus, do not edit"]
     lines += pwl_lines("vclk", "clk_drv", clock_times, clock_levels)
+    if start > 0:
+        lines += supply_lines(stimulus)
     if stimulus.sequencer_release:
-        return lines + ramped_reset("vreset", "reset_drv", start, stimulus.sequencer_release)
+        return lines + supply_reset("vreset", "reset_drv", stimulus, stimulus.sequencer_release)
     for bit in range(3):
         first = 0 if start > 0 else (int(codes[0]) >> bit) & 1
         times = [0.0] + [start + k * period for k in range(count)]
@@ -171,7 +224,7 @@ def source_lines(stimulus):
         lines += pwl_lines(f"vcode{bit}", f"code{bit}_drv", times, levels)
     release = start + stimulus.reset_periods * period + 0.25 * period
     if start > 0:
-        lines += ramped_reset("vrst", "rst_drv", start, release)
+        lines += supply_reset("vrst", "rst_drv", stimulus, release)
     elif stimulus.reset_start:
         lines += pwl_lines("vrst", "rst_drv", [0.0, stimulus.reset_start * period, release], [0, 1, 0])
     else:
@@ -187,6 +240,8 @@ STIMULI = {
     "mean": lambda case: mean_stimulus(),
     "startup": lambda case: startup_stimulus(),
     "startup_pwl": lambda case: replace(startup_stimulus(), name="startup_pwl", sequencer_release=0.0),
+    "startup_reset": lambda case: reset_stimulus(),
+    "startup_cut": lambda case: startup_stimulus("startup_cut", cut=300e-9),
     "recovery": lambda case: recovery_stimulus(),
 }
 

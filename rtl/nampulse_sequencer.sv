@@ -5,7 +5,7 @@
 // on the edge after it (code_ready tells the source). After its own reset is released it keeps
 // the pump's RST high for 64 periods of idle pairs, so the reset loop settles on the idle stream.
 module nampulse_sequencer #(
-    parameter int RESET_PERIODS = 64
+    parameter int RESET_PERIODS = 128
 ) (
     input  logic       clock,
     input  logic       reset,

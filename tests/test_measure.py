@@ -263,6 +263,44 @@ def test_command_line_fails_without_data(tmp_path, capsys):
     assert measure.main(["nonsense", "--folder", str(folder), "--stimulus", str(folder)]) == 1
 
 
+def startup_folder(tmp_path, name, codes, reset_periods, extra_steps):
+    stimulus = Stimulus(name, PERIOD, [int(c) for c in codes], reset_periods, (150, 200), supply_ramp=10e-9)
+    (tmp_path / f"{name}.json").write_text(stimulus.to_json())
+    time, gate = gate_waveform(codes, extra_steps=extra_steps, ramp=10e-9)
+    ones = np.ones_like(time)
+    write_table(tmp_path / f"{name}.txt", {"time": time, "v(gate)": gate, "v(vbias)": 0.9 * ones,
+                                            "i(vdd)": -5e-4 * ones, "i(vtx)": -1e-3 * ones,
+                                            "v(vdd)": 1.8 * ones, "v(vtx)": 5.0 * ones})
+    return time, gate, stimulus
+
+
+@pytest.mark.parametrize("name", ["startup", "startup_reset", "startup_cut"])
+def test_startup_offsets_after_the_settle_and_after_rst(tmp_path, capsys, name):
+    codes = np.array(idle(520))
+    extra = np.zeros(codes.size)
+    extra[260], extra[479] = -0.04, 0.04
+    time, gate, stimulus = startup_folder(tmp_path, name, codes, 100, extra)
+    assert measure.main([name, "--folder", str(tmp_path), "--stimulus", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    edges = stimulus.clock_edges()
+
+    def expected(first, last):
+        grid = np.linspace(edges[first], edges[last], 20001)
+        return 1e3 * (np.interp(grid, time, gate).mean() - 0.9)
+
+    assert float(printed["offset_mv"]) == pytest.approx(expected(150, 200), abs=0.05)
+    assert float(printed["reset_offset_mv"]) == pytest.approx(expected(400, 500), abs=0.05)
+    assert float(printed["first_offset_mv"]) == pytest.approx(expected(100, 200), abs=0.05)
+    assert float(printed["reset_offset_mv"]) - float(printed["offset_mv"]) == pytest.approx(-40 * 79 / 100, abs=1.0)
+
+
+def test_startup_too_short_for_the_window_after_rst_gives_no_figure(tmp_path, capsys):
+    codes = np.array(idle(450))
+    startup_folder(tmp_path, "startup", codes, 100, np.zeros(codes.size))
+    assert measure.main(["startup", "--folder", str(tmp_path), "--stimulus", str(tmp_path)]) == 1
+    assert "reset_offset_mv" not in capsys.readouterr().out
+
+
 def loop_folder(tmp_path, gate_mohm, sign=1.0):
     frequency = np.logspace(-1, 8, 181)
     loop = analytic_loop(frequency, sign)

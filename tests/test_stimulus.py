@@ -1,9 +1,11 @@
 
 import numpy as np
+import pytest
 
 from nampulse.encoder import slope_of
-from nampulse.stimulus import (IDLE, RESET_PERIODS, edges_stimulus, mean_stimulus, pwl_lines,
-                               recovery_stimulus, slopes_stimulus, source_lines, startup_stimulus)
+from nampulse.stimulus import (IDLE, RESET_FROM_SUPPLY, RESET_PERIODS, edges_stimulus, mean_stimulus,
+                               pwl_lines, recovery_stimulus, reset_stimulus, slopes_stimulus,
+                               source_lines, startup_stimulus)
 
 
 def test_mean_stream_is_zero_mean_and_stays_centred():
@@ -61,24 +63,61 @@ def test_clock_and_codes_line_up():
     assert edges[0] == 0.5 * stimulus.period and len(edges) == len(stimulus.codes) + 1
 
 
-def test_startup_drives_the_clock_and_the_sequencer_reset_alone():
+def test_startup_drives_the_clock_the_supplies_and_the_sequencer_reset_alone():
     stimulus = startup_stimulus()
     lines = source_lines(stimulus)
     assert not any(line.startswith(("vcode", "vrst")) for line in lines)
+    assert "vdd VDD 0 PWL(0.0000n 0 10.0000n {vdd})" in lines
+    assert "vtx VTX 0 PWL(0.0000n 0 10.0000n {vtx})" in lines
     reset = lines[lines.index("vreset reset_drv 0 PWL("):]
-    assert reset[1:5] == ["+ 0n 0", "+ 100.0000n {vdd}", "+ 201.2500n {vdd}", "+ 201.3500n 0"]
-    assert stimulus.clock_edges()[0] == 100e-9 + 0.5 * stimulus.period
+    assert reset[1:5] == ["+ 0.0000n 0", "+ 10.0000n {vdd}", "+ 11.2500n {vdd}", "+ 11.3500n 0"]
+    assert stimulus.clock_edges()[0] == 10e-9 + 0.5 * stimulus.period
 
 
 def test_startup_codes_and_reset_follow_the_sequencer():
     stimulus = startup_stimulus()
     codes = stimulus.codes
-    assert set(codes[:23]) == {IDLE[0]}
-    assert codes[23:] == [IDLE[(k + 23) % 2] for k in range(len(codes) - 23)]
-    assert stimulus.reset_periods == 20 + 2 + 64
-    first, last = stimulus.window
-    assert last == len(codes) == 400 and first - stimulus.reset_periods >= 200
-    assert abs(stimulus.sequencer_release - (100e-9 + 20.25 * 5e-9)) < 1e-15
+    assert set(codes[:3]) == {IDLE[0]}
+    assert codes[3:] == [IDLE[(k + 3) % 2] for k in range(len(codes) - 3)]
+    assert stimulus.reset_periods == 2 + 128
+    assert stimulus.window == (350, 400)
+    assert stimulus.after_reset() == (430, 530) and len(codes) == 530
+    assert abs(stimulus.sequencer_release - (10e-9 + 0.25 * 5e-9)) < 1e-15
+
+
+def test_supply_cut_returns_before_the_clock_and_the_release():
+    stimulus = startup_stimulus("startup_cut", cut=300e-9)
+    times, levels = zip(*stimulus.supply())
+    assert np.allclose(times, [0.0, 20e-9, 30e-9, 330e-9, 340e-9], rtol=0, atol=1e-15)
+    assert levels == (1, 1, 0, 0, 1)
+    lines = source_lines(stimulus)
+    assert "vdd VDD 0 PWL(0.0000n {vdd} 20.0000n {vdd} 30.0000n 0 330.0000n 0 340.0000n {vdd})" in lines
+    reset = lines[lines.index("vreset reset_drv 0 PWL("):]
+    assert reset[1:8] == ["+ 0.0000n {vdd}", "+ 20.0000n {vdd}", "+ 30.0000n 0", "+ 330.0000n 0",
+                          "+ 340.0000n {vdd}", "+ 341.2500n {vdd}", "+ 341.3500n 0"]
+    assert abs(stimulus.clock_edges()[0] - (340e-9 + 0.5 * stimulus.period)) < 1e-15
+    assert abs(stimulus.stop_time() - (340e-9 + 531 * 5e-9)) < 1e-15
+
+
+def test_supply_cut_that_does_not_fit_is_refused():
+    stimulus = startup_stimulus("startup_cut", cut=300e-9)
+    stimulus.supply_ramp = 300e-9
+    with pytest.raises(ValueError):
+        stimulus.supply()
+
+
+def test_reset_from_the_supply_runs_idle_pairs_and_a_pwl_reset():
+    stimulus = reset_stimulus()
+    assert stimulus.reset_periods == RESET_FROM_SUPPLY
+    assert stimulus.codes == [IDLE[k % 2] for k in range(RESET_FROM_SUPPLY + 400)]
+    assert stimulus.after_reset() == stimulus.window == (RESET_FROM_SUPPLY + 300, RESET_FROM_SUPPLY + 400)
+    lines = source_lines(stimulus)
+    assert "vdd VDD 0 PWL(0.0000n 0 100.0000n {vdd})" in lines
+    reset = lines[lines.index("vrst rst_drv 0 PWL("):]
+    release = 100 + (RESET_FROM_SUPPLY + 0.25) * 5
+    assert reset[1:5] == ["+ 0.0000n 0", "+ 100.0000n {vdd}", f"+ {release:.4f}n {{vdd}}", f"+ {release + 0.1:.4f}n 0"]
+    code0 = lines[lines.index("vcode0 code0_drv 0 PWL("):]
+    assert code0[1:3] == ["+ 0.0000n 0", "+ 100.0000n 0"]
 
 
 def test_recovery_starts_past_the_trim_range():

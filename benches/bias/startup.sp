@@ -1,4 +1,4 @@
-nampulse start-up on the drawn bias: supplies ramped from 0 V, RST and idle codes as the sequencer gives them, from PWL sources
+nampulse start-up on the drawn bias: supplies ramped from 0 V in 10 ns, RST and idle codes as the sequencer gives them, from PWL sources
 .include benches/fixture.sp
 .include circuits/pump_core.sp
 .include circuits/mean_loop.sp
@@ -8,9 +8,6 @@ nampulse start-up on the drawn bias: supplies ramped from 0 V, RST and idle code
 .include circuits/tx_stage.sp
 .include $ROOT/build/stimulus/startup_pwl.sp
 
-vdd VDD 0 PWL(0 0 100n {vdd})
-vtx VTX 0 PWL(0 0 100n {vtx})
-
 .options klu
 
 .control
@@ -18,7 +15,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(gate) v(vbias) i(vdd) i(vtx) v(vdd) v(vtx) v(xdut.vswh)
-tran 500p 2.11u 0 500p
+tran 500p 2.67u 0 500p
 wrdata startup.txt v(gate) v(vbias) i(vdd) i(vtx) v(vdd) v(vtx) v(xdut.vswh)
 .endc
 .end

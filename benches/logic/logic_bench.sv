@@ -5,7 +5,7 @@ module logic_bench;
 
   localparam real PERIOD_NS = 5.0;
   localparam int  BURSTS = 60;
-  localparam int  RESET_LEAST = 60;
+  localparam int  RESET_LEAST = 120;
   localparam int  SYNC_EDGES = 2;
   localparam real IDLE_TOLERANCE = 5e-3;
   localparam int  IN_RESET = 0, TAKEN = 1, IDLE_FIRST = 2, IDLE_SECOND = 3;
