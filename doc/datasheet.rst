@@ -79,10 +79,10 @@ after a 100 ns ramp of both supplies from 0 V, and with the sequencer's 130 peri
 ramp and after a 300 ns cut of both supplies (the startup_reset, startup and startup_cut benches).
 The bias takes up to about 90 periods to settle after the supplies, and the reset loop sets the
 trim after that. The mean gate voltage then needs a few hundred periods after RST falls to settle
-onto VBIAS, because the reset amplifier leaves an offset of a few millivolts that the slow main
-loop takes over: it reads FIRST_OFFSETS over the first 100 periods and RESET_OFFSETS over
-periods 300 to 400 (startup bench at tt, ss and ff, CI_RUN). The mean-hold and waveform figures are
-taken 240 or more periods after RST falls, so a stream that needs them should start no earlier.
+onto VBIAS. In the startup bench it reads 0.4, 21.9 and -26.5 mV against VBIAS at tt, ss and
+ff over the first 100 periods after RST falls, and -0.3, 7.2 and -5.3 mV over periods 300 to 400
+(``.ci/run`` of b32a7c0). The mean-hold and waveform figures are taken 240 or more periods after
+RST falls, so a stream that needs them should start no earlier.
 
 The benches drive CLK, CODE and RST through 50 ohm with 100 ps edges and launch each code on the
 falling edge of CLK, which leaves 2.5 ns of setup and of hold. The startup bench drives CODE and
@@ -155,11 +155,10 @@ cells kept out (13 flip-flops and 27 other cells, 470 um2) and writes it as gate
 The bench runs it in Icarus inside ngspice (d_cosim) on the kit's functional cell models, with a
 fixed 0.5 ns from the clock to its outputs, and each output drives its pin through a kit buffer
 on VDD. The startup bench releases the sequencer's reset a quarter period after a 10 ns supply
-ramp, so the idle pairs begin on the 3rd falling edge and RST falls on the 130th. In the runs of
-that bench made on 2026-12-22 with the former count of 64 and a release 20 periods after a 100 ns
-ramp, RST fell 1.05 and 0.98 ns after its falling edge at tt and ff, and the codes changed 0.73 and
-0.71 ns after each falling edge, well before the rising edge that follows (``signoff sim`` with the
-three drawn blocks extracted, read from the CODE and RST pins).
+ramp, so the idle pairs begin on the 3rd falling edge, and RST falls 1.02, 1.15 and 0.97 ns after
+the 130th at tt, ss and ff, with the codes changing 0.72 to 0.81 ns after each falling edge, well
+before the rising edge that follows (startup runs of the ``.ci/run`` of b32a7c0, read from the
+CODE and RST pins).
 The timing of the cells themselves is the flow's.
 
 The outputs must be stable 1.0 ns before the rising edge and 0.5 ns after it, and their budget
@@ -189,7 +188,7 @@ on the model, characterised from those same netlists at each corner.
 
 .. results: written by python3 -m nampulse.results, do not edit
 
-Figures from ``signoff run`` on each configuration in ``.ci/run`` on a clean clone of ad93bc0 (2026-12-22); pump_core, mean_loop and bias_mirror are extracted from their layouts in every configuration that lists them, every other block is on its schematic, and the model rows are judged on the model characterised from those netlists. "Where" is the corner (or mismatch sample) of the worst value.
+Figures from ``signoff run`` on each configuration in ``.ci/run`` on a clean clone of b32a7c0 (2026-12-22); pump_core, mean_loop and bias_mirror are extracted from their layouts in every configuration that lists them, every other block is on its schematic, and the model rows are judged on the model characterised from those netlists. "Where" is the corner (or mismatch sample) of the worst value.
 
 .. list-table::
    :header-rows: 1
@@ -204,93 +203,93 @@ Figures from ``signoff run`` on each configuration in ``.ci/run`` on a clean clo
    * - pump_core
      - each of the 8 slopes against ideal after a two-point endpoint fit, pump_core extracted
      - at least -0.15, at most 0.15
-     - -0.061775
+     - -0.055899
      - unit
      - ff
      - met
    * - mean_loop
      - mean gate voltage against the bias pin, zero-mean code stream, mean_loop extracted
      - at least -20, at most 20
-     - 13.979
+     - 13.303
      - mV
      - ss
      - met
    * - bias_mirror
      - mean gate voltage against the bias pin after a 400-period settle from power-up, bias_mirror extracted
      - at least -20, at most 20
-     - -7.7394
+     - 10.636
      - mV
-     - ff
+     - ss
      - met
    * - nampulse
      - gate voltage at sample instants against the reconstruction, peak
      - at most 30
-     - 12.082
+     - 11.514
      - mV
      - tt
      - met on the schematic
    * - nampulse
      - gate voltage at sample instants against the reconstruction, peak, every corner
      - at most 60
-     - 15.217
+     - 13.434
      - mV
      - ff
      - met on the schematic
    * - nampulse
      - each of the 8 slopes against ideal after an endpoint fit
      - at least -0.15, at most 0.15
-     - -0.05815
+     - -0.052396
      - unit
      - ff
      - met on the schematic
    * - nampulse
      - slope set in the fixed-seed mismatch run
      - at least -0.15, at most 0.15
-     - -0.080418
+     - -0.072652
      - unit
      - tt sample 2
      - met on the schematic
    * - nampulse
      - step after a +7/-7 reversal against the held step
      - at least -0.3, at most 0.3
-     - -0.012976
+     - -0.012799
      - unit
      - ss
      - met on the schematic
    * - nampulse
      - mean gate voltage against the bias pin, zero-mean code stream
      - at least -20, at most 20
-     - -10.607
+     - -9.1636
      - mV
      - ff
      - met on the schematic
    * - nampulse
      - mean hold in the fixed-seed mismatch run
      - at least -20, at most 20
-     - 11.494
+     - 10.858
      - mV
      - tt sample 7
      - met on the schematic
    * - nampulse
      - mean regulation loop phase margin
      - at least 55
-     - 59.144
+     - 58.058
      - deg
      - ff
      - met on the schematic
    * - nampulse
      - mean regulation loop crossover frequency
      - at least 0.5, at most 1.5
-     - 0.86396
+     - 0.73887
      - MHz
      - ss
      - met on the schematic
    * - nampulse
      - mean gate voltage against the bias pin after a 400-period settle from power-up
      - at least -20, at most 20
-     - -7.7061
+     - 11.314
      - mV
-     - ff
+     - ss
      - met on the schematic
    * - nampulse
      - pump supply power at 200 MS/s during the burst
@@ -302,35 +301,35 @@ Figures from ``signoff run`` on each configuration in ``.ci/run`` on a clean clo
    * - nampulse
      - transmit rail power during the burst, reported
      - no limit
-     - 0.77873
+     - 0.78418
      - mW
      - tt
      - measured on the schematic (stretch)
    * - nampulse
      - RMS difference of the model from the transistor waveform over the burst
      - at most 10
-     - 7.0863
+     - 6.5369
      - mV
-     - ss
+     - ff
      - met
    * - nampulse
      - highest in-band non-carrier bin below each carrier, on the model
      - at least 26
-     - 27.556
+     - 26.639
      - dB
      - ss
      - met
    * - nampulse
      - spectral floor on the model, stretch
      - at least 32
-     - 27.556
+     - 26.639
      - dB
      - ss
      - missed (stretch)
    * - nampulse
      - slope set at 300 MS/s, stretch
      - at least -0.15, at most 0.15
-     - 0.017548
+     - 0.017679
      - unit
      - tt
      - met on the schematic (stretch)
@@ -351,7 +350,7 @@ Figures from ``signoff run`` on each configuration in ``.ci/run`` on a clean clo
    * - nampulse
      - worst setup and hold slack at the slow and fast corners with a 5% derate
      - at least 0
-     - 0.1256
+     - 0.1132
      - ns
      - tt
      - met
@@ -365,42 +364,77 @@ Figures from ``signoff run`` on each configuration in ``.ci/run`` on a clean clo
    * - nampulse
      - gate against the reconstruction over periods 100 to 400 of the burst, peak, offset and unit fitted there
      - at most 30
-     - 12.715
+     - 14.399
      - mV
      - tt
      - met on the schematic
    * - nampulse
      - gate against the reconstruction over periods 100 to 400 of the burst, peak, every corner
      - at most 60
-     - 32.776
+     - 36.621
      - mV
      - ff
      - met on the schematic
    * - nampulse
+     - mean gate against the bias pin over periods 300 to 400 after RST falls, sequencer released as the supplies settle after a 10 ns ramp
+     - at least -20, at most 20
+     - 7.1597
+     - mV
+     - ss
+     - met on the schematic
+   * - nampulse
+     - mean gate against the bias pin over periods 300 to 400 after RST falls, RST held for the datasheet's 120 periods after a 100 ns ramp
+     - at least -20, at most 20
+     - 7.0955
+     - mV
+     - ss
+     - met on the schematic
+   * - nampulse
+     - mean gate against the bias pin over periods 300 to 400 after RST falls, after a 300 ns cut of the supplies with the sequencer in reset
+     - at least -20, at most 20
+     - 7.2171
+     - mV
+     - ss
+     - met on the schematic
+   * - nampulse
      - step after a +7/-7 reversal against the held step, every corner
      - at least -0.3, at most 0.3
-     - -0.10674
+     - -0.10872
      - unit
      - ff
      - met on the schematic
    * - nampulse
      - mean gate against the bias pin after a 60-period RST pulse from the point a static +7 code leaves with RST low, VCTL on a rail
      - at least -20, at most 20
-     - -9.4301
+     - -7.6562
      - mV
      - ff
      - met on the schematic
    * - nampulse
      - larger of the +7 and -7 slope spreads over 0.6, 0.9 and 1.2 V of gate
      - at most 0.2
-     - 0.25249
+     - 0.25316
      - unit
      - ss
      - missed on the schematic
    * - nampulse
+     - mean regulation loop phase margin at 1.62 and 1.98 V and at -10 and 85 C
+     - at least 55
+     - 57.508
+     - deg
+     - ff temp=-10 vdd=1.98
+     - met on the schematic
+   * - nampulse
+     - mean regulation loop crossover at 1.62 and 1.98 V and at -10 and 85 C
+     - at least 0.5, at most 1.5
+     - 0.59533
+     - MHz
+     - ss temp=85 vdd=1.62
+     - met on the schematic
+   * - nampulse
      - reset loop phase margin with RST high, broken at the reset amplifier's output
      - at least 45
-     - 63.651
+     - 63.643
      - deg
      - ff
      - met on the schematic
@@ -434,8 +468,10 @@ spectrum of the whole 4096-sample record at ss carries the floor that the spectr
 and the ideal encoder's floor on the same codes. The loop gain is the one the loop bench
 measures, which is real and positive at the bottom of the sweep because every integrator in the
 loop has a finite gain, so the phase margin is the distance above -180 degrees at the crossover.
-Every plot is from the ``.ci/run`` of ad93bc0 named in the results table. The last plot gives the
-local +7 and -7 slopes at three gate levels, from its levels runs (solid, the three drawn blocks
+The burst, slope-set, loop-gain and model-spectrum plots are from the ``.ci/run`` of b32a7c0 named
+in the results table. The last plot is from the ``.ci/run`` of ad93bc0, before Rz was lowered to
+80 kohm, and was not drawn again. It gives the local +7 and -7 slopes at three gate levels, from
+that run's levels runs (solid, the three drawn blocks
 extracted) and from levels runs of the circuit of c80f7e8 before the switch pairs were saturated
 (dotted, block bench runs on the same machine, read by the present measurement, with pump_core
 extracted).
@@ -643,17 +679,23 @@ blocks.
      - benches/trim.sp
      - as above
    * - loop gain, phase margin and crossover
-     - 60.2 deg, 1.01 MHz
-     - 61.8 deg, 0.86 MHz
-     - 59.1 deg, 1.10 MHz
+     - 59.5 deg, 0.87 MHz
+     - 61.0 deg, 0.74 MHz
+     - 58.1 deg, 0.95 MHz
      - benches/loop.sp
      - static code 3 at the switch gates, a 20 uA bench source for the surplus unit, a second
        pump_core as the trim input's load on the returned side; the real bias_mirror, drivers,
        pump_core, mean_loop and tx_stage
+   * - the same at 1.62 and 1.98 V and at -10 and 85 C, least and most over the four
+     - 59.2 to 60.1 deg, 0.74 to 0.97 MHz
+     - 60.5 to 61.1 deg, 0.60 to 0.78 MHz
+     - 57.5 to 59.1 deg, 0.91 to 1.21 MHz
+     - benches/loop.sp
+     - as above
    * - reset loop with RST high, phase margin and crossover
      - 65.8 deg, 4.92 MHz
-     - 83.5 deg, 9.56 MHz
-     - 63.7 deg, 5.09 MHz
+     - 83.7 deg, 9.46 MHz
+     - 63.6 deg, 5.09 MHz
      - benches/reset_loop.sp
      - as the loop above
    * - VSWH regulator, worse of drivers idle and at 30 uA
@@ -666,7 +708,7 @@ blocks.
 
 The timing figures are from ``signoff sim`` runs of the timing bench on the circuits of the
 results table, all on the schematic (the bench holds no pump_core), and the transmit-gate figures from the first circuit, whose transmit block is
-unchanged. The trim and loop figures are from the ``.ci/run`` of ad93bc0, with
+unchanged. The trim and loop figures are from the ``.ci/run`` of b32a7c0, with
 pump_core, mean_loop and bias_mirror extracted.
 
 Behavioural model
@@ -704,7 +746,7 @@ from pump_core and mean_loop as signoff simulates them, with the three drawn blo
   It and Iota from DC sweeps of VCTL and of the loop's gate, and go, Rz and Cz from the admittance
   at VCTL.
 
-Figures of the model bench at each corner, from the ``.ci/run`` of ad93bc0 named in the results
+Figures of the model bench at each corner, from the ``.ci/run`` of b32a7c0 named in the results
 table, with pump_core, mean_loop and bias_mirror extracted:
 
 .. list-table::
@@ -735,40 +777,38 @@ table, with pump_core, mean_loop and bias_mirror extracted:
      - 7.0, 3.2
      - 10.2, 3.6
    * - Rz (kohm), Cz (pF)
-     - 94.3, 8.12
-     - 102.2, 9.03
-     - 85.8, 7.25
+     - 78.6, 8.13
+     - 85.1, 9.04
+     - 71.5, 7.26
    * - trim gain (uS), trim span over VCTL (uA)
      - 65.8, 84.1
      - 59.4, 58.4
      - 72.3, 96.4
    * - hold resistance (kohm), hold offset (mV), release step (mV)
-     - 8.2, 0.6, 7.4
-     - 9.8, 1.7, 16.1
-     - 7.4, -3.8, 5.1
+     - 8.2, 0.6, 6.2
+     - 9.8, 1.8, 13.8
+     - 7.4, -3.8, 4.1
    * - crossover from gm Gt Rz / (2 pi Cg) (MHz)
-     - 1.04
-     - 0.89
-     - 1.13
+     - 0.87
+     - 0.74
+     - 0.94
    * - RMS error against the transistor burst (mV)
-     - 6.2
-     - 7.1
-     - 6.6
+     - 6.3
+     - 5.9
+     - 6.5
    * - floor of the whole record, model and ideal encoder (dB)
-     - 27.9, 30.5
-     - 27.6, 30.5
-     - 28.9, 30.5
+     - 26.9, 30.5
+     - 26.6, 30.5
+     - 27.8, 30.5
 
-The model agrees with the transistor burst within 7 mV RMS at every corner (5.4, 7.0 and 6.6 mV
-at tt, ss and ff), against 3.9 to 4.7 mV in the ``.ci/run`` of 8eb6ad7, whose mean_loop and
-bias_mirror were on their schematics with estimated wire loads. In the same two runs the step of
-VCTL when RST falls grew from 1.6, 7.0 and 1.0 mV to 7.3, 16.1 and 5.0 mV, and its cause was not
-traced. The slew-assist pair of mean_loop is folded into Iota with the main OTA's low-pass rather
-than its own, slower one. The spectral floor is taken at ss, where it reads 27.3 dB, against
-27.7 dB with the loop and bias on their schematics and 29.3 dB on the circuit before the still D
-nodes. Model runs on the ss parameters of the earlier circuit gave 29.4 dB with each code's pair
-steps replaced by their mean over the code before, so the loss is in how a step depends on the
-code before it.
+The model agrees with the transistor burst within 6.6 mV RMS at every corner. With Rz at 96 kohm
+(``.ci/run`` of ad93bc0) it read 6.2, 7.1 and 6.6 mV at tt, ss and ff, and the floor at ss read
+27.6 dB. The slew-assist pair of mean_loop is folded into Iota with the main OTA's low-pass rather
+than its own, slower one. The spectral floor is taken at ss, where it reads 26.6 dB, against
+27.7 dB with the loop and bias on their schematics and Rz at 96 kohm and 29.3 dB on the circuit
+before the still D nodes. Model runs on the ss parameters of the earlier circuit gave 29.4 dB with
+each code's pair steps replaced by their mean over the code before, so much of the loss is in how
+a step depends on the code before it.
 
 Benches
 -------
@@ -856,14 +896,14 @@ CPU time
 Every bench is a single ngspice run on one thread, except the model bench, which runs its
 transistor burst beside its characterisation, and its CPU time grows with the periods simulated and
 the devices in the netlist. The mismatch samples at tt (20 of the slopes bench and 10 of the mean
-bench) make up about a third of the sign-off, and the burst, start-up and model benches are the
+bench) make up about a fifth of the sign-off, and the burst, start-up and model benches are the
 longest single runs. The start-up bench runs the sequencer's mapped cells in Icarus through
 d_cosim, and its event-driven bridges double the time points of each period. The table gives each
 run's time from its deck or command to its last log in the ``.ci/run`` on a clean clone of
-ad93bc0, with the four configurations running as the Makefile orders them on 8 cores, and the sum
-over the runs that CI makes. That ``.ci/run`` took 43.6 minutes and 294.0 CPU minutes (``time -v``
-around it). Its rows ran for 34.1 minutes, and its planted faults for 8.9 minutes with the drawn
-blocks' configurations beside them.
+b32a7c0, with the four configurations running as the Makefile orders them on 8 cores, and the sum
+over the runs that CI makes. That ``.ci/run`` took 18.0 minutes and 126.5 CPU minutes (the shell's
+``time`` around it). Its rows ran for 14.5 minutes, and its planted faults for 3.3 minutes with
+the drawn blocks' configurations beside them.
 
 .. list-table::
    :header-rows: 1
@@ -874,71 +914,77 @@ blocks' configurations beside them.
      - Sum (min)
    * - burst
      - 3
-     - 13.5 to 14.2
-     - 41.5
+     - 4.2 to 4.5
+     - 13.0
    * - slopes
      - 23
-     - 1.8 to 2.4
-     - 50.2
+     - 0.6 to 0.9
+     - 15.6
    * - slopes300
      - 3
-     - 2.0 to 2.2
-     - 6.4
+     - 0.6 to 0.8
+     - 2.0
    * - edges
      - 3
-     - 3.4 to 5.0
-     - 12.3
+     - 1.2 to 1.5
+     - 4.0
    * - levels
      - 3
-     - 4.4 to 4.6
-     - 13.5
+     - 1.4 to 1.7
+     - 4.6
    * - mean
      - 13
-     - 3.7 to 4.3
-     - 51.3
+     - 1.2 to 1.9
+     - 17.5
    * - startup
      - 3
-     - 11.1 to 11.9
-     - 34.8
+     - 5.4 to 5.7
+     - 16.6
+   * - startup_cut
+     - 3
+     - 4.0 to 5.0
+     - 13.6
+   * - startup_reset
+     - 3
+     - 1.8 to 2.1
+     - 5.8
    * - recovery
      - 3
-     - 3.7 to 4.2
-     - 11.6
+     - 1.4 to 1.5
+     - 4.4
    * - model
      - 3, and 1 at ss for the sink_weight fault
-     - 9.9 to 10.7
-     - 30.8 and the fault
+     - 3.4 to 3.6
+     - 10.5 and the fault
    * - loop, reset_loop, vswh_loop, trim
-     - 12, and 3 of loop for the loop_polarity fault
-     - under 0.13
-     - 1.1
+     - 24 (loop at 3 corners and 12 crossings), and 3 of loop for the loop_polarity fault
+     - under 0.1
+     - 1.3
    * - logic, reset
      - 2, and 1 of logic for the idle_pattern fault
      - under 0.1
      - 0.0
    * - flow
      - 1, on two cores
-     - 3.1
-     - 3.1
+     - 1.8
+     - 1.8
    * - slopes of ``signoff/pump_core.toml``
      - 3
-     - 2.4 to 2.6
-     - 7.6
+     - 0.8 to 1.0
+     - 2.7
    * - mean of ``signoff/mean_loop.toml``
      - 3
-     - 3.1 to 3.2
-     - 9.4
+     - 1.1 to 1.2
+     - 3.6
    * - startup of ``signoff/bias_mirror.toml`` (PWL sources)
      - 3
-     - 3.3 to 3.6
-     - 10.3
+     - 1.5 to 1.8
+     - 5.0
 
-The runs of this machine are not steady, so times compare only within one run. The same 100-period
-mean deck took 84.5 s alone at 00:45 on 2026-12-22, 50.1 s at 02:37 and 67.8 s at 03:44, and eight
-copies side by side took 74 to 88 s each at 02:38. The burst bench, whose deck only the tolerance
-changed, took 10.3 to 10.7 minutes a run in the ``.ci/run`` of 196c5e7 and 13.5 to 14.2 minutes in
-that of ad93bc0. On two cores the sign-off would take over two hours, over the 120 minutes that a
-CI run may take.
+The runs of this machine are not steady, so times compare only within one run. The ``.ci/run`` of
+ad93bc0 took 43.6 minutes and 294.0 CPU minutes on a slower machine, where its burst bench took 13.5
+to 14.2 minutes a run. The start-up benches that run the sequencer in Icarus cost two to three
+times the PWL one of the same length. On two cores this sign-off would take about an hour.
 
 The slope, edge and burst benches keep a 50 ps step, because the gate is read at the kink between
 two periods, while the mean, recovery and startup benches run at 500 ps and the model's own burst

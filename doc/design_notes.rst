@@ -209,9 +209,10 @@ Bias asleep after a fast ramp
    after its own release. RST held for 120 periods after a 100 ns ramp then read 7.9 mV at ss over
    periods 300 to 400 after RST, and the sequencer's 130 periods after a 10 ns ramp and after a 300
    ns cut read 8.0 and 8.1 mV at ss and within 0.6 and 6.4 mV of VBIAS at tt and ff (``signoff
-   sim`` runs of 2026-12-22 with the three drawn blocks extracted and Rz still at 96 kohm). Over
-   the first 100 periods after RST they still read up to +20 mV at ss and -25 mV at ff, the release
-   step that the main loop takes over slowly.
+   sim`` runs of 2026-12-22 with the three drawn blocks extracted and Rz still at 96 kohm). In the
+   ``.ci/run`` of b32a7c0 the three cases read within 7.3 mV over periods 300 to 400 after RST at
+   every corner, and up to 22.0 mV at ss and -28.4 mV at ff over the first 100 periods, so the
+   datasheet says when after RST the mean holds.
 
 Loop input range at ss
    At ss and -10 C the typical burst left the gate stuck near 0.45 V for 3 us. The filtered gate
@@ -258,30 +259,34 @@ Loop retuning
    fc/7 gave 68 deg but a slow tail that was still settling in the measured window of the burst.
    The larger input resistor of the low-pass (see "Slopes that follow the gate level") brought
    the pole down to about 5 MHz and, with the slew assist's filter still cascaded on it, the
-   margin to 42 deg. The slew assist now has its own resistor from GATE, Rz is 96 kohm for the
-   1.2 gain of the trim, and Cz is 7.7 pF. The loop bench reads 62.6 to 63.2 deg and 0.92 to
-   1.16 MHz at tt, ss and ff.
+   margin to 42 deg. The slew assist then got its own resistor from GATE, Rz became 96 kohm for the
+   1.2 gain of the trim, and Cz 7.7 pF, and the loop bench read 62.6 to 63.2 deg and 0.92 to
+   1.16 MHz at tt, ss and ff. Rz is now 80 kohm (see the next note).
 
 Crossover at ff and cold
-   The sign-off corners pair fast devices only with 85 C, and none of the first four crossings
-   was fast and cold. At ff, 1.98 V and -10 C with low resistors and capacitors the loop bench on
-   the schematic read 1.566 MHz and 59.1 deg, over the 1.5 MHz of the stability row (1.414 MHz
-   with mean_loop extracted). The OTA's pair runs in weak inversion, so its gm grows as the
-   temperature falls, and the trim gain is highest and the gate capacitance lowest with fast
-   devices. Over the twelve crossings of 1.62 and 1.98 V, -10 and 85 C and tt, ss and ff the
-   crossover spanned 0.751 to 1.566 MHz on the schematic and 0.693 to 1.414 MHz extracted, a
-   spread of 2.3 against the row's 3, centred too high. Rz went from 96 to 80 kohm, which moves
-   the whole spread down by a sixth. The same crossings read 0.643 to 1.337 MHz and 59.1 to
-   62.6 deg on the schematic and 0.595 to 1.211 MHz and 57.5 to 61.1 deg with mean_loop redrawn
-   and extracted (``signoff sim`` of the loop bench with ``--at``, 2026-12-22). With Cz raised to
-   9.25 pF as well, so the zero stayed where it was, the schematic read 0.636 to 1.328 MHz and
-   61.5 to 65.4 deg, but the MIM would grow from 62 to 68 um square, so it was left out. The
-   model's floor at ss moved from 28.28 to 27.37 dB with Rz alone and to 27.46 dB with Cz too
-   (model bench at ss with mean_loop and bias_mirror on their schematics), and from 27.56 dB in
-   the ``.ci/run`` of ad93bc0 to 26.64 dB with mean_loop redrawn and extracted. The level spread
-   at ss read 0.253 unit against 0.252. The loop rows now hold at every crossing of supply and
-   temperature in the sign-off, and the crossings configuration holds them at a fast and cold
-   corner of its own.
+   The sign-off corners pair fast devices only with 85 C, and none of the first four crossings was
+   fast and cold. At ff, 1.98 V and -10 C with low resistors and capacitors the loop bench on the
+   schematic read 1.566 MHz and 59.1 deg, over the 1.5 MHz of the stability row (1.414 MHz with
+   mean_loop extracted). The OTA's pair runs in weak inversion, so its gm grows as the temperature
+   falls, and the trim gain is highest and the gate capacitance lowest with fast devices. Over the
+   twelve crossings of 1.62 and 1.98 V, -10 and 85 C and tt, ss and ff the crossover spanned 0.751
+   to 1.566 MHz on the schematic and 0.693 to 1.414 MHz extracted, a spread of 2.3 against the
+   row's 3, centred too high. Rz went from 96 to 80 kohm, which moves the whole spread down by a
+   sixth. The same crossings read 0.643 to 1.337 MHz and 59.1 to 62.6 deg on the schematic and
+   0.595 to 1.211 MHz and 57.5 to 61.1 deg with mean_loop redrawn and extracted (``signoff sim`` of
+   the loop bench with ``--at``, 2026-12-22). With Cz raised to 9.25 pF as well, so the zero stayed
+   where it was, the schematic read 0.636 to 1.328 MHz and 61.5 to 65.4 deg, but the MIM would grow
+   from 62 to 68 um square, so it was left out. The model's floor at ss moved from 28.28 to 27.37
+   dB with Rz alone and to 27.46 dB with Cz too (model bench at ss with mean_loop and bias_mirror
+   on their schematics, bias_mirror then still with the VBP pull-down of "Bias asleep after a fast
+   ramp", which is off once the bias runs), and from 27.56 dB in the ``.ci/run`` of ad93bc0 to
+   26.64 dB in that of b32a7c0. In the ``.ci/run`` of b32a7c0 the level spread read 0.253 unit at
+   ss against 0.252, and 0.205 at tt against 0.199, so it now misses at tt as well. Levels runs at
+   tt with reltol 1e-4 read 0.2058 against 0.2000 before the change, so the move is not the
+   simulator's tolerance, while with mean_loop and that bias_mirror on their schematics the same
+   change moved it from 0.1847 to 0.1842 unit. Its cause was not traced. The loop rows now hold at
+   every crossing of supply and temperature in the sign-off, and the crossings configuration holds
+   them at a fast and cold corner of its own.
 
 Still D nodes
 -------------
@@ -455,8 +460,8 @@ Cz's node
 
 Long resistors of the loop
    The four long res_high_po resistors are the generator's serpentines, each one device, with the
-   length a finger trimmed until the extraction gives 1099.99, 550.02, 300.03 and 95.01 um for the
-   schematic's 1100, 550, 300 and 95 um.
+   length a finger trimmed until the extraction gives 1099.99, 550.02, 300.03 and 79.01 um for the
+   schematic's 1100, 550, 300 and 79 um.
 
 Masters of the bias as unit cells
    The masters and the two-unit devices of bias_mirror are drawn as the core's unit cells, so their

@@ -31,39 +31,44 @@ VBIAS -----------------------------^
 ## Results
 
 <!-- results: written by python3 -m nampulse.results, do not edit -->
-Figures from `signoff run` on each configuration in `.ci/run` on a clean clone of ad93bc0 (2026-12-22); pump_core, mean_loop and bias_mirror are extracted from their layouts in every configuration that lists them, every other block is on its schematic, and the model rows are judged on the model characterised from those netlists. "Where" is the corner (or mismatch sample) of the worst value.
+Figures from `signoff run` on each configuration in `.ci/run` on a clean clone of b32a7c0 (2026-12-22); pump_core, mean_loop and bias_mirror are extracted from their layouts in every configuration that lists them, every other block is on its schematic, and the model rows are judged on the model characterised from those netlists. "Where" is the corner (or mismatch sample) of the worst value.
 
 | Configuration | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|---|
-| pump_core | each of the 8 slopes against ideal after a two-point endpoint fit, pump_core extracted | at least -0.15, at most 0.15 | -0.061775 | unit | ff | met |
-| mean_loop | mean gate voltage against the bias pin, zero-mean code stream, mean_loop extracted | at least -20, at most 20 | 13.979 | mV | ss | met |
-| bias_mirror | mean gate voltage against the bias pin after a 400-period settle from power-up, bias_mirror extracted | at least -20, at most 20 | -7.7394 | mV | ff | met |
-| nampulse | gate voltage at sample instants against the reconstruction, peak | at most 30 | 12.082 | mV | tt | met on the schematic |
-| nampulse | gate voltage at sample instants against the reconstruction, peak, every corner | at most 60 | 15.217 | mV | ff | met on the schematic |
-| nampulse | each of the 8 slopes against ideal after an endpoint fit | at least -0.15, at most 0.15 | -0.05815 | unit | ff | met on the schematic |
-| nampulse | slope set in the fixed-seed mismatch run | at least -0.15, at most 0.15 | -0.080418 | unit | tt sample 2 | met on the schematic |
-| nampulse | step after a +7/-7 reversal against the held step | at least -0.3, at most 0.3 | -0.012976 | unit | ss | met on the schematic |
-| nampulse | mean gate voltage against the bias pin, zero-mean code stream | at least -20, at most 20 | -10.607 | mV | ff | met on the schematic |
-| nampulse | mean hold in the fixed-seed mismatch run | at least -20, at most 20 | 11.494 | mV | tt sample 7 | met on the schematic |
-| nampulse | mean regulation loop phase margin | at least 55 | 59.144 | deg | ff | met on the schematic |
-| nampulse | mean regulation loop crossover frequency | at least 0.5, at most 1.5 | 0.86396 | MHz | ss | met on the schematic |
-| nampulse | mean gate voltage against the bias pin after a 400-period settle from power-up | at least -20, at most 20 | -7.7061 | mV | ff | met on the schematic |
+| pump_core | each of the 8 slopes against ideal after a two-point endpoint fit, pump_core extracted | at least -0.15, at most 0.15 | -0.055899 | unit | ff | met |
+| mean_loop | mean gate voltage against the bias pin, zero-mean code stream, mean_loop extracted | at least -20, at most 20 | 13.303 | mV | ss | met |
+| bias_mirror | mean gate voltage against the bias pin after a 400-period settle from power-up, bias_mirror extracted | at least -20, at most 20 | 10.636 | mV | ss | met |
+| nampulse | gate voltage at sample instants against the reconstruction, peak | at most 30 | 11.514 | mV | tt | met on the schematic |
+| nampulse | gate voltage at sample instants against the reconstruction, peak, every corner | at most 60 | 13.434 | mV | ff | met on the schematic |
+| nampulse | each of the 8 slopes against ideal after an endpoint fit | at least -0.15, at most 0.15 | -0.052396 | unit | ff | met on the schematic |
+| nampulse | slope set in the fixed-seed mismatch run | at least -0.15, at most 0.15 | -0.072652 | unit | tt sample 2 | met on the schematic |
+| nampulse | step after a +7/-7 reversal against the held step | at least -0.3, at most 0.3 | -0.012799 | unit | ss | met on the schematic |
+| nampulse | mean gate voltage against the bias pin, zero-mean code stream | at least -20, at most 20 | -9.1636 | mV | ff | met on the schematic |
+| nampulse | mean hold in the fixed-seed mismatch run | at least -20, at most 20 | 10.858 | mV | tt sample 7 | met on the schematic |
+| nampulse | mean regulation loop phase margin | at least 55 | 58.058 | deg | ff | met on the schematic |
+| nampulse | mean regulation loop crossover frequency | at least 0.5, at most 1.5 | 0.73887 | MHz | ss | met on the schematic |
+| nampulse | mean gate voltage against the bias pin after a 400-period settle from power-up | at least -20, at most 20 | 11.314 | mV | ss | met on the schematic |
 | nampulse | pump supply power at 200 MS/s during the burst | at most 3 | 1.1006 | mW | tt | met on the schematic |
-| nampulse | transmit rail power during the burst, reported | no limit | 0.77873 | mW | tt | measured on the schematic (stretch) |
-| nampulse | RMS difference of the model from the transistor waveform over the burst | at most 10 | 7.0863 | mV | ss | met |
-| nampulse | highest in-band non-carrier bin below each carrier, on the model | at least 26 | 27.556 | dB | ss | met |
-| nampulse | spectral floor on the model, stretch | at least 32 | 27.556 | dB | ss | missed (stretch) |
-| nampulse | slope set at 300 MS/s, stretch | at least -0.15, at most 0.15 | 0.017548 | unit | tt | met on the schematic (stretch) |
+| nampulse | transmit rail power during the burst, reported | no limit | 0.78418 | mW | tt | measured on the schematic (stretch) |
+| nampulse | RMS difference of the model from the transistor waveform over the burst | at most 10 | 6.5369 | mV | ff | met |
+| nampulse | highest in-band non-carrier bin below each carrier, on the model | at least 26 | 26.639 | dB | ss | met |
+| nampulse | spectral floor on the model, stretch | at least 32 | 26.639 | dB | ss | missed (stretch) |
+| nampulse | slope set at 300 MS/s, stretch | at least -0.15, at most 0.15 | 0.017679 | unit | tt | met on the schematic (stretch) |
 | nampulse | self-checking logic bench around the model, failures | at most 0 | 0 |  | tt | met |
 | nampulse | unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | met |
-| nampulse | worst setup and hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1256 | ns | tt | met |
+| nampulse | worst setup and hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.1132 | ns | tt | met |
 | nampulse | routing and DRC violations after the stock flow | at most 0 | 0 |  | tt | met |
-| nampulse | gate against the reconstruction over periods 100 to 400 of the burst, peak, offset and unit fitted there | at most 30 | 12.715 | mV | tt | met on the schematic |
-| nampulse | gate against the reconstruction over periods 100 to 400 of the burst, peak, every corner | at most 60 | 32.776 | mV | ff | met on the schematic |
-| nampulse | step after a +7/-7 reversal against the held step, every corner | at least -0.3, at most 0.3 | -0.10674 | unit | ff | met on the schematic |
-| nampulse | mean gate against the bias pin after a 60-period RST pulse from the point a static +7 code leaves with RST low, VCTL on a rail | at least -20, at most 20 | -9.4301 | mV | ff | met on the schematic |
-| nampulse | larger of the +7 and -7 slope spreads over 0.6, 0.9 and 1.2 V of gate | at most 0.2 | 0.25249 | unit | ss | missed on the schematic |
-| nampulse | reset loop phase margin with RST high, broken at the reset amplifier's output | at least 45 | 63.651 | deg | ff | met on the schematic |
+| nampulse | gate against the reconstruction over periods 100 to 400 of the burst, peak, offset and unit fitted there | at most 30 | 14.399 | mV | tt | met on the schematic |
+| nampulse | gate against the reconstruction over periods 100 to 400 of the burst, peak, every corner | at most 60 | 36.621 | mV | ff | met on the schematic |
+| nampulse | mean gate against the bias pin over periods 300 to 400 after RST falls, sequencer released as the supplies settle after a 10 ns ramp | at least -20, at most 20 | 7.1597 | mV | ss | met on the schematic |
+| nampulse | mean gate against the bias pin over periods 300 to 400 after RST falls, RST held for the datasheet's 120 periods after a 100 ns ramp | at least -20, at most 20 | 7.0955 | mV | ss | met on the schematic |
+| nampulse | mean gate against the bias pin over periods 300 to 400 after RST falls, after a 300 ns cut of the supplies with the sequencer in reset | at least -20, at most 20 | 7.2171 | mV | ss | met on the schematic |
+| nampulse | step after a +7/-7 reversal against the held step, every corner | at least -0.3, at most 0.3 | -0.10872 | unit | ff | met on the schematic |
+| nampulse | mean gate against the bias pin after a 60-period RST pulse from the point a static +7 code leaves with RST low, VCTL on a rail | at least -20, at most 20 | -7.6562 | mV | ff | met on the schematic |
+| nampulse | larger of the +7 and -7 slope spreads over 0.6, 0.9 and 1.2 V of gate | at most 0.2 | 0.25316 | unit | ss | missed on the schematic |
+| nampulse | mean regulation loop phase margin at 1.62 and 1.98 V and at -10 and 85 C | at least 55 | 57.508 | deg | ff temp=-10 vdd=1.98 | met on the schematic |
+| nampulse | mean regulation loop crossover at 1.62 and 1.98 V and at -10 and 85 C | at least 0.5, at most 1.5 | 0.59533 | MHz | ss temp=85 vdd=1.62 | met on the schematic |
+| nampulse | reset loop phase margin with RST high, broken at the reset amplifier's output | at least 45 | 63.643 | deg | ff | met on the schematic |
 | nampulse | VSWH regulator phase margin, broken at its sense pin, drivers idle and at 30 uA | at least 45 | 72.589 | deg | tt | met on the schematic |
 | nampulse | trim current with VCTL at 0.35 V, gate at 0.55 V and at 1.25 V | at most 0.1 | 0.0086477 | unit | ff | met |
 | nampulse | trim current with VCTL at VDD - 0.35 V, gate at 0.55 V and at 1.25 V | at least 1.9 | 2.1797 | unit | ss | met |
@@ -76,26 +81,24 @@ drawn blocks (`netlists/*.spice` in its run folder) are the ones Magic extracted
 are judged on the real-number model, which the model bench characterises from those same netlists
 at each corner. `signoff/pump_core.toml`, `signoff/mean_loop.toml` and `signoff/bias_mirror.toml`
 each ended SIGNOFF PASS (DRC clean in KLayout and Magic, LVS matched, the layout fault caught, the
-block's row met with it extracted), and `signoff/nampulse.toml` SIGNOFF OPEN with one open item on
-`signoff/pending`: level_spread, a row of the project's own, at ss, where the +7 slope (every sink
-steered off) spreads 0.252 unit over the gate range against 0.2 (0.199 at tt and 0.193 at ff).
-Three attempts are recorded in `doc/design_notes.rst` (section Still D nodes). Every row of the
-specification is met. The three planted faults of `signoff/nampulse.toml` were caught (the spectral
-floor fell to 7.3 dB at ss with one cell missing from the 8 i0 sink, the logic bench counted 185
-failures with the broken idle pair, and the OTA pair with its drains exchanged read 45.4 to 48.2
-degrees).
+block's row met with it extracted), and `signoff/nampulse.toml` SIGNOFF OPEN with one failing item
+on `signoff/pending`: level_spread, a row of the project's own, where the +7 slope (every sink
+steered off) spreads 0.253 and 0.205 unit over the gate range at ss and tt against 0.2 (0.195 at
+ff). The tt figure read 0.199 before Rz was lowered from 96 to 80 kohm (design notes, Crossover at
+ff and cold). Three attempts are recorded in `doc/design_notes.rst` (section Still D nodes). The pending list also
+names the three blocks whose locked layout rows wait for their drawings (clock_buffer,
+retime_latch and switch_driver). Every row of the specification is met, and the spectral floor at
+ss reads 26.6 dB against 26. The three planted faults of `signoff/nampulse.toml`
+were caught (the spectral floor fell to 6.0 dB at ss with one cell missing from the 8 i0 sink, the
+logic bench counted 217 failures with the broken idle pair, and the OTA pair with its drains
+exchanged read 46.7 to 49.1 degrees).
 
-That `.ci/run` took 43.6 minutes and 294.0 CPU minutes on 8 cores, over the 30 minutes that CI aims
-at. The rows ran for 34.1 minutes and the faults for 8.9 minutes, with the three drawn blocks' own
-sign-offs beside them. Its benches are cheaper than those of 196c5e7 (44.8 minutes and 316.6 CPU
-minutes): ngspice runs at reltol 2e-3, the start-up bench runs the sequencer's mapped cells in
-Icarus, the slopes bench measures one round after its settle, and the edges and mean benches are
-shorter (design notes, section Benches). The machine's speed moves between runs, and this run was
-a slow one: its burst bench, whose deck only the tolerance changed, took 13.5 to 14.2 minutes a run
-against 10.3 to 10.7 in the run of 196c5e7, and the same 100-period deck took 50 to 85 s alone at
-different times of the same day. The `.ci/run` of 3347daa, with the same circuits and benches and
-the same figures, took 45.6 minutes and 324.7 CPU minutes. On a machine with 2 cores this sign-off would take over two hours,
-over CI's 120 minutes, so the CPU time per bench is in `doc/datasheet.rst`.
+That `.ci/run` took 18.0 minutes and 126.5 CPU minutes on 8 cores, inside the 30 minutes that CI
+aims at, on a machine faster than that of earlier records (the datasheet's CPU section keeps the
+time of each bench). The start-up rows hold RST for the datasheet's 120 periods after the supplies
+settle, or for the sequencer's 130, after 10 ns and 100 ns ramps and after a 300 ns cut of both
+supplies, and the mean loop's two stability rows are held at every crossing of 1.62 and 1.98 V
+with -10 and 85 C besides the sign-off corners.
 
 The reset_recovery row starts from the operating point that a static +7 code leaves with RST low,
 which no trim setting absorbs, so VCTL starts on a rail at every corner. The crossings of the
