@@ -147,11 +147,11 @@ first, and B and C follow back to back. When the stream stops, the idle pairs re
 
 The sequencer goes through the kit's stock OpenROAD flow for sky130hd from ``flow/run.sh``, with
 the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty of sky130_fd_sc_hd and a 5%
-derate on cells and nets. In the flow run of the ``.ci/run`` of ec170e7 the routed block holds 13
-flip-flops, 35 other cells (with the clock tree and the repair buffers) and 16 taps, 661 um2 in a
-50 by 50 um die, with 0.241 ns of setup slack and 0.126 ns of hold slack at their worst corners. The netlist that the
+derate on cells and nets. In the flow run of the ``.ci/run`` of b32a7c0 the routed block holds 14
+flip-flops, 38 other cells (with the clock tree and the repair buffers) and 16 taps, 724 um2 in a
+50 by 50 um die, with 0.113 ns of slack at its worst corner and check. The netlist that the
 start-up bench simulates comes from ``rtl/synth_cells.tcl``, which maps the same RTL with the same
-cells kept out (13 flip-flops and 27 other cells, 470 um2) and writes it as gate-level Verilog.
+cells kept out (14 flip-flops and 29 other cells, 513 um2) and writes it as gate-level Verilog.
 The bench runs it in Icarus inside ngspice (d_cosim) on the kit's functional cell models, with a
 fixed 0.5 ns from the clock to its outputs, and each output drives its pin through a kit buffer
 on VDD. The startup bench releases the sequencer's reset a quarter period after a 10 ns supply

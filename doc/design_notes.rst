@@ -750,7 +750,8 @@ Set flip-flops at the slow corner
    reset to one on a set flip-flop behind a clock inverter, about 1.3 ns from clock to Q at the
    slow corner, and setup missed by 1.09 ns, which repair_timing did not mend. Those cells are
    kept out in ``flow/config.mk`` and in ``rtl/synth_cells.tcl``, so such a register is a reset
-   flip-flop with inverters on D and Q, and the flow closes with 0.126 ns of slack.
+   flip-flop with inverters on D and Q. The flow then closed with 0.126 ns of slack, and with
+   0.113 ns in the ``.ci/run`` of b32a7c0, whose RST counter is one bit longer.
 
 Model
 -----
