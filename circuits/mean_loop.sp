@@ -46,7 +46,7 @@ xmno VCTL NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=
 
 * zero
 xrz VCTL ZN VSS sky130_fd_pr__res_high_po w=0.35 l=79      $ 80 kohm, crossover 0.64 to 1.34 MHz from ss and hot to ff and cold
-xcz ZN VSS sky130_fd_pr__cap_mim_m3_1 w=62 l=62              $ 7.7 pF, zero near a quarter of the typical crossover
+xcz ZN VSS sky130_fd_pr__cap_mim_m3_1 w=62 l=62              $ 7.7 pF, zero near 260 kHz, a quarter to a third of the crossover
 
 * reset: hold GATE at VBIAS through a resistor
 * Rh and Cg set the reset loop's second pole, about 10 MHz with 7.4 kohm in all.

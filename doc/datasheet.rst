@@ -76,13 +76,15 @@ Pins
 
 The 120-period minimum of RST was shown at tt, ss and ff with RST held for exactly 120 periods
 after a 100 ns ramp of both supplies from 0 V, and with the sequencer's 130 periods after a 10 ns
-ramp and after a 300 ns cut of both supplies (the startup_reset, startup and startup_cut benches).
-The bias takes up to about 90 periods to settle after the supplies, and the reset loop sets the
-trim after that. The mean gate voltage then needs a few hundred periods after RST falls to settle
-onto VBIAS. In the startup bench it reads 0.4, 21.9 and -26.5 mV against VBIAS at tt, ss and
-ff over the first 100 periods after RST falls, and -0.3, 7.2 and -5.3 mV over periods 300 to 400
-(``.ci/run`` of b32a7c0). The mean-hold and waveform figures are taken 240 or more periods after
-RST falls, so a stream that needs them should start no earlier.
+ramp and after a 300 ns cut of both supplies (the startup_reset, startup and startup_cut benches in
+the ``.ci/run`` of b32a7c0, with the three drawn blocks extracted). The bias takes up to about 90
+periods to settle after the supplies (``signoff sim`` runs with its nodes saved, design notes,
+"Bias asleep after a fast ramp"), and the reset loop sets the trim after that. The mean gate
+voltage then needs a few hundred periods after RST falls to settle onto VBIAS. In the startup bench
+it reads 0.4, 21.9 and -26.5 mV against VBIAS at tt, ss and ff over the first 100 periods after RST
+falls, and -0.3, 7.2 and -5.3 mV over periods 300 to 400 (the same runs). The mean-hold and
+waveform figures are taken 240 or more periods after RST falls, so a stream that needs them should
+start no earlier.
 
 The benches drive CLK, CODE and RST through 50 ohm with 100 ps edges and launch each code on the
 falling edge of CLK, which leaves 2.5 ns of setup and of hold. The startup bench drives CODE and
@@ -151,7 +153,8 @@ derate on cells and nets. In the flow run of the ``.ci/run`` of b32a7c0 the rout
 flip-flops, 38 other cells (with the clock tree and the repair buffers) and 16 taps, 724 um2 in a
 50 by 50 um die, with 0.113 ns of slack at its worst corner and check. The netlist that the
 start-up bench simulates comes from ``rtl/synth_cells.tcl``, which maps the same RTL with the same
-cells kept out (14 flip-flops and 29 other cells, 513 um2) and writes it as gate-level Verilog.
+cells kept out (14 flip-flops and 29 other cells, 513 um2 in the statistics of ``make sequencer``
+on b32a7c0) and writes it as gate-level Verilog.
 The bench runs it in Icarus inside ngspice (d_cosim) on the kit's functional cell models, with a
 fixed 0.5 ns from the clock to its outputs, and each output drives its pin through a kit buffer
 on VDD. The startup bench releases the sequencer's reset a quarter period after a 10 ns supply

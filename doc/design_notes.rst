@@ -268,25 +268,30 @@ Crossover at ff and cold
    fast and cold. At ff, 1.98 V and -10 C with low resistors and capacitors the loop bench on the
    schematic read 1.566 MHz and 59.1 deg, over the 1.5 MHz of the stability row (1.414 MHz with
    mean_loop extracted). The OTA's pair runs in weak inversion, so its gm grows as the temperature
-   falls, and the trim gain is highest and the gate capacitance lowest with fast devices. Over the
-   twelve crossings of 1.62 and 1.98 V, -10 and 85 C and tt, ss and ff the crossover spanned 0.751
-   to 1.566 MHz on the schematic and 0.693 to 1.414 MHz extracted, a spread of 2.3 against the
-   row's 3, centred too high. Rz went from 96 to 80 kohm, which moves the whole spread down by a
-   sixth. The same crossings read 0.643 to 1.337 MHz and 59.1 to 62.6 deg on the schematic and
-   0.595 to 1.211 MHz and 57.5 to 61.1 deg with mean_loop redrawn and extracted (``signoff sim`` of
-   the loop bench with ``--at``, 2026-12-22). With Cz raised to 9.25 pF as well, so the zero stayed
-   where it was, the schematic read 0.636 to 1.328 MHz and 61.5 to 65.4 deg, but the MIM would grow
-   from 62 to 68 um square, so it was left out. The model's floor at ss moved from 28.28 to 27.37
-   dB with Rz alone and to 27.46 dB with Cz too (model bench at ss with mean_loop and bias_mirror
-   on their schematics, bias_mirror then still with the VBP pull-down of "Bias asleep after a fast
-   ramp", which is off once the bias runs), and from 27.56 dB in the ``.ci/run`` of ad93bc0 to
-   26.64 dB in that of b32a7c0. In the ``.ci/run`` of b32a7c0 the level spread read 0.253 unit at
-   ss against 0.252, and 0.205 at tt against 0.199, so it now misses at tt as well. Levels runs at
-   tt with reltol 1e-4 read 0.2058 against 0.2000 before the change, so the move is not the
-   simulator's tolerance, while with mean_loop and that bias_mirror on their schematics the same
-   change moved it from 0.1847 to 0.1842 unit. Its cause was not traced. The loop rows now hold at
-   every crossing of supply and temperature in the sign-off, and the crossings configuration holds
-   them at a fast and cold corner of its own.
+   falls, and the trim gain is highest and the gate capacitance lowest with fast devices. The model
+   bench's characterisation with Rz at 80 kohm reads the OTA's gm as 2.72 uS at ff and -10 C
+   against 2.12 uS at ff and 85 C, the trim gain as 77.1 against 72.3 uS and the gate as 1.85 pF at
+   both (``signoff sim`` at ff with ``--at temp=-10`` against the ``.ci/run`` of b32a7c0), so the
+   pair's gm carries most of the rise. Over corners the gate reads 2.06, 2.27 and 1.86 pF and the
+   trim gain 65.8, 59.4 and 72.3 uS at tt, ss and ff in that run. Over the twelve crossings of 1.62
+   and 1.98 V, -10 and 85 C and tt, ss and ff the crossover spanned 0.751 to 1.566 MHz on the
+   schematic and 0.693 to 1.414 MHz extracted, a spread of 2.3 against the row's 3, centred too
+   high. Rz went from 96 to 80 kohm, which moves the whole spread down by a sixth. The same
+   crossings read 0.643 to 1.337 MHz and 59.1 to 62.6 deg on the schematic and 0.595 to 1.211 MHz
+   and 57.5 to 61.1 deg with mean_loop redrawn and extracted (``signoff sim`` of the loop bench
+   with ``--at``, 2026-12-22). With Cz raised to 9.25 pF as well, so the zero stayed where it was,
+   the schematic read 0.636 to 1.328 MHz and 61.5 to 65.4 deg, but the MIM would grow from 62 to 68
+   um square, so it was left out. The model's floor at ss moved from 28.28 to 27.37 dB with Rz
+   alone and to 27.46 dB with Cz too (model bench at ss with mean_loop and bias_mirror on their
+   schematics, bias_mirror then still with the VBP pull-down of "Bias asleep after a fast ramp",
+   which is off once the bias runs), and from 27.56 dB in the ``.ci/run`` of ad93bc0 to 26.64 dB in
+   that of b32a7c0. In the ``.ci/run`` of b32a7c0 the level spread read 0.253 unit at ss against
+   0.252, and 0.205 at tt against 0.199, so it now misses at tt as well. Levels runs at tt with
+   reltol 1e-4 read 0.2058 against 0.2000 before the change, so the move is not the simulator's
+   tolerance, while with mean_loop and that bias_mirror on their schematics the same change moved
+   it from 0.1847 to 0.1842 unit. Its cause was not traced. The loop rows now hold at every
+   crossing of supply and temperature in the sign-off, and the crossings configuration holds them
+   at a fast and cold corner of its own.
 
 Still D nodes
 -------------

@@ -3,7 +3,7 @@
 // when one is valid and the idle pair (code 3, then code 4) when none is, so the gate mean is
 // held between bursts. An idle pair once begun is always finished, and a waiting code is taken
 // on the edge after it (code_ready tells the source). After its own reset is released it keeps
-// the pump's RST high for 64 periods of idle pairs, so the reset loop settles on the idle stream.
+// the pump's RST high for 128 periods of idle pairs, so the bias and then the reset loop settle.
 module nampulse_sequencer #(
     parameter int RESET_PERIODS = 128
 ) (
